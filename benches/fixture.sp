@@ -1,0 +1,58 @@
+* Titlo bench fixture: the macro with its sources and loads, shared by the plain decks.
+* The deck sets, before including this file: pen (1: enable rises at ten, 0: held low),
+* ten (enable time), pb3..pb0 (band code bits), pt2..pt0 (bias code bits), pvt (tuning voltage),
+* psr0 and tsr (the supply starts at psr0*vdd and ramps to vdd by tsr).
+.include spice/titlo_core.sp
+.include spice/titlo_top.sp
+* Supply: the bench source through 0.1 ohm of package and grid.
+vsup vsup 0 pwl(0 {vdd*psr0} {tsr} {vdd})
+rsup vsup vdd 0.1
+vss vss 0 0
+* Logic pins, each driven by a kit inverter whose input is the pin's complement; enable's inverter
+* input steps down at ten through 1 kohm with a 0.2 ns edge. venop holds en high for an operating
+* point (a deck sets it to 0 before its run from enable).
+ven enin0 0 pwl(0 {vdd} {ten} {vdd} {ten+0.2n} {vdd*(1-pen)})
+venop enin enin0 dc 0
+ren enin eni 1k
+xien eni vss vss vdd vdd en sky130_fd_sc_hd__inv_1
+vib3 ib3 0 {vdd*(1-pb3)}
+vib2 ib2 0 {vdd*(1-pb2)}
+vib1 ib1 0 {vdd*(1-pb1)}
+vib0 ib0 0 {vdd*(1-pb0)}
+vit2 it2 0 {vdd*(1-pt2)}
+vit1 it1 0 {vdd*(1-pt1)}
+vit0 it0 0 {vdd*(1-pt0)}
+xib3 ib3 vss vss vdd vdd b3 sky130_fd_sc_hd__inv_1
+xib2 ib2 vss vss vdd vdd b2 sky130_fd_sc_hd__inv_1
+xib1 ib1 vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
+xib0 ib0 vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
+xit2 it2 vss vss vdd vdd t2 sky130_fd_sc_hd__inv_1
+xit1 it1 vss vss vdd vdd t1 sky130_fd_sc_hd__inv_1
+xit0 it0 vss vss vdd vdd t0 sky130_fd_sc_hd__inv_1
+* Tuning input: a loop-filter-like source, 5 kohm into 5 pF at the pin.
+vtun vtsrc 0 {pvt}
+rlf vtsrc vtune 5k
+clf vtune 0 5p
+xdut vdd vss vtune en b3 b2 b1 b0 t2 t1 t0 lo_p lo_n det_p det_n titlo_top
+* Mixer load on each LO output: the gates of two nfet_01v8 W 20 L 0.15 with sources and drains at
+* the mixer common mode (0.3 V through 100 ohm), plus 50 fF of wire.
+vcm vcms 0 0.3
+rcm vcms vcm 100
+xmlp1 vcm lo_p vcm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.74 as=2.9 pd=12.3 ps=15.8
+xmlp2 vcm lo_p vcm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.74 as=2.9 pd=12.3 ps=15.8
+xmln1 vcm lo_n vcm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.74 as=2.9 pd=12.3 ps=15.8
+xmln2 vcm lo_n vcm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.74 as=2.9 pd=12.3 ps=15.8
+clwp lo_p 0 50f
+clwn lo_n 0 50f
+* Tester input on each detector output: 1 Mohm || 10 pF.
+rtp det_p 0 1meg
+ctp det_p 0 10p
+rtn det_n 0 1meg
+ctn det_n 0 10p
+* The tank's own noise, which ngspice's devices do not make in a transient: a seeded gaussian
+* current across the tank in 50 ps steps (off the grid of the other breakpoints; flat within 0.5 dB
+* at 2.44 GHz), its gain set by the deck from a .noise run of this circuit. iac (0 in the run) is
+* the 1 A AC probe for the tank impedance.
+vrn nrand 0 dc 0 trrandom(2 50p 3.7p 1 0)
+gnz xdut.tank_n xdut.tank_p nrand 0 0
+iac xdut.tank_n xdut.tank_p dc 0 ac 1

@@ -1,0 +1,5 @@
+"""Titlo: a trimmed 2.4 GHz LC VCO on SKY130.
+
+titlo.trim     production trim (bias code, then band code) from tester readings
+titlo.measure  measurements on ngspice wrdata output used by the benches
+"""

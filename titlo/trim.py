@@ -1,0 +1,295 @@
+"""Titlo production trim: the tester's procedure.
+
+Step 1, bias trim: detector readings det = det_p - det_n (integer mV) at several
+bias-DAC codes, at band 8 and 0.9 V. The detector reads
+
+    det(code) = g * A(code) - b,      A(code) = A4 * r(code)
+
+with g the detector's nominal gain, r the DAC's known ratios and b an offset that
+drifts with temperature (DR-8). A least-squares line det = s * r + k over the codes
+read gives s = g * A4; b drops out. A(code) = s * r(code) / g, and the code whose A
+is nearest the target amplitude is chosen.
+
+Step 2, band trim: counter readings (integer MHz) of every band at vtune 0.3 V and
+1.5 V, keyed by (band, vtune). A band's f_low and f_high are the min and max of its
+two readings, whatever the order or the sign of KVCO (DR-6). The band with the
+largest margin min(2400 - f_low, f_high - 2483.5) is chosen.
+
+Reading formats, one reading a line, '#' starts a comment, any order:
+    bias:  code det_mV             e.g.  4 412
+    band:  band vtune_V freq_MHz   e.g.  8 0.3 2501
+
+Any missing, duplicate, garbled, non-numeric or out-of-range reading, or a best
+band margin below zero, raises TrimError with a message naming the bad line.
+"""
+
+import argparse
+import math
+import numbers
+import re
+import sys
+from dataclasses import dataclass
+
+# Bias DAC: a base segment of 10 units plus binary segments of 1, 2 and 4 units,
+# I(code) = I4 * (10 + code) / 14. Code 4 is the target current at tt; a step is
+# 1/14 = 7% of it (half-step 3.6%), and codes 0..7 span 17/10 = 1.7x, more than the
+# +/-20% untrimmed spread of I_ref * Rp (architecture section 5, DR-3).
+DAC_UNITS = (10, 11, 12, 13, 14, 15, 16, 17)
+DAC_CODE_TARGET = 4
+MIN_BIAS_CODES = 3
+
+N_BANDS = 16
+VTUNE_LOW_V = 0.3
+VTUNE_HIGH_V = 1.5
+BAND_F_LOW_MHZ = 2400.0
+BAND_F_HIGH_MHZ = 2483.5
+
+# Plausibility limits of a tester reading.
+DET_MIN_MV = 0
+DET_MAX_MV = 1800
+FREQ_MIN_MHZ = 1000
+FREQ_MAX_MHZ = 5000
+
+_INTEGER = re.compile(r"[+-]?\d+")
+_DECIMAL = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)")
+
+
+class TrimError(ValueError):
+    """A trim that cannot give a trustworthy code."""
+
+
+def _is_int(x):
+    return isinstance(x, numbers.Integral) and not isinstance(x, bool)
+
+
+def dac_ratio(code):
+    """I(code) / I(4) of the bias DAC."""
+    return DAC_UNITS[code] / DAC_UNITS[DAC_CODE_TARGET]
+
+
+@dataclass(frozen=True)
+class BiasTrim:
+    code: int             # chosen bias code
+    amplitude_mv: dict    # estimated amplitude at every code 0..7, mV
+    residual_mv: float    # RMS residual of the fit, mV
+    offset_mv: float      # fitted detector offset b, mV
+    error_pct: float      # (A(code) - target) / target, %
+
+
+@dataclass(frozen=True)
+class BandTrim:
+    code: int             # chosen band code
+    margin_mhz: float     # its margin, MHz
+    margins_mhz: dict     # margin of every band read, MHz
+    f_low_mhz: dict       # min of each band's two readings, MHz
+    f_high_mhz: dict      # max of each band's two readings, MHz
+
+
+# ---------------------------------------------------------------- parsing
+
+def _fields(text, source, n_fields, what):
+    """Yield (where, fields) for each reading line of a tester file."""
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        where = f"{source} line {number}: '{raw.strip()}'"
+        fields = line.split()
+        if len(fields) != n_fields:
+            raise TrimError(f"{where}: expected {n_fields} fields ({what}), got {len(fields)}")
+        yield where, fields
+
+
+def _integer(token, name, where):
+    if not _INTEGER.fullmatch(token):
+        raise TrimError(f"{where}: {name} '{token}' is not an integer")
+    return int(token)
+
+
+def _vtune(token, where):
+    if not _DECIMAL.fullmatch(token):
+        raise TrimError(f"{where}: vtune '{token}' is not a number")
+    value = float(token)
+    for vtune in (VTUNE_LOW_V, VTUNE_HIGH_V):
+        if abs(value - vtune) < 1e-6:
+            return vtune
+    raise TrimError(f"{where}: vtune {token} V is neither {VTUNE_LOW_V} nor {VTUNE_HIGH_V}")
+
+
+def _check_bias(code, det_mv, where):
+    if not _is_int(code) or not 0 <= code < len(DAC_UNITS):
+        raise TrimError(f"{where}: code {code} outside 0..{len(DAC_UNITS) - 1}")
+    if not _is_int(det_mv) or not DET_MIN_MV <= det_mv <= DET_MAX_MV:
+        raise TrimError(f"{where}: det {det_mv} mV is not an integer in {DET_MIN_MV}..{DET_MAX_MV}")
+
+
+def _check_band(band, vtune, freq_mhz, where):
+    if not _is_int(band) or not 0 <= band < N_BANDS:
+        raise TrimError(f"{where}: band {band} outside 0..{N_BANDS - 1}")
+    if vtune not in (VTUNE_LOW_V, VTUNE_HIGH_V):
+        raise TrimError(f"{where}: vtune {vtune} V is neither {VTUNE_LOW_V} nor {VTUNE_HIGH_V}")
+    if not _is_int(freq_mhz) or not FREQ_MIN_MHZ <= freq_mhz <= FREQ_MAX_MHZ:
+        raise TrimError(
+            f"{where}: frequency {freq_mhz} MHz is not an integer in {FREQ_MIN_MHZ}..{FREQ_MAX_MHZ}")
+
+
+def parse_bias_readings(text, source="bias readings"):
+    """Tester text 'code det_mV' lines -> {code: det_mV}."""
+    readings = {}
+    for where, (code_s, det_s) in _fields(text, source, 2, "code det_mV"):
+        code = _integer(code_s, "code", where)
+        det = _integer(det_s, "det_mV", where)
+        _check_bias(code, det, where)
+        if code in readings:
+            raise TrimError(f"{where}: duplicate reading of code {code}")
+        readings[code] = det
+    return readings
+
+
+def parse_band_readings(text, source="band readings"):
+    """Tester text 'band vtune_V freq_MHz' lines -> {(band, vtune): freq_MHz}."""
+    readings = {}
+    for where, (band_s, vtune_s, freq_s) in _fields(text, source, 3, "band vtune_V freq_MHz"):
+        band = _integer(band_s, "band", where)
+        vtune = _vtune(vtune_s, where)
+        freq = _integer(freq_s, "freq_MHz", where)
+        _check_band(band, vtune, freq, where)
+        if (band, vtune) in readings:
+            raise TrimError(f"{where}: duplicate reading of band {band} at {vtune} V")
+        readings[(band, vtune)] = freq
+    return readings
+
+
+def _tester_round(value):
+    """Round half up to the tester's integer quantum."""
+    if not math.isfinite(value):
+        raise TrimError(f"reading {value} is not a finite number")
+    return math.floor(value + 0.5)
+
+
+def format_bias_readings(det_mv):
+    """{code: det in mV (float)} -> tester text, quantised to 1 mV."""
+    return "".join(f"{code} {_tester_round(det)}\n" for code, det in det_mv.items())
+
+
+def format_band_readings(freq_mhz):
+    """{(band, vtune): frequency in MHz (float)} -> tester text, quantised to 1 MHz."""
+    return "".join(f"{band} {vtune} {_tester_round(f)}\n" for (band, vtune), f in freq_mhz.items())
+
+
+# ---------------------------------------------------------------- trims
+
+def bias_trim(readings, gain, target_mv):
+    """Bias code from {code: det_mV} readings at 3 or more codes.
+
+    gain is the detector's nominal d(det)/dA, target_mv the amplitude wanted, in
+    the same terms as gain (0.60 V peak differential for the product, or 0.30 V if
+    gain refers to one side's peak). Ties go to the lower code.
+    """
+    if not (math.isfinite(gain) and gain > 0):
+        raise TrimError(f"detector gain {gain} must be a positive number")
+    if not (math.isfinite(target_mv) and target_mv > 0):
+        raise TrimError(f"target amplitude {target_mv} mV must be a positive number")
+    for code, det in readings.items():
+        _check_bias(code, det, f"code {code}")
+    if len(readings) < MIN_BIAS_CODES:
+        raise TrimError(f"bias trim needs readings at {MIN_BIAS_CODES} or more codes, "
+                        f"got {len(readings)} (codes {sorted(readings)})")
+
+    codes = sorted(readings)
+    r = [dac_ratio(c) for c in codes]
+    det = [float(readings[c]) for c in codes]
+    n = len(codes)
+    r_mean = sum(r) / n
+    det_mean = sum(det) / n
+    sxx = sum((x - r_mean) ** 2 for x in r)
+    sxy = sum((x - r_mean) * (y - det_mean) for x, y in zip(r, det))
+    slope = sxy / sxx                      # g * A4, mV
+    intercept = det_mean - slope * r_mean  # -b, mV
+    if slope <= 0:
+        raise TrimError(f"detector reading does not rise with bias code (codes {codes}, "
+                        f"readings {[readings[c] for c in codes]} mV)")
+    residual = math.sqrt(sum((y - slope * x - intercept) ** 2 for x, y in zip(r, det)) / n)
+
+    amplitude = {c: slope * dac_ratio(c) / gain for c in range(len(DAC_UNITS))}
+    code = min(amplitude, key=lambda c: (abs(amplitude[c] - target_mv), c))
+    return BiasTrim(code=code, amplitude_mv=amplitude, residual_mv=residual,
+                    offset_mv=-intercept,
+                    error_pct=100.0 * (amplitude[code] - target_mv) / target_mv)
+
+
+def band_trim(readings, bands=range(N_BANDS)):
+    """Band code from {(band, vtune): freq_MHz}, both vtunes of every band in bands.
+
+    Ties go to the lower band code.
+    """
+    bands = sorted(set(bands))
+    for (band, vtune), freq in readings.items():
+        _check_band(band, vtune, freq, f"band {band} at {vtune} V")
+        if band not in bands:
+            raise TrimError(f"band {band} was read but is not among the bands trimmed {bands}")
+    margins, f_low, f_high = {}, {}, {}
+    for band in bands:
+        missing = [v for v in (VTUNE_LOW_V, VTUNE_HIGH_V) if (band, v) not in readings]
+        if missing:
+            raise TrimError(f"band {band} has no reading at {' or '.join(map(str, missing))} V")
+        pair = (readings[(band, VTUNE_LOW_V)], readings[(band, VTUNE_HIGH_V)])
+        f_low[band], f_high[band] = min(pair), max(pair)
+        margins[band] = min(BAND_F_LOW_MHZ - f_low[band], f_high[band] - BAND_F_HIGH_MHZ)
+    if not margins:
+        raise TrimError("no bands to trim")
+    code = max(margins, key=lambda b: (margins[b], -b))
+    if margins[code] < 0:
+        raise TrimError(f"no band covers {BAND_F_LOW_MHZ:g}..{BAND_F_HIGH_MHZ:g} MHz over "
+                        f"{VTUNE_LOW_V}..{VTUNE_HIGH_V} V: best is band {code}, "
+                        f"{f_low[code]}..{f_high[code]} MHz, margin {margins[code]:g} MHz")
+    return BandTrim(code=code, margin_mhz=margins[code], margins_mhz=margins,
+                    f_low_mhz=f_low, f_high_mhz=f_high)
+
+
+# ---------------------------------------------------------------- CLI
+
+def _read(path):
+    if path == "-":
+        return sys.stdin.read(), "<stdin>"
+    try:
+        with open(path, encoding="utf-8") as f:
+            return f.read(), path
+    except (OSError, UnicodeDecodeError) as e:
+        raise TrimError(f"cannot read {path}: {e}") from e
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m titlo.trim",
+                                     description="Titlo production trim from tester readings.")
+    sub = parser.add_subparsers(dest="step", required=True)
+    bias = sub.add_parser("bias", help="bias code from 'code det_mV' readings")
+    bias.add_argument("file", help="readings file, or - for stdin")
+    bias.add_argument("--gain", type=float, required=True, help="detector nominal gain d(det)/dA")
+    bias.add_argument("--target-mv", type=float, required=True, help="target amplitude, mV")
+    band = sub.add_parser("band", help="band code from 'band vtune_V freq_MHz' readings")
+    band.add_argument("file", help="readings file, or - for stdin")
+    args = parser.parse_args(argv)
+
+    try:
+        text, source = _read(args.file)
+        if args.step == "bias":
+            result = bias_trim(parse_bias_readings(text, source), args.gain, args.target_mv)
+            print(f"code = {result.code}")
+            for c, a in result.amplitude_mv.items():
+                print(f"amp_mv_code{c} = {a:.2f}")
+            print(f"fit_residual_mv = {result.residual_mv:.3f}")
+            print(f"offset_mv = {result.offset_mv:.2f}")
+            print(f"amp_error_pct = {result.error_pct:.2f}")
+        else:
+            result = band_trim(parse_band_readings(text, source))
+            print(f"code = {result.code}")
+            print(f"margin_mhz = {result.margin_mhz:g}")
+    except TrimError as e:
+        print(f"trim failed: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
