@@ -1,7 +1,8 @@
 * Titlo bench fixture: the macro with its sources and loads, shared by the plain decks.
 * The deck sets, before including this file: pen (1: enable rises at ten, 0: held low),
-* ten (enable time), pb3..pb0 (band code bits), pt2..pt0 (bias code bits), pvt (tuning voltage),
-* psr0 and tsr (the supply starts at psr0*vdd and ramps to vdd by tsr).
+* ten (enable time), psr0 and tsr (the supply starts at psr0*vdd and ramps to vdd by tsr); and it
+* drives the code inverters' inputs ib3..ib0, it2..it0 and the tuning source vtun (node vtsrc),
+* static from benches/codes.sp or stepped by a command bench.
 .include spice/titlo_core.sp
 .include spice/titlo_top.sp
 * Supply: the bench source through 0.1 ohm of package and grid.
@@ -15,13 +16,6 @@ ven enin0 0 pwl(0 {vdd} {ten} {vdd} {ten+0.2n} {vdd*(1-pen)})
 venop enin enin0 dc 0
 ren enin eni 1k
 xien eni vss vss vdd vdd en sky130_fd_sc_hd__inv_1
-vib3 ib3 0 {vdd*(1-pb3)}
-vib2 ib2 0 {vdd*(1-pb2)}
-vib1 ib1 0 {vdd*(1-pb1)}
-vib0 ib0 0 {vdd*(1-pb0)}
-vit2 it2 0 {vdd*(1-pt2)}
-vit1 it1 0 {vdd*(1-pt1)}
-vit0 it0 0 {vdd*(1-pt0)}
 xib3 ib3 vss vss vdd vdd b3 sky130_fd_sc_hd__inv_1
 xib2 ib2 vss vss vdd vdd b2 sky130_fd_sc_hd__inv_1
 xib1 ib1 vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
@@ -29,8 +23,7 @@ xib0 ib0 vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
 xit2 it2 vss vss vdd vdd t2 sky130_fd_sc_hd__inv_1
 xit1 it1 vss vss vdd vdd t1 sky130_fd_sc_hd__inv_1
 xit0 it0 vss vss vdd vdd t0 sky130_fd_sc_hd__inv_1
-* Tuning input: a loop-filter-like source, 5 kohm into 5 pF at the pin.
-vtun vtsrc 0 {pvt}
+* Tuning input: a loop-filter-like source (vtun, at node vtsrc) through 5 kohm into 5 pF at the pin.
 rlf vtsrc vtune 5k
 clf vtune 0 5p
 xdut vdd vss vtune en b3 b2 b1 b0 t2 t1 t0 lo_p lo_n det_p det_n titlo_top

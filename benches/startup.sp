@@ -4,6 +4,7 @@ Titlo startup: from enable at bias code 0 (the least tail current), band 8, vtun
 * ct_max_v (highest centre-tap voltage over the run).
 .param psr0=1 tsr=1n pen=1 ten=20n pb3=1 pb2=0 pb1=0 pb0=0 pt2=0 pt1=0 pt0=0 pvt=0.9
 .include benches/fixture.sp
+.include benches/codes.sp
 .control
 * The noise: at the enabled operating point, the tank's noise current density is the differential
 * noise voltage over the tank impedance (1 A AC into the tank), both at 2.44 GHz.

@@ -5,6 +5,7 @@ Titlo top: the whole macro from enable, band 8, bias 4, vtune 0.9 V
 * injected noise's density).
 .param psr0=1 tsr=1n pen=1 ten=20n pb3=1 pb2=0 pb1=0 pb0=0 pt2=1 pt1=0 pt0=0 pvt=0.9
 .include benches/fixture.sp
+.include benches/codes.sp
 .control
 * The noise: at the enabled operating point, the tank's noise current density is the differential
 * noise voltage over the tank impedance (1 A AC into the tank), both at 2.44 GHz.

@@ -175,6 +175,20 @@ def freq_from_crossings(t, v, t0, t1):
     return periods / (c[-1] - c[0])
 
 
+def mean_over(t, v, t0, t1):
+    """Time-weighted (trapezoidal) mean of v over the samples inside [t0, t1]."""
+    t, v = _signal(t, v)
+    _window(t0, t1)
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than 2 samples in [{t0:g}, {t1:g}] s")
+    tw, vw = t[inside], v[inside]
+    span = tw[-1] - tw[0]
+    if span <= 0:
+        raise MeasureError(f"no time span in [{t0:g}, {t1:g}] s")
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / span)
+
+
 def swing_pp(t, v, t0, t1):
     """Mean per-cycle peak-to-peak of v in [t0, t1].
 
@@ -186,11 +200,7 @@ def swing_pp(t, v, t0, t1):
     inside = (t >= t0) & (t <= t1)
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"fewer than 2 samples in [{t0:g}, {t1:g}] s")
-    tw, vw = t[inside], v[inside]
-    span = tw[-1] - tw[0]
-    if span <= 0:
-        raise MeasureError(f"no time span in [{t0:g}, {t1:g}] s")
-    mean = np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / span
+    mean = mean_over(t, v, t0, t1)
     c = rising_crossings(t, v, mean)
     c = c[(c >= t0) & (c <= t1)]
     _, pps = _cycles(t, v, c)

@@ -38,6 +38,13 @@ DAC_UNITS = (10, 11, 12, 13, 14, 15, 16, 17)
 DAC_CODE_TARGET = 4
 MIN_BIAS_CODES = 3
 
+# The detector's nominal gain (reading per volt of single-ended tank amplitude), from the block
+# bench of titlo_det (benches/blocks/det_step.sp) at tt: 0.711 at 27 C, falling 3.7e-4 per kelvin
+# (0.728 at -40 C, 0.695 at 85 C). The tester knows the test temperature, so the trim uses g(T);
+# the offset b is not used at all (it drops out of the fit).
+DETECTOR_GAIN_27C = 0.711
+DETECTOR_GAIN_TC_PER_K = -3.7e-4
+
 N_BANDS = 16
 VTUNE_LOW_V = 0.3
 VTUNE_HIGH_V = 1.5
@@ -60,6 +67,13 @@ class TrimError(ValueError):
 
 def _is_int(x):
     return isinstance(x, numbers.Integral) and not isinstance(x, bool)
+
+
+def detector_gain(temp_c):
+    """The detector's nominal gain g at a test temperature (C)."""
+    if not (isinstance(temp_c, numbers.Real) and math.isfinite(temp_c) and -60 <= temp_c <= 150):
+        raise TrimError(f"test temperature {temp_c!r} C is not usable")
+    return DETECTOR_GAIN_27C * (1 + DETECTOR_GAIN_TC_PER_K * (temp_c - 27))
 
 
 def dac_ratio(code):

@@ -1,0 +1,49 @@
+# Titlo: build the netlists, run the main job, run the tests and the sign-off.
+#   make         netlists, then the whole circuit at tt (frequency, LO swing, supply current)
+#   make test    Python tests, then `signoff run` on every configuration in signoff/
+#   make gen     retype the generated schematics (varactor, bank) from their scripts
+# Both `make` and `make test` first install what is missing (make deps).
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := titlo_pair titlo_feed titlo_tail titlo_var titlo_bank titlo_buf titlo_det
+NETLISTS := $(CELLS:%=build/sch/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all deps netlists main test pytest signoff gen clean
+
+all: deps netlists main
+
+deps:
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet numpy pytest matplotlib
+	@for t in xschem ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@test -n "$(PDK_ROOT)" && test -f "$(XSCHEMRC)" || { echo "PDK_ROOT does not hold sky130A's xschemrc"; exit 1; }
+
+netlists: $(NETLISTS)
+
+# xschem needs $HOME/.xschem; 'set undo_type memory' lets several run at once.
+build/sch/%.spice: cells/%.sch
+	@mkdir -p build/sch $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/sch -N $*.spice $< >build/sch/$*.xschem.log 2>&1 || { cat build/sch/$*.xschem.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+main: netlists
+	signoff sim signoff/titlo.toml top --corner tt
+
+test: deps netlists pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@rc=0; for c in $(SIGNOFF_CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+gen:
+	$(PYTHON) cells/gen/gen_var.py cells/titlo_var.sch
+	$(PYTHON) cells/gen/gen_bank.py cells/titlo_bank.sch
+
+clean:
+	rm -rf build

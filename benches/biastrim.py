@@ -1,0 +1,64 @@
+"""Bench biastrim: the bias trim at band 8, then the stress of runs from enable at the trimmed code.
+
+Run by signoff once per corner and mismatch sample (command bench; the cells come in
+$SIGNOFF_NETLIST). Prints, as "name = number":
+  amp_err_pct        core amplitude at the trimmed bias code (band 8, 0.9 V) against 0.60 V peak
+                     differential, % (rows amp_error_mismatch; the amplitude is measured on the
+                     transistors, in the same transient that the tester's readings came from)
+  bias_code          the code the trim chose
+  amp_code<N>_v      the core's peak differential amplitude at every code (DR-3's table)
+  det_code<N>_mv     the detector readings the trim was given
+  det_err_pct        the detector's amplitude estimate at the trimmed code (after the fit) against
+                     the transistors' amplitude, % (DR-8)
+  det_err_raw_pct    the same with the nominal offset instead of the fit (before; DR-8)
+  amp_err_untrimmed_pct  code 4's amplitude against the target (before trim)
+  vmax_v             only at 1.98 V (the row device_stress): the largest voltage across any two
+                     terminals of any device of the macro, over runs from enable at bands 0, 8, 15
+                     and vtune 0.3, 1.5 V (DR-7)
+Exits non-zero on any failed simulation or measurement.
+"""
+
+import sys
+
+from titlo import bench, stress, tester, trim
+
+DET_OFFSET_NOMINAL_MV = 22.5   # the detector's offset b at tt, 27 C (block bench det_step.sp)
+STRESS_VDD = 1.98              # the supply at which the specification bounds device voltages
+STRESS_RUNS = [(band, vt) for band in (0, 8, 15) for vt in (0.3, 1.5)]
+STRESS_T_STOP = 400e-9
+
+
+def main():
+    ctx = bench.context()
+    sigma, i_n = bench.noise_sigma(ctx)
+    print(f"tank_noise_pa_rthz = {i_n * 1e12:.4g}")
+
+    result, steps = tester.bias_trim(ctx, sigma, band=8)
+    by_code = {s.bias: s for s in steps}
+    for code in sorted(by_code):
+        print(f"amp_code{code}_v = {by_code[code].amp_v:.4f}")
+        print(f"det_code{code}_mv = {round(by_code[code].det_mv)}")
+    code = result.code
+    amp = by_code[code].amp_v
+    print(f"bias_code = {code}")
+    print(f"amp_err_pct = {tester.amp_error_pct(amp):.3f}")
+    print(f"amp_err_untrimmed_pct = {tester.amp_error_pct(by_code[trim.DAC_CODE_TARGET].amp_v):.3f}")
+    est_fit = 2 * result.amplitude_mv[code] / 1000           # single-ended mV -> differential V
+    g = trim.detector_gain(ctx.temp)
+    est_raw = 2 * (by_code[code].det_mv + DET_OFFSET_NOMINAL_MV) / g / 1000
+    print(f"det_err_pct = {abs(est_fit - amp) / amp * 100:.3f}")
+    print(f"det_err_raw_pct = {abs(est_raw - amp) / amp * 100:.3f}")
+
+    if ctx.vdd >= STRESS_VDD - 1e-9:
+        worst = stress.worst_over_runs(ctx, sigma, code, STRESS_RUNS, STRESS_T_STOP)
+        print(f"vmax_v = {worst.volts:.4f}")
+        print(f"stress worst: {worst.where}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (bench.BenchError, trim.TrimError, ValueError) as e:
+        print(f"biastrim failed: {e}", file=sys.stderr)
+        sys.exit(1)

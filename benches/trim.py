@@ -1,0 +1,78 @@
+"""Bench trim: the production trim (bias, then band, then both again at the chosen band), then
+tuning sweeps of the trimmed band and its two neighbours, all on the transistors.
+
+Run by signoff once per corner (command bench; the cells come in $SIGNOFF_NETLIST). The tester's
+readings are stepped inside one transient for each code set (titlo.tester). When the band trim
+moves the band away from 8, the bias is trimmed again at the chosen band and the band trim is
+repeated at that bias (a band move changes the tank's Rp, hence the amplitude: second review of
+the plan, case 3); when a pass changes nothing it is not repeated. Prints, as "name = number":
+  f_low_mhz, f_high_mhz   lowest and highest frequency of the trimmed band over 0.3 to 1.5 V
+  kvco_ratio              largest local KVCO over the smallest, 0.42 to 1.38 V, trimmed band
+  lo_swing_min_mvpp       least LO swing over tuning in the trimmed band and its neighbours
+  lo_swing_var_db         20 log10(max / min) of that LO swing
+  amp_err_pct             core amplitude at the trimmed codes, 0.9 V, against 0.60 V, %
+  idd_ma                  supply current at the trimmed codes, 0.9 V (from the transient)
+  bias_code, band_code, band_margin_mhz, kvco_mean_mhz_v   the codes and figures behind them
+Exits non-zero on any failed simulation, measurement or trim.
+"""
+
+import math
+import sys
+
+from titlo import bench, measure, tester, trim
+
+START_BAND = 8
+
+
+def main():
+    ctx = bench.context()
+    sigma, i_n = bench.noise_sigma(ctx)
+    print(f"tank_noise_pa_rthz = {i_n * 1e12:.4g}")
+
+    bias_result, _ = tester.bias_trim(ctx, sigma, band=START_BAND)
+    bias = bias_result.code
+    band_result, _ = tester.band_trim(ctx, sigma, bias)
+    band = band_result.code
+    passes = 1
+    if band != START_BAND:
+        second, _ = tester.bias_trim(ctx, sigma, band=band)
+        passes = 2
+        if second.code != bias:
+            bias = second.code
+            band_result, _ = tester.band_trim(ctx, sigma, bias)
+            band = band_result.code
+    print(f"bias_code = {bias}")
+    print(f"band_code = {band}")
+    print(f"band_margin_mhz = {band_result.margin_mhz:.1f}")
+    print(f"trim_passes = {passes}")
+
+    bands = [b for b in (band - 1, band, band + 1) if 0 <= b <= 15]
+    steps = tester.tune_steps(ctx, sigma, bands, bias)
+    own = [s for s in steps if s.band == band]
+    f = [s.freq_mhz for s in own]
+    vt = [s.vtune for s in own]
+    print(f"f_low_mhz = {measure.worst_min(f):.1f}")
+    print(f"f_high_mhz = {measure.worst_max(f):.1f}")
+    for s in own:
+        print(f"f_v{round(s.vtune * 100):03d}_mhz = {s.freq_mhz:.1f}")
+    print(f"kvco_ratio = {measure.kvco_ratio(vt, [x * 1e6 for x in f]):.3f}")
+    print(f"kvco_mean_mhz_v = {(f[-1] - f[0]) / (vt[-1] - vt[0]):.1f}")
+    swings = [s.lo_mvpp for s in steps]
+    lo_min, lo_max = measure.worst_min(swings), measure.worst_max(swings)
+    print(f"lo_swing_min_mvpp = {lo_min:.1f}")
+    print(f"lo_swing_var_db = {20 * math.log10(lo_max / lo_min):.3f}")
+    mid = min(own, key=lambda s: abs(s.vtune - 0.9))
+    if abs(mid.vtune - 0.9) > 1e-6:
+        raise bench.BenchError("the tuning sweep has no 0.9 V point")
+    print(f"amp_diff_v = {mid.amp_v:.4f}")
+    print(f"amp_err_pct = {tester.amp_error_pct(mid.amp_v):.3f}")
+    print(f"idd_ma = {mid.idd_ma:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (bench.BenchError, trim.TrimError, ValueError) as e:
+        print(f"trim failed: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,94 @@
+# Titlo: a trimmed 2.4 GHz LC VCO hard macro on SKY130
+
+Titlo is the local oscillator of a low-power 2.4 GHz transceiver: an LC VCO whose band code and
+bias code are set by a production trim, so that 2.400 to 2.4835 GHz lies inside its 0.3 to 1.5 V
+tuning range at every corner, with near-constant KVCO and LO swing. Its technique is
+coupled-inductor feedback: the cross-coupled NMOS pair's gates are driven from a secondary winding
+magnetically coupled to the tank and biased through that winding's centre tap, with no bias
+resistor, so the gate swing is not clipped and no resistor adds noise.
+
+Every block is transistors on the kit (sky130A: nfet_01v8, nfet_01v8_lvt, pfet_01v8,
+res_high_po, cap_mim_m3_1); the transformer is a lumped model (Q 10 a winding at 2.44 GHz,
+k 0.7, turns ratio 1) outside the drawn core. Supply 1.62 to 1.98 V, -40 to 85 C.
+
+```
+ vdd - titlo_feed -+- ct (primary centre tap, 1.9 pF)     en, b3..b0, t2..t0 (kit inverters)
+                   |
+        +----------+----------+ primary 2 + 2 nH           +---------------------------+
+ tank_p |      titlo_xfmr      | tank_n -+- titlo_var (vtune, vb1..vb4: 4 segments)     |
+        |  k 0.7, N = 1        |         +- titlo_bank (b3..b0: 15 MIM units)           |
+  g_n  -+      secondary       +- g_p    +- MIM - titlo_buf -> lo_p, lo_n (mixer load)  |
+        +----------+----------+          +- MIM - titlo_det -> det_p, det_n (tester)    |
+                  vgb (replica, 1.9 pF)                                                 |
+ titlo_pair: M1 d = tank_p, g = g_n; M2 d = tank_n, g = g_p; sources on s               |
+ titlo_tail: Vgs/R reference + start-up, 3-bit tail DAC, vgb replica, vb1..vb4 ladder,  |
+             vbuf, nb, enable  <----------------------------------------------------------+
+```
+
+## Results
+
+Every figure below names the run that made it; all are **schematic** (nothing is drawn yet:
+estimated wire loads, no extraction). "signoff sim, tt" is `signoff sim signoff/titlo.toml BENCH
+--corner tt`; the other corners and the mismatch samples are made by CI's `signoff run`, whose
+table is `build/signoff/titlo/spec/table.md`. What is not met or not built yet stands in
+`signoff/pending`, which CI prints.
+
+| row | limit | figure | run | state |
+|---|---|---|---|---|
+| main_fosc_tt: frequency, band 8, bias 4, 0.9 V | 2400 to 2483.5 MHz | see below | top, signoff sim, tt | met at tt |
+| main_lo_swing: LO swing into the mixer load | >= 400 mVpp | see below | top, signoff sim, tt | met at tt |
+| startup_time (from enable, bias code 0) | <= 1000 ns | see below | startup, signoff sim, tt | met at tt |
+| bias_startup (100 us supply ramp) | >= 5 uA | 11.98 uA | biasup, signoff sim, tt | met at tt |
+| amp_error after bias trim (band 8, 0.9 V) | <= 10% | see below | biastrim, signoff sim, tt at 1.98 V | met at tt |
+| device_stress (at 1.98 V, from enable) | <= 2.0 V | see below | biastrim, signoff sim, tt at 1.98 V | see below |
+| after-trim rows (tuning edges, KVCO ratio, LO swing, amp_error, supply current) | specification | see below | trim, signoff sim, tt | see below |
+| model_frequency, phase_noise (stretch) | 0.5%, -110 dBc/Hz | not built | model | pending |
+| logic rows | 0 failures, slack >= 0 | not built | logic_sim, logic_flow | pending |
+
+## Deviations from the specification's block list
+
+- **Varactor mode.** The specification names inversion-mode pfet_01v8 varactors. The cell is that
+  structure (pfet_01v8, sources, drains and n-wells at vtune, gates MIM-coupled to the tank and
+  biased through kit poly from vb1..vb4), but inversion needs gate biases below vss (|Vtp| is
+  about 0.9 to 1.0 V; second review of the plan, case 1, confirmed in the block bench), and with
+  every bias at or above vss the C-V is not monotonic over the KVCO window. Its gates are therefore
+  biased above the well, so the segments work in accumulation, KVCO is positive, and the KVCO
+  ratio is in reach (block bench 1.4 to 1.6). This needs the specification owner's agreement; it
+  is written in docs/failures.md (note 7) and doc/design_review.rst.
+- **Reference.** The Vgs/R reference uses a level-shifted diode for its pfet mirror (pfet |Vtp|
+  is 1.1 to 1.3 V, and the plain stack does not fit 1.62 V).
+
+## Tools this project needs
+
+- **signoff** (on PATH): the project's sign-off. It runs the benches at the corners and samples,
+  and holds each figure to the specification's locked limits. Its last line is the verdict; only
+  **SIGNOFF PASS** is signed off (SIGNOFF OPEN means every failure is on the pending list).
+- ngspice 45, xschem and the sky130A kit under `$PDK_ROOT`; Python 3 with numpy, pytest,
+  matplotlib (installed by `make` / `.ci/run` when missing).
+
+## Use
+
+```
+make          # netlists (xschem, into build/sch), then the whole circuit at tt
+make test     # the test command: Python tests, then `signoff run` on every configuration
+make gen      # retype the generated schematics (varactor, bank) from cells/gen/
+```
+
+CI (`.ci/run`) installs what it uses, runs `make test`, prints `signoff/pending` and fails on
+SIGNOFF FAIL or ERROR.
+
+## Layout of the sources
+
+| path | what |
+|---|---|
+| cells/*.sch | leaf cells, xschem (titlo_pair, _feed, _tail, _buf, _det hand-written; titlo_var and titlo_bank typed out by cells/gen/gen_var.py and gen_bank.py, and say so) |
+| spice/titlo_xfmr.sp | the lumped transformer (hand-written) |
+| spice/titlo_core.sp, titlo_top.sp | the levels above the leaves (hand-written, with estimated wire loads) |
+| benches/top.sp, startup.sp, biasup.sp | plain decks; benches/fixture.sp and codes.sp hold the shared sources and loads |
+| benches/biastrim.py, trim.py | command benches: the production trim stepped inside one transient, stress, tuning sweeps |
+| benches/blocks/ | block benches of the varactor, bank, buffer and detector (characterisation for the model) |
+| titlo/trim.py | the production-trim procedure (bias, then band) on tester readings |
+| titlo/measure.py, bench.py, tester.py, stress.py | measurements and the command benches' plumbing |
+| tests/ | pytest; cases the project writes in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | titlo.toml (cells, benches, faults), titlo.limits.toml (equal copy of the locked limits), pending |
+| docs/review.md, docs/failures.md, doc/design_review.rst | review table, design failures, second-review cases |

@@ -1,0 +1,102 @@
+# Titlo: design failures met, with cause and fix
+
+Each entry was met in a simulation of this project (scratch runs of a block or of the whole
+circuit, hand-run ngspice with the kit's corner models, or `signoff sim`) or in a test.
+
+## Core, tail and feed
+
+1. **The plain Vgs/R reference did not fit 1.62 V.** First cut: pfet diode over MR2 over the
+   sensed Vgs. pfet_01v8 |Vtp| is 1.1 to 1.3 V at L >= 0.5 um (1.26 V at 10 uA, W 4, L 1, tt;
+   1.35 V at ss_cold), so the stack needed about 1.9 V; at tt the reference sat with x at 0.45 V
+   and its start-up device stuck on. Fix: a level-shifted diode (MZ holds the mirror gate one Vgs
+   below MR2's drain). Scratch run of the reference alone: 11.5 / 13.5 / 16.9 uA at ss_cold / tt /
+   ff_hot, start-up released.
+2. **Start-up device too strong.** With MS1 at W 0.42, L 1 it sank more than the reference's own
+   current and held the loop away from its operating point (x 0.45 V, w stuck high). Fix: MS1 at
+   L 4, MSD at W 4, MSW at L 20.
+3. **Tail current far above the amplitude target.** The first DAC unit (160 uA, 2.2 mA at code 4)
+   gave 1.16 V peak differential (with tank stand-ins) and 0.92 V with the real cells: the tail
+   node's capacitance lets the pair draw current in pulses, so the fundamental exceeds (2/pi) I.
+   Fix: unit 105 uA (two pfet units into the tail diode): 0.598 V at code 4, tt (top bench).
+4. **Slow vgb and vbuf moved the frequency for 300 ns after enable.** One 13 uA pfet unit charged
+   1.9 pF on vgb; 82 kohm with 0.8 pF on vbuf. Frequency drifted 2604 to 2691 MHz between 150 and
+   400 ns (scratch run with tank stand-ins). Fix: three units (40 uA) into each replica, resistors
+   scaled down.
+5. **ct rose 0.1 V above vdd while enable ramped the bias nodes** (1.894 V at 1.8 V supply,
+   startup bench at tt). The lvt follower only sources; the buffer and detector coupling caps and
+   the pair's Cgd pushed charge onto ct before the tail conducted (DR-7). At 1.98 V this would put
+   2.08 V on the pair's drain junctions. Fix: a 10 uA poly bleed from ct to vss in titlo_feed;
+   ct then peaks at 1.45 V at tt.
+6. **The varactor ladder took 500 ns to settle.** 7.5 uA slewed about 1 pF of varactor gates on
+   each tap, and the first ladder taps sat 0.25 V high (the sink carried 7.5 uA, not 10). Fix:
+   a 41 uA sink (four nb units), resistors re-sized from the operating point: taps within 50 mV of
+   their targets (0.62 / 1.06 / 1.45 / 1.63 V at tt).
+7. **Inversion-mode varactor biases would need to be below vss** (second review of the plan,
+   case 1, confirmed: |Vtp| 0.89 V at tt and 1.01 V at ss_cold as the large-signal C midpoint; the
+   low segments need about -0.3 to -0.42 V). With every bias at or above vss the C-V is not even
+   monotonic over 0.42 to 1.38 V (var_cv at tt). Fix: the same cell (pfet_01v8, sources, drains and
+   wells at vtune, gates MIM-coupled and poly-biased) biased with its gates above the well, so the
+   segments work in accumulation: ratio 1.36 / 1.59 / 1.38 at tt / ss_cold / ff_hot in the block
+   bench, KVCO positive. This departs from the specification's word "inversion-mode"; see the
+   README.
+8. **vbuf too low for DR-1.** The first vbuf (I * R, about 1.08 V) is DR-1's failing case.
+   Fix: vbuf = 0.79 V + Vgs of an nfet_01v8_lvt slice of the buffer's follower, 1.42 V at tt
+   (top bench).
+
+## Buffer and detector (block benches in benches/blocks)
+
+9. **Buffer sink ratio off by 17%:** 10 um fingers mirrored from a 1 um unit gave 1.29 mA for
+   1.1 mA (narrow-width effect). Fix: 1 um fingers, nf = W.
+10. **Buffer enable stalled at ss_cold:** a transmission gate on the sink gates was nearly off by
+    body effect (nb 0.88 V at 1.62 V), 362 mVpp 50 ns after enable. Fix: the switch moved into the
+    sink's drain, gate on en.
+11. **The buffer's local inverter overshot to 2.04 V at ff_hot** (gate-drain coupling into a
+    light node). Fix: inverter removed with fix 10.
+12. **A wide standard switch cost swing** (513 to 430 mVpp) and lifted en to 2.002 V. Fix: lvt
+    W 8 switch and a 10 kohm / 53 fF filter on en (en peaks at 1.990 V).
+13. Bench slips in the detector decks: a settling measure on the last threshold crossing failed
+    when approached from the other side (now: last time the error exceeded 1 mV); the en-low
+    current read 13.7 uA because the tank swung while en was low (the tank now starts at the edge).
+
+## Varactor and bank (block benches)
+
+14. **C fit sign error** in the first C-V deck (C = -69 fF). Fix: corrected, checked against a
+    series RC of known C and Q (99.0 fF, Q 10.00).
+15. **Bias resistor loading the varactor gate:** 21 kohm with a large MIM gave branch Q 22. Fix:
+    MIM about the segment's largest C, R for a 20 ns time constant (29 kohm).
+16. **One multi-finger varactor instance had Q 12:** the model's 50 ohm body network is per
+    instance. Fix: repeated W 8 nf 2 instances.
+17. **An equal-step inversion ladder would overstress the oxide** (2.4 V at vtune 1.5 V). Led to
+    fix 7.
+18. **Low-threshold narrow pfets for the bottom segments** reached ratio 2.8 at tt but failed at
+    ss_cold (threshold spread twice as wide). Rejected.
+19. **Bank switch W 8 gave Q 28** (Ron * W about 900 ohm um at L 0.15). Fix: W 16 as two reversed
+    nf 2 devices.
+20. **Bank off-state bias resistor of 100 kohm gave unit Q about 8.** Fix: 200 kohm.
+21. Deck bug: a vector made after `op` vanished with `destroy all`, so the logic levels were
+    never set. Fix: made in the const plot first.
+
+## Benches and ngspice
+
+22. **"Timestep too small" at the enable edge** once the trrandom noise was in: its 10 ps
+    breakpoints fell on the PWL edge at 20 ns. Fix: the noise steps start 3.7 ps off the grid.
+    With 10 ps steps the top bench took 5.4 minutes; 50 ps steps (flat to 0.5 dB at 2.44 GHz,
+    sized for their own step) took 2 to 3 minutes.
+23. **ngspice plot names moved** (noise1, ac1 not found after two operating points): vectors are
+    now read right after each analysis and carried in `set` variables.
+24. **The supply ramp of biasup did not finish:** with the windings in, ngspice's core oscillated
+    from numerical asymmetry during the ramp and 3 us had not finished in 10 minutes. Fix: biasup
+    replaces the windings by their DC path (the reference's start-up is a DC matter); 6 s.
+25. **A command bench could not import the project's Python package** (signoff starts it in the
+    project's root without it on the path). Fix: the command sets PYTHONPATH=.
+26. **A wrdata column check expected the scale's name** among the vector names; ngspice writes
+    only the vectors' names. Fix: the check reads the last four names.
+
+## Tests
+
+27. A t90 test could not tell 90% of the mean from 90% of the maximum (flat final window). Fix:
+    a final window with a 5% ripple.
+28. A duplicate-reading test expected the error on the wrong line. Fix: the duplicate is appended
+    and that line is checked.
+29. An unequal-cycles swing test had a wrong expected value for the cycle holding the step. Fix:
+    the step is placed on a crossing.
