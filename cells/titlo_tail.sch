@@ -110,7 +110,9 @@ C {devices/lab_pin.sym} 1520 330 0 1 {name=l61 lab=y}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l62 lab=vdd}
 T {Enable: MPE lifts zg to vdd (every pfet source off), MNE holds y low. Start-up: while x is low,
 MSD is off and the weak MSW (W 0.42, L 20, under 1 uA) lifts w, so MS1 (W 0.42, L 4) pulls zg down
-and current flows; once x is up, MSD (W 4, L 0.5) holds w near vss and MS1 is off.} 0 660 0 0 0.2 0.2 {}
+and current flows; once x is up, MSD (W 4, L 0.5) holds w near vss and MS1 is off. MSW's gate sits
+on vss for good: driven from enb, its 8 um2 of gate coupled the enable step into w and took w 0.58 V
+below vss at 1.98 V (2.56 V across MSW, biastrim stress run). MSN holds w low while disabled.} 0 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MPE W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 570 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l64 lab=en}
@@ -123,7 +125,7 @@ C {devices/lab_pin.sym} 320 630 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l70 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MSW W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 570 0 1 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l72 lab=enb}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l72 lab=vss}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l73 lab=w}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l74 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MSD W=4 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
