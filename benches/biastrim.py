@@ -18,7 +18,6 @@ $SIGNOFF_NETLIST). Prints, as "name = number":
 Exits non-zero on any failed simulation or measurement.
 """
 
-import sys
 
 from titlo import bench, stress, tester, trim
 
@@ -57,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, trim.TrimError, ValueError) as e:
-        print(f"biastrim failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench.entry(main, "biastrim")

@@ -13,11 +13,12 @@ the plan, case 3); when a pass changes nothing it is not repeated. Prints, as "n
   amp_err_pct             core amplitude at the trimmed codes, 0.9 V, against 0.60 V, %
   idd_ma                  supply current at the trimmed codes, 0.9 V (from the transient)
   bias_code, band_code, band_margin_mhz, kvco_mean_mhz_v   the codes and figures behind them
+  band_trim_refused       1 when the production trim refuses the part (no band covers the band);
+                          the rows are then measured at the best band and show the miss
 Exits non-zero on any failed simulation, measurement or trim.
 """
 
 import math
-import sys
 
 from titlo import bench, measure, tester, trim
 
@@ -31,7 +32,7 @@ def main():
 
     bias_result, _ = tester.bias_trim(ctx, sigma, band=START_BAND)
     bias = bias_result.code
-    band_result, _ = tester.band_trim(ctx, sigma, bias)
+    band_result, _, refusal = tester.band_trim(ctx, sigma, bias)
     band = band_result.code
     passes = 1
     if band != START_BAND:
@@ -39,12 +40,17 @@ def main():
         passes = 2
         if second.code != bias:
             bias = second.code
-            band_result, _ = tester.band_trim(ctx, sigma, bias)
+            band_result, _, refusal = tester.band_trim(ctx, sigma, bias)
             band = band_result.code
     print(f"bias_code = {bias}")
     print(f"band_code = {band}")
     print(f"band_margin_mhz = {band_result.margin_mhz:.1f}")
     print(f"trim_passes = {passes}")
+    # A part that no band covers is refused by the production trim; the rows below are then
+    # measured at its best band, so they show by how much it misses (they do not pass for it).
+    print(f"band_trim_refused = {0 if refusal is None else 1}")
+    if refusal is not None:
+        print(f"band trim refused the part: {refusal}")
 
     bands = [b for b in (band - 1, band, band + 1) if 0 <= b <= 15]
     steps = tester.tune_steps(ctx, sigma, bands, bias)
@@ -71,8 +77,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, trim.TrimError, ValueError) as e:
-        print(f"trim failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench.entry(main, "trim")

@@ -302,3 +302,17 @@ def test_cli_failure_exits_1_with_error(tmp_path):
     assert out.returncode == 1 and "no band covers" in out.stderr
     out = run_cli("band", str(tmp_path / "absent.txt"))
     assert out.returncode == 1 and "cannot read" in out.stderr
+
+
+def test_band_margins_returns_the_best_band_that_band_trim_refuses():
+    from titlo import trim
+    # every band 2410..2470 MHz: margin min(2400 - 2410, 2470 - 2483.5) = -13.5 MHz for all but
+    # band 5, which spans 2405..2480 (margin -5): band_margins names band 5, band_trim refuses.
+    readings = {}
+    for band in range(16):
+        lo, hi = (2405, 2480) if band == 5 else (2410, 2470)
+        readings[(band, 0.3)], readings[(band, 1.5)] = hi, lo
+    best = trim.band_margins(readings)
+    assert best.code == 5 and best.margin_mhz == -5
+    with pytest.raises(trim.TrimError, match="band 5"):
+        trim.band_trim(readings)

@@ -13,6 +13,7 @@ import concurrent.futures
 import math
 import os
 import subprocess
+import sys
 from dataclasses import dataclass
 
 from titlo import measure
@@ -54,10 +55,12 @@ def context():
         if not os.path.isfile(env[k]):
             raise BenchError(f"{k} names no file: {env[k]}")
     os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
-    return Context(root=os.getcwd(), header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                   folder=env["SIGNOFF_DIR"], corner=env["SIGNOFF_CORNER"],
-                   vdd=float(env["SIGNOFF_VDD"]), temp=float(env["SIGNOFF_TEMP"]),
-                   seed=env.get("SIGNOFF_SEED", ""))
+    ctx = Context(root=os.getcwd(), header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                  folder=env["SIGNOFF_DIR"], corner=env["SIGNOFF_CORNER"],
+                  vdd=float(env["SIGNOFF_VDD"]), temp=float(env["SIGNOFF_TEMP"]),
+                  seed=env.get("SIGNOFF_SEED", ""))
+    _spiceinit(ctx)
+    return ctx
 
 
 def pwl(points):
@@ -101,17 +104,21 @@ def deck(ctx, title, sources, control, enable=True):
              f".include {ctx.header}",
              f".include {ctx.netlist}",
              f".param psr0=1 tsr=1n pen={1 if enable else 0} ten={T_ENABLE:.6g}",
-             ".include benches/fixture.sp"]
+             f".include {os.path.join(ctx.root, 'benches', 'fixture.sp')}"]
     lines += sources
     lines += [".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def _spiceinit(ctx):
+    """The run folder's .spiceinit, written once and atomically: two ngspice runs start at once in
+    one folder, and one that read a half-written file lost its source path."""
     path = os.path.join(ctx.folder, ".spiceinit")
-    with open(path, "w", encoding="utf-8") as f:
+    tmp = path + ".tmp"
+    with open(tmp, "w", encoding="utf-8") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
                 f"setcs sourcepath = ( $sourcepath '{ctx.root}' )\n")
+    os.replace(tmp, path)
 
 
 _FATAL = ("error", "aborted", "timestep too small", "singular matrix", "no such vector")
@@ -119,7 +126,6 @@ _FATAL = ("error", "aborted", "timestep too small", "singular matrix", "no such 
 
 def run(ctx, name, text):
     """Run one deck in the bench's folder; return its log. Any ngspice error fails the bench."""
-    _spiceinit(ctx)
     deck_path = os.path.join(ctx.folder, name + ".sp")
     log_path = os.path.join(ctx.folder, name + ".log")
     with open(deck_path, "w", encoding="utf-8") as f:
@@ -232,3 +238,13 @@ def measure_steps(path, schedule, t_stop, window):
                           lo_mvpp=1e3 * measure.swing_pp(t, dlo, a, b),
                           idd_ma=1e3 * float(measure.mean_over(t, isup, a, b))))
     return steps
+
+
+def entry(main, name, errors=(ValueError,)):
+    """Run a command bench's main(); any bench, measurement or trim error exits 1 with its message
+    (BenchError, MeasureError and TrimError are ValueError or RuntimeError)."""
+    try:
+        sys.exit(main())
+    except (BenchError,) + tuple(errors) as e:
+        print(f"{name} failed: {e}", file=sys.stderr)
+        sys.exit(1)

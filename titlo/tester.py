@@ -85,12 +85,20 @@ def bias_trim(ctx, sigma, band):
 
 
 def band_trim(ctx, sigma, bias):
-    """Count the frequency of every band at 0.3 and 1.5 V and trim; returns (result, steps)."""
+    """Count the frequency of every band at 0.3 and 1.5 V and trim.
+
+    Returns (result, steps, refusal): refusal is None when the production trim accepts the part,
+    else its error (no band covers); result is then the best band all the same, so that a bench can
+    report by how much the part misses."""
     steps = band_steps(ctx, sigma, bias)
     text = trim.format_band_readings({(s.band, s.vtune): s.freq_mhz for s in steps})
     with open(os.path.join(ctx.folder, f"band_readings_t{bias}.txt"), "w", encoding="utf-8") as f:
         f.write(text)
-    return trim.band_trim(trim.parse_band_readings(text)), steps
+    readings = trim.parse_band_readings(text)
+    try:
+        return trim.band_trim(readings), steps, None
+    except trim.TrimError as e:
+        return trim.band_margins(readings), steps, str(e)
 
 
 def amp_error_pct(amp_v, target_v=2 * TARGET_SE_MV / 1000):

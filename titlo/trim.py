@@ -235,8 +235,21 @@ def bias_trim(readings, gain, target_mv):
 def band_trim(readings, bands=range(N_BANDS)):
     """Band code from {(band, vtune): freq_MHz}, both vtunes of every band in bands.
 
-    Ties go to the lower band code.
+    Ties go to the lower band code. A best margin below zero fails: no band covers.
     """
+    result = band_margins(readings, bands)
+    if result.margin_mhz < 0:
+        code = result.code
+        raise TrimError(f"no band covers {BAND_F_LOW_MHZ:g}..{BAND_F_HIGH_MHZ:g} MHz over "
+                        f"{VTUNE_LOW_V}..{VTUNE_HIGH_V} V: best is band {code}, "
+                        f"{result.f_low_mhz[code]}..{result.f_high_mhz[code]} MHz, "
+                        f"margin {result.margin_mhz:g} MHz")
+    return result
+
+
+def band_margins(readings, bands=range(N_BANDS)):
+    """Every band's margin and the best band, as band_trim, but a best margin below zero is
+    returned rather than refused (for a bench that reports how far a part misses)."""
     bands = sorted(set(bands))
     for (band, vtune), freq in readings.items():
         _check_band(band, vtune, freq, f"band {band} at {vtune} V")
@@ -253,10 +266,6 @@ def band_trim(readings, bands=range(N_BANDS)):
     if not margins:
         raise TrimError("no bands to trim")
     code = max(margins, key=lambda b: (margins[b], -b))
-    if margins[code] < 0:
-        raise TrimError(f"no band covers {BAND_F_LOW_MHZ:g}..{BAND_F_HIGH_MHZ:g} MHz over "
-                        f"{VTUNE_LOW_V}..{VTUNE_HIGH_V} V: best is band {code}, "
-                        f"{f_low[code]}..{f_high[code]} MHz, margin {margins[code]:g} MHz")
     return BandTrim(code=code, margin_mhz=margins[code], margins_mhz=margins,
                     f_low_mhz=f_low, f_high_mhz=f_high)
 
