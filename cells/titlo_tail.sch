@@ -118,11 +118,28 @@ C {devices/lab_pin.sym} 120 570 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l64 lab=en}
 C {devices/lab_pin.sym} 120 630 0 1 {name=l65 lab=zg}
 C {devices/lab_pin.sym} 120 600 0 1 {name=l66 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNE W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNE W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l67 lab=y}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l68 lab=enb}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l70 lab=vss}
+T {CY: 5 x 5 um MIM (about 50 fF) on y, MR1's drain. y is a light node (about 10 fF); the enable
+edge, through MNE's gate-drain capacitance, took it 80 mV below vss, which put 2.06 V across MP1 at
+1.98 V (biastrim stress runs at tt and ss_cold). MNE is minimum width for the same reason.} 0 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 600 0 0 {name=CY W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 570 0 1 {name=l201 lab=y}
+C {devices/lab_pin.sym} 1300 630 0 1 {name=l202 lab=vss}
+T {MPZ (minimum pfet, gate en) holds z at vdd while disabled, and CZ (5 x 5 um MIM, 50 fF) steadies
+it: z floated while disabled and the enable edge took it below vss, 2.07 V across MP2 at ff_hot and
+1.98 V (biastrim stress run). Once enabled MPZ is off and MR2 sets z.} 0 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPZ W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l204 lab=en}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l205 lab=z}
+C {devices/lab_pin.sym} 1520 600 0 1 {name=l206 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 600 0 0 {name=CZ W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 570 0 1 {name=l207 lab=z}
+C {devices/lab_pin.sym} 1700 630 0 1 {name=l208 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MSW W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 570 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l72 lab=vss}
