@@ -83,7 +83,9 @@ C {devices/lab_pin.sym} 500 330 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l43 lab=vss}
 T {Level-shifted diode. MP2 (unit pfet W 8, L 0.5: L for mirror accuracy, 3% over the Vds range
 used) carries the RR current; MZ (W 2, L 0.5) holds zg one Vgs below z, so MR2 keeps about 0.3 V of
-Vds at ss_cold. RZ (0.35 x 100 um, about 110 kohm) is MZ's load: 4 to 9 uA; MRZ opens it when disabled.} 0 460 0 0 0.2 0.2 {}
+Vds at ss_cold. RZ (0.35 x 100 um, about 110 kohm) is MZ's load: 4 to 9 uA; MRZ opens it when disabled.
+MRZ sits above RZ, so their middle rests at vss while disabled: below RZ it rested at vdd and the
+enable edge lifted it 2.05 V above vss at 1.98 V (biastrim stress runs).} 0 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=MP2 W=8 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l45 lab=zg}
@@ -95,13 +97,13 @@ C {devices/lab_pin.sym} 880 300 0 0 {name=l49 lab=z}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l50 lab=zg}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l51 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 300 0 0 {name=RZ L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1100 270 0 1 {name=l52 lab=zg}
-C {devices/lab_pin.sym} 1100 330 0 1 {name=l53 lab=rzb}
+C {devices/lab_pin.sym} 1100 270 0 1 {name=l52 lab=rzb}
+C {devices/lab_pin.sym} 1100 330 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l54 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MRZ W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 270 0 1 {name=l55 lab=rzb}
+C {devices/lab_pin.sym} 1320 270 0 1 {name=l55 lab=zg}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l56 lab=en}
-C {devices/lab_pin.sym} 1320 330 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 1320 330 0 1 {name=l57 lab=rzb}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l58 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MP1 W=8 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l59 lab=vdd}

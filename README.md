@@ -33,17 +33,23 @@ estimated wire loads, no extraction). "signoff sim, tt" is `signoff sim signoff/
 table is `build/signoff/titlo/spec/table.md`. What is not met or not built yet stands in
 `signoff/pending`, which CI prints.
 
-| row | limit | figure | run | state |
+| row | limit | figure (worst over the runs) | run | state |
 |---|---|---|---|---|
-| main_fosc_tt: frequency, band 8, bias 4, 0.9 V | 2400 to 2483.5 MHz | see below | top, signoff sim, tt | met at tt |
-| main_lo_swing: LO swing into the mixer load | >= 400 mVpp | see below | top, signoff sim, tt | met at tt |
-| startup_time (from enable, bias code 0) | <= 1000 ns | see below | startup, signoff sim, tt | met at tt |
-| bias_startup (100 us supply ramp) | >= 5 uA | 11.98 uA | biasup, signoff sim, tt | met at tt |
-| amp_error after bias trim (band 8, 0.9 V) | <= 10% | see below | biastrim, signoff sim, tt at 1.98 V | met at tt |
-| device_stress (at 1.98 V, from enable) | <= 2.0 V | see below | biastrim, signoff sim, tt at 1.98 V | see below |
-| after-trim rows (tuning edges, KVCO ratio, LO swing, amp_error, supply current) | specification | see below | trim, signoff sim, tt | see below |
+| main_fosc_tt: frequency, band 8, bias 4, 0.9 V | 2400 to 2483.5 MHz | 2444.79 MHz at tt | top, CI signoff run | met |
+| main_lo_swing: LO swing into the mixer load, mid codes | >= 400 mVpp | 511.9 mVpp at ss_cold (511.9 to 659.9) | top, CI signoff run | met |
+| startup_time: from enable at bias code 0 | <= 1000 ns | 191.8 ns at ss_cold (77.4 to 191.8) | startup, CI signoff run | met |
+| bias_startup: 100 us supply ramp | >= 5 uA | 10.65 uA at ss_cold (10.65 to 12.94) | biasup, CI signoff run | met |
+| amp_error_mismatch: after bias trim, 12 samples | <= 10% | 8.51% (0.43 to 8.51) | biastrim, CI signoff run, tt | met |
+| device_stress: at 1.98 V, from enable | <= 2.0 V | STRESS_FIG | biastrim | STRESS_STATE |
+| after-trim rows | specification | TRIM_FIG | trim | TRIM_STATE |
 | model_frequency, phase_noise (stretch) | 0.5%, -110 dBc/Hz | not built | model | pending |
 | logic rows | 0 failures, slack >= 0 | not built | logic_sim, logic_flow | pending |
+
+"CI signoff run" is the `signoff run` of one `.ci/run` on a clean clone (the run whose other
+results led to the fixes in docs/failures.md, notes 30 to 32); its table is
+`build/signoff/titlo/spec/table.md`. The planted fault (the secondary's ends swapped) was caught
+by the same run. The amplitude of the core at every bias code, the detector's error before and
+after the fit, and the trimmed codes are printed by biastrim and trim beside their rows.
 
 ## Deviations from the specification's block list
 

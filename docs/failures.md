@@ -100,3 +100,17 @@ circuit, hand-run ngspice with the kit's corner models, or `signoff sim`) or in 
     and that line is checked.
 29. An unequal-cycles swing test had a wrong expected value for the cycle holding the step. Fix:
     the step is placed on a crossing.
+
+## Found by the first whole CI run (signoff run on a clean clone)
+
+30. **The trim bench failed at tt: "Could not find include file benches/fixture.sp".** Two
+    ngspice runs of one bench start at once in one folder, and each rewrote the folder's
+    .spiceinit; one read it half-written and lost its source path. Fix: .spiceinit is written once
+    per run folder, atomically, and the fixture is included by its absolute path.
+31. **device_stress 2.06 to 2.07 V at 1.98 V** (tt, ss_cold, ff_hot): at enable the reference's
+    node y dipped about 80 mV below vss (the enb edge through MNE's gate-drain capacitance onto
+    about 10 fF), putting 2.06 V across MP1; and z, which floated while disabled, dipped below vss,
+    2.07 V across MP2 at ff_hot. Fix: MNE at minimum width, 50 fF MIM on y and on z, and a minimum
+    pfet (gate en) holding z at vdd while disabled.
+32. **The trim bench at ss_cold ran past its 40 minute limit** with sixteen other runs sharing the
+    eight cores. Fix: the command benches may take 110 minutes.
