@@ -64,6 +64,12 @@ C {devices/lab_pin.sym} 720 120 0 1 {name=l29 lab=tb2}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l30 lab=t2}
 C {devices/lab_pin.sym} 720 180 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l32 lab=vss}
+T {CENB: 5 x 5 um MIM (about 50 fF) on enb. The inverter's gate-drain capacitance kicked enb
+above vdd when en rose (2.02 V from enb to vss at 1.98 V, ss_cold, biastrim stress run); the load
+cuts the kick about fourfold and costs well under a nanosecond of edge.} 900 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 150 0 0 {name=CENB W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 120 0 1 {name=l209 lab=enb}
+C {devices/lab_pin.sym} 1000 180 0 1 {name=l210 lab=vss}
 T {Reference core. MR1 (W 4, L 1: long for output resistance) senses its own Vgs across RR; MR2
 (W 4, L 1) follows y and feeds RR. RR: res_high_po 0.35 x 60 um, about 65 kohm, so I_ref is about
 13 uA at Vgs 0.7 V (the poly corner moves R, and Vgs falls as R's current rises, so the current moves less).} 0 360 0 0 0.2 0.2 {}
