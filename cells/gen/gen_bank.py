@@ -7,6 +7,7 @@ import sys
 CU = 4.8        # MIM side (um): ~49 fF on, ~12 fF off (in series with the x node), step ~37 fF
 WSW = 8         # switch: two reversed nf=2 W=8 nfets in parallel = 16 um, symmetric x_p / x_n
 WPD = 2         # pull-downs to vss, one a side
+CBIT = 10       # bit-line decoupling MIM side (um), ~0.2 pF
 RBL = 200       # off-state bias resistors (um at w=0.35), ~200 kOhm a side
 NMOS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
         'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
@@ -52,6 +53,11 @@ for bit in range(4):
     mos('nfet_01v8', bx + 150, by + 100, 'xb%d' % bit, b, 'vss', 'vss', 0.42, 0.15, 1)
     text('bit %d bias: minimum inverter; nfet pull-up from ct (passes ct up to vdd - Vt;\n'
          'no DC load, only the 200 kOhm R), minimum pull-down' % bit, bx - 20, by + 150)
+    cap(bx + 300, by, b, 'vss', CBIT)
+    text('bit %d: 10 x 10 um MIM (about 0.2 pF) from the bit line to vss: with the switches off, the\n'
+         'tank swing on their nodes reached the gates and rippled b3 40 mV below vss against a kit\n'
+         'inverter driver (2.02 V, gate to source of this inverter, biastrim stress runs at 1.98 V)' % bit,
+         bx + 250, by + 50)
     for k in range(2 ** bit):
         unit += 1
         x0, y0 = 1400 * (k % 4), 900 + 700 * (unit - 1 - (k % 4)) // 1
