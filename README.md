@@ -40,14 +40,22 @@ table is `build/signoff/titlo/spec/table.md`. What is not met or not built yet s
 | startup_time: from enable at bias code 0 | <= 1000 ns | 191.8 ns at ss_cold (77.4 to 191.8) | startup, CI signoff run | met |
 | bias_startup: 100 us supply ramp | >= 5 uA | 10.65 uA at ss_cold (10.65 to 12.94) | biasup, CI signoff run | met |
 | amp_error_mismatch: after bias trim, 12 samples | <= 10% | 8.51% (0.43 to 8.51) | biastrim, CI signoff run, tt | met |
-| device_stress: at 1.98 V, from enable | <= 2.0 V | STRESS_FIG | biastrim | STRESS_STATE |
-| after-trim rows | specification | TRIM_FIG | trim | TRIM_STATE |
+| device_stress: at 1.98 V, from enable | <= 2.0 V | 2.011 V at tt (2.010 at ss_cold and ff_hot): a bank switch, gate at vdd, node 30 mV below vss | biastrim, signoff sim at each corner, 1.98 V, this circuit | missed, pending |
+| tune_low_edge: lowest frequency, trimmed band | <= 2400 MHz | 2383.5 (tt), 2358.6 (ss_cold), **2408.3 (ff_hot)** | trim, signoff sim at each corner | missed at ff_hot, pending |
+| tune_high_edge: highest frequency, trimmed band | >= 2483.5 MHz | 2505.4 (tt), 2503.7 (ss_cold), 2493.7 (ff_hot) | trim, signoff sim at each corner | met |
+| kvco_ratio, 0.42 to 1.38 V | <= 3 | 1.35 (tt), 1.40 (ss_cold), 1.47 (ff_hot) | trim, signoff sim at each corner | met |
+| lo_swing_min, trimmed band and neighbours | >= 400 mVpp | 544.2 (tt), 550.4 (ss_cold), 619.5 (ff_hot) | trim, signoff sim at each corner | met |
+| lo_swing_flatness | <= 3 dB | 0.06 (tt), 0.06 (ss_cold), 0.18 (ff_hot) | trim, signoff sim at each corner | met |
+| amp_error at the trimmed codes | <= 10% | 5.14 (tt), 1.35 (ss_cold), 0.87 (ff_hot) | trim, signoff sim at each corner | met |
+| supply_current, trimmed codes, tt | <= 8 mA | 2.106 mA | trim, signoff sim, tt | met |
 | model_frequency, phase_noise (stretch) | 0.5%, -110 dBc/Hz | not built | model | pending |
 | logic rows | 0 failures, slack >= 0 | not built | logic_sim, logic_flow | pending |
 
-"CI signoff run" is the `signoff run` of one `.ci/run` on a clean clone (the run whose other
-results led to the fixes in docs/failures.md, notes 30 to 32); its table is
-`build/signoff/titlo/spec/table.md`. The planted fault (the secondary's ends swapped) was caught
+"CI signoff run" is the `signoff run` of one `.ci/run` on a clean clone, made before the fixes in
+docs/failures.md, notes 30 to 35 (the tail's and bank's enable and decoupling details, the trim
+bench's run folder); "signoff sim at each corner" is `signoff sim` of that one bench on a clean
+clone after them (the trim runs before notes 31 to 35, which touch only enable transients and
+bit-line decoupling). CI's table is `build/signoff/titlo/spec/table.md`. The planted fault (the secondary's ends swapped) was caught
 by the same run. The amplitude of the core at every bias code, the detector's error before and
 after the fit, and the trimmed codes are printed by biastrim and trim beside their rows.
 

@@ -114,3 +114,11 @@ circuit, hand-run ngspice with the kit's corner models, or `signoff sim`) or in 
     pfet (gate en) holding z at vdd while disabled.
 32. **The trim bench at ss_cold ran past its 40 minute limit** with sixteen other runs sharing the
     eight cores. Fix: the command benches may take 110 minutes.
+33. **device_stress 2.04 to 2.05 V across RZ** (its body at vss) after fix 31: the node between
+    RZ and its enable switch MRZ rested at vdd while disabled and the enable edge lifted it above
+    vdd through MRZ's gate. Fix: MRZ above RZ, so that node rests at vss.
+34. **device_stress 2.02 V across the tail's enable inverter** (ss_cold): the en edge kicked enb
+    40 mV above vdd through the inverter's gate-drain capacitance. Fix: 50 fF MIM on enb.
+35. **device_stress 2.02 to 2.03 V in the bank at band 0** (tt, ff_hot): with the switches off the
+    tank's swing on their nodes reached the b3 gates and rippled the bit line 40 mV below vss
+    against the kit inverter driving it. Fix: a 0.2 pF MIM from each bit line to vss in the bank.
