@@ -12,8 +12,9 @@ C {devices/iopin.sym} -100 -160 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 -140 0 0 {name=p2 lab=ct}
 C {devices/iopin.sym} -100 -120 0 0 {name=p3 lab=vss}
 T {MF: W = 400 um (80 x 5 um), L = 0.15 um, gate and drain at vdd, p-well on its source ct (drawn in
-a deep n-well), so no body effect. 2.3 mA at 6 uA/um keeps the overdrive small: drop
-0.57 / 0.64 / 0.71 V at ff_hot / tt / ss_cold (scratch run of the feed alone at 2.2 mA).} 0 80 0 0 0.2 0.2 {}
+a deep n-well), so no body effect. Wide for a small overdrive: measured drop vdd - ct 0.554 / 0.611 /
+0.685 V at ff_hot / tt / ss_cold with the core running at code 4 (top bench, CI run), inside the
+0.35 to 0.76 V the two lines of the DC plan allow (W 240 gave 0.60 to 0.74 V at 2.2 mA, scratch run).} 0 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MF W=400 L=0.15 nf=80 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l2 lab=vdd}

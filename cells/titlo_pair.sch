@@ -12,11 +12,11 @@ C {devices/iopin.sym} -100 -120 0 0 {name=p3 lab=g_p}
 C {devices/iopin.sym} -100 -100 0 0 {name=p4 lab=g_n}
 C {devices/iopin.sym} -100 -80 0 0 {name=p5 lab=s}
 C {devices/iopin.sym} -100 -60 0 0 {name=p6 lab=vss}
-T {M1, M2: W = 100 um (20 x 5 um), L = 0.15 um. At about 1.1 mA each (11 uA/um, moderate
-inversion) gm is about 12 mS at tt and 9 mS at ss_cold: with n = 0.7 and Rp,diff about 400 ohm the
-small-signal loop gain n*gm*Rp/2 is 1.3 to 1.7 and start-up takes tens of ns. Minimum L for gm per
-unit of capacitance; the gate capacitance (about 0.2 pF) sits on the secondary, so it is seen by the
-tank through the transformer rather than on the drains.} 0 120 0 0 0.2 0.2 {}
+T {M1, M2: W = 100 um (20 x 5 um), L = 0.15 um: minimum L for gm per unit of capacitance. Each carries
+0.58 / 0.68 / 0.87 mA at ss_cold / tt / ff_hot at bias code 4 (biasup bench, CI run); a W = 40 um probe
+gave only 6.4 mS at ss_cold for 1.1 mA (scratch run), so the width is 2.5 times that for start-up
+margin at code 0 and cold: start-up takes 77 to 192 ns (startup bench, code 0, CI run). The gate
+capacitance sits on the secondary, so the tank sees it through the transformer, not on the drains.} 0 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M1 W=100 L=0.15 nf=20 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 lab=d_p}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l2 lab=g_n}

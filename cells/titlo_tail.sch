@@ -190,7 +190,8 @@ C {devices/lab_pin.sym} 680 900 0 0 {name=l98 lab=enb}
 C {devices/lab_pin.sym} 720 930 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 720 900 0 1 {name=l100 lab=vss}
 T {Tail DAC: I(code) = I_unit * (10 + code) (DR-3: code 4 at target, steps <= 10%, half-step <= 5%).
-Unit: W 16 (4 x 4 um), L 0.5, 4x the diode MTD, about 105 uA (1.45 mA at code 4 for 0.6 V); 10 units always on (MTB), binary 1, 2, 4
+Unit: W 16 (4 x 4 um), L 0.5, 4x the diode MTD, about 97 uA at tt (1.17 / 1.36 / 1.75 mA at code 4 at ss_cold / tt / ff_hot, biasup bench, CI
+run; 0.59 V peak differential at tt, top bench); 10 units always on (MTB), binary 1, 2, 4
 units on t0, t1, t2. Low density (10 uA/um) keeps Vdsat near 0.1 V, under V_tail = 0.2 V.} 0 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MTB W=160 L=0.5 nf=40 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1170 0 1 {name=l101 lab=s}

@@ -240,11 +240,11 @@ def measure_steps(path, schedule, t_stop, window):
     return steps
 
 
-def entry(main, name, errors=(ValueError,)):
+def entry(main, name):
     """Run a command bench's main(); any bench, measurement or trim error exits 1 with its message
-    (BenchError, MeasureError and TrimError are ValueError or RuntimeError)."""
+    (MeasureError and TrimError are ValueErrors)."""
     try:
         sys.exit(main())
-    except (BenchError,) + tuple(errors) as e:
+    except (BenchError, ValueError) as e:
         print(f"{name} failed: {e}", file=sys.stderr)
         sys.exit(1)
