@@ -137,14 +137,15 @@ edge, through MNE's gate-drain capacitance, took it 80 mV below vss, which put 2
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 600 0 0 {name=CY W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 570 0 1 {name=l201 lab=y}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l202 lab=vss}
-T {MPZ (minimum pfet, gate en) holds z at vdd while disabled, and CZ (5 x 5 um MIM, 50 fF) steadies
+T {MNZ (minimum nfet, gate enb) holds z at vss while disabled, and CZ (5 x 5 um MIM, 50 fF) steadies
 it: z floated while disabled and the enable edge took it below vss, 2.07 V across MP2 at ff_hot and
-1.98 V (biastrim stress run). Once enabled MPZ is off and MR2 sets z.} 0 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPZ W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l203 lab=vdd}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l204 lab=en}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l205 lab=z}
-C {devices/lab_pin.sym} 1520 600 0 1 {name=l206 lab=vdd}
+1.98 V (biastrim stress run). z must rest low, not high: held at vdd (a first try), MZ drove zg up at
+enable, every pfet stayed off and the reference did not start at ss_cold (top bench, CI run).} 0 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNZ W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l203 lab=z}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l204 lab=enb}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 1520 600 0 1 {name=l206 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 600 0 0 {name=CZ W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 570 0 1 {name=l207 lab=z}
 C {devices/lab_pin.sym} 1700 630 0 1 {name=l208 lab=vss}

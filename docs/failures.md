@@ -122,3 +122,10 @@ circuit, hand-run ngspice with the kit's corner models, or `signoff sim`) or in 
 35. **device_stress 2.02 to 2.03 V in the bank at band 0** (tt, ff_hot): with the switches off the
     tank's swing on their nodes reached the b3 gates and rippled the bit line 40 mV below vss
     against the kit inverter driving it. Fix: a 0.2 pF MIM from each bit line to vss in the bank.
+36. **The reference did not start at ss_cold after fix 31** (top bench, CI run on the final
+    commit before this note: 0.02 mVpp LO swing, 25 uA supply current). Holding z at vdd while
+    disabled made MZ drive zg high at enable; every pfet stayed off, y stayed low, and nothing
+    discharged z; the weak start-up device cannot overcome MZ, and at tt the pfets' leakage had hidden
+    it. biasup does not see this (its enable is high from the start of the ramp). Fix: z is held at
+    vss while disabled (a minimum nfet on enb). Scratch run of the top deck at ss_cold, 260 ns:
+    505.9 mVpp, 0.436 V peak differential.
