@@ -39,7 +39,7 @@ table is `build/signoff/titlo/spec/table.md`. What is not met or not built yet s
 | main_lo_swing: LO swing into the mixer load, mid codes | >= 400 mVpp | 511.9 mVpp at ss_cold (511.9 to 659.9) | top, CI signoff run | met |
 | startup_time: from enable at bias code 0 | <= 1000 ns | 191.8 ns at ss_cold (77.4 to 191.8) | startup, CI signoff run | met |
 | bias_startup: 100 us supply ramp | >= 5 uA | 10.65 uA at ss_cold (10.65 to 12.94) | biasup, CI signoff run | met |
-| amp_error_mismatch: after bias trim, 12 samples | <= 10% | 6.88% (0.006 to 6.88) on this circuit; 8.51% in the CI run before notes 31 to 35 | biastrim, signoff sim, tt, 12 samples | met |
+| amp_error_mismatch: after bias trim, 12 samples | <= 10% | 6.88% (0.006 to 6.88) on the circuit before failure note 36; 8.51% in the CI run before notes 31 to 35 | biastrim, signoff sim, tt, 12 samples | met |
 | device_stress: at 1.98 V, from enable | <= 2.0 V | 2.012 V at ss_cold (2.011 tt, 2.010 ff_hot): a bank switch, gate at vdd, node 30 mV below vss | biastrim, signoff sim at each corner, 1.98 V, this circuit | missed, pending |
 | tune_low_edge: lowest frequency, trimmed band | <= 2400 MHz | 2383.5 (tt), 2358.6 (ss_cold), **2408.3 (ff_hot)** | trim, signoff sim at each corner | missed at ff_hot, pending |
 | tune_high_edge: highest frequency, trimmed band | >= 2483.5 MHz | 2505.4 (tt), 2503.7 (ss_cold), 2493.7 (ff_hot) | trim, signoff sim at each corner | met |
