@@ -1,12 +1,14 @@
 """Bench biastrim: the bias trim at band 8, then the stress of runs from enable at the trimmed code.
 
 Run by signoff once per corner and mismatch sample (command bench; the cells come in
-$SIGNOFF_NETLIST). Prints, as "name = number":
+$SIGNOFF_NETLIST). The detector is read at bias codes 2 to 6 (rising, one transient); when the
+trim picks a code outside them, the core is run from enable at that code for its amplitude.
+Prints, as "name = number":
   amp_err_pct        core amplitude at the trimmed bias code (band 8, 0.9 V) against 0.60 V peak
                      differential, % (rows amp_error_mismatch; the amplitude is measured on the
-                     transistors, in the same transient that the tester's readings came from)
+                     transistors, in the transient that the tester's readings came from)
   bias_code          the code the trim chose
-  amp_code<N>_v      the core's peak differential amplitude at every code (DR-3's table)
+  amp_code<N>_v      the core's peak differential amplitude at every code read (DR-3's table)
   det_code<N>_mv     the detector readings the trim was given
   det_err_pct        the detector's amplitude estimate at the trimmed code (after the fit) against
                      the transistors' amplitude, % (DR-8)
@@ -24,7 +26,7 @@ from titlo import bench, stress, tester, trim
 DET_OFFSET_NOMINAL_MV = 22.5   # the detector's offset b at tt, 27 C (block bench det_step.sp)
 STRESS_VDD = 1.98              # the supply at which the specification bounds device voltages
 STRESS_RUNS = [(band, vt) for band in (0, 8, 15) for vt in (0.3, 1.5)]
-STRESS_T_STOP = 400e-9
+STRESS_T_STOP = 260e-9         # enable at 20 ns; the start-up overshoot is over by about 200 ns
 
 
 def main():
@@ -32,19 +34,19 @@ def main():
     sigma, i_n = bench.noise_sigma(ctx)
     print(f"tank_noise_pa_rthz = {i_n * 1e12:.4g}")
 
-    result, steps = tester.bias_trim(ctx, sigma, band=8)
+    result, at_code, steps = tester.bias_trim(ctx, sigma, band=8)
     by_code = {s.bias: s for s in steps}
     for code in sorted(by_code):
         print(f"amp_code{code}_v = {by_code[code].amp_v:.4f}")
         print(f"det_code{code}_mv = {round(by_code[code].det_mv)}")
     code = result.code
-    amp = by_code[code].amp_v
+    amp = at_code.amp_v
     print(f"bias_code = {code}")
     print(f"amp_err_pct = {tester.amp_error_pct(amp):.3f}")
     print(f"amp_err_untrimmed_pct = {tester.amp_error_pct(by_code[trim.DAC_CODE_TARGET].amp_v):.3f}")
     est_fit = 2 * result.amplitude_mv[code] / 1000           # single-ended mV -> differential V
     g = trim.detector_gain(ctx.temp)
-    est_raw = 2 * (by_code[code].det_mv + DET_OFFSET_NOMINAL_MV) / g / 1000
+    est_raw = 2 * (at_code.det_mv + DET_OFFSET_NOMINAL_MV) / g / 1000
     print(f"det_err_pct = {abs(est_fit - amp) / amp * 100:.3f}")
     print(f"det_err_raw_pct = {abs(est_raw - amp) / amp * 100:.3f}")
 

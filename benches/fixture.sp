@@ -43,9 +43,10 @@ ctp det_p 0 10p
 rtn det_n 0 1meg
 ctn det_n 0 10p
 * The tank's own noise, which ngspice's devices do not make in a transient: a seeded gaussian
-* current across the tank in 50 ps steps (off the grid of the other breakpoints; flat within 0.5 dB
-* at 2.44 GHz), its gain set by the deck from a .noise run of this circuit. iac (0 in the run) is
-* the 1 A AC probe for the tank impedance.
-vrn nrand 0 dc 0 trrandom(2 50p 3.7p 1 0)
+* current across the tank, 50 ps samples joined by lines for the first 260 ns (the start-up; the
+* source's corners stop there, so the rest of the run is pure trapezoidal integration), its gain set
+* by the deck from a .noise run of this circuit. iac (0 in the run) is the 1 A AC probe for the tank
+* impedance.
+.include benches/noise_burst.sp
 gnz xdut.tank_n xdut.tank_p nrand 0 0
 iac xdut.tank_n xdut.tank_p dc 0 ac 1

@@ -27,24 +27,24 @@ echo "tank_noise_pa_rthz = $&inpa"
 * The run from enable (ten = 20 ns).
 alter venop dc = 0
 alter gnz gain = $sigv
-tran 10p 620n 0 10p
+tran 10p 420n 0 10p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
-meas tran dmax max d from=520n to=620n
-meas tran dmin min d from=520n to=620n
+meas tran dmax max d from=320n to=420n
+meas tran dmin min d from=320n to=420n
 let amp = (dmax - dmin) / 2
 echo "amp_diff_v = $&amp"
 let a90 = 0.9 * amp
 meas tran t90abs when d=$&a90 rise=1
 let t90 = (t90abs - 20e-9) * 1e9
 echo "t90_ns = $&t90"
-meas tran vtp max v(xdut.tank_p) from=0 to=620n
-meas tran vtn max v(xdut.tank_n) from=0 to=620n
+meas tran vtp max v(xdut.tank_p) from=0 to=420n
+meas tran vtn max v(xdut.tank_n) from=0 to=420n
 let vtm = vtp
 if vtn > vtp
   let vtm = vtn
 end
 echo "vtank_max_v = $&vtm"
-meas tran ctm max v(xdut.xcore.ct) from=0 to=620n
+meas tran ctm max v(xdut.xcore.ct) from=0 to=420n
 echo "ct_max_v = $&ctm"
 .endc
 .end

@@ -2,7 +2,11 @@ Titlo top: the whole macro from enable, band 8, bias 4, vtune 0.9 V
 * Figures: fosc_mhz (oscillation frequency), lo_swing_mvpp (LO differential swing into the mixer
 * load), amp_diff_v (core peak differential amplitude), idd_ma (supply current, from the
 * transient), ct_v, vtail_v, vbuf_v, vgb_v, vb1_v, vb4_v (DC points), tank_noise_pa_rthz (the
-* injected noise's density).
+* injected noise's density), fosc_10ps_mhz and fosc_5ps_mhz.
+* The transient step (design review R-7): the whole circuit's frequency reads low by about 0.8% at
+* a 10 ps step and the error falls in proportion to the step (10, 5, 2.5 ps at tt: docs/review.md),
+* so the run is made at 10 ps and at 5 ps and fosc_mhz is the first-order extrapolation
+* 2 f(5 ps) - f(10 ps); the other figures come from the 5 ps run.
 .param psr0=1 tsr=1n pen=1 ten=20n pb3=1 pb2=0 pb1=0 pb0=0 pt2=1 pt1=0 pt0=0 pvt=0.9
 .include benches/fixture.sp
 .include benches/codes.sp
@@ -25,35 +29,45 @@ let sig = in0 / sqrt(2 * 50e-12)
 set sigv = "$&sig"
 let inpa = in0 * 1e12
 echo "tank_noise_pa_rthz = $&inpa"
-* The run from enable (ten = 20 ns).
+* The runs from enable (ten = 20 ns); measured over 200 cycles from 210 ns.
 alter venop dc = 0
 alter gnz gain = $sigv
-tran 10p 520n 0 10p
+save v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vsup) v(xdut.xcore.ct) v(xdut.xcore.s) v(xdut.vbuf) v(xdut.xcore.vgb) v(xdut.xcore.vb1) v(xdut.xcore.vb4)
+tran 10p 300n 0 10p
+let d = v(xdut.tank_p) - v(xdut.tank_n)
+meas tran ta when d=0 rise=1 td=210n
+meas tran tb when d=0 rise=201 td=210n
+let f10 = 200 / (tb - ta) / 1e6
+set f10v = "$&f10"
+echo "fosc_10ps_mhz = $&f10"
+tran 5p 300n 0 5p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
 let dlo = v(lo_p) - v(lo_n)
-meas tran ta when d=0 rise=1 td=420n
-meas tran tb when d=0 rise=201 td=420n
-let fosc = 200 / (tb - ta) / 1e6
+meas tran ta when d=0 rise=1 td=210n
+meas tran tb when d=0 rise=201 td=210n
+let f5 = 200 / (tb - ta) / 1e6
+echo "fosc_5ps_mhz = $&f5"
+let fosc = 2 * f5 - $f10v
 echo "fosc_mhz = $&fosc"
-meas tran lmax max dlo from=420n to=520n
-meas tran lmin min dlo from=420n to=520n
+meas tran lmax max dlo from=210n to=300n
+meas tran lmin min dlo from=210n to=300n
 let lsw = (lmax - lmin) * 1000
 echo "lo_swing_mvpp = $&lsw"
-meas tran dmax max d from=420n to=520n
-meas tran dmin min d from=420n to=520n
+meas tran dmax max d from=210n to=300n
+meas tran dmin min d from=210n to=300n
 let amp = (dmax - dmin) / 2
 echo "amp_diff_v = $&amp"
-meas tran isup avg i(vsup) from=420n to=520n
+meas tran isup avg i(vsup) from=210n to=300n
 let idd = -isup * 1000
 echo "idd_ma = $&idd"
-meas tran vct avg v(xdut.xcore.ct) from=420n to=520n
-meas tran vtl avg v(xdut.xcore.s) from=420n to=520n
+meas tran vct avg v(xdut.xcore.ct) from=210n to=300n
+meas tran vtl avg v(xdut.xcore.s) from=210n to=300n
 echo "ct_v = $&vct"
 echo "vtail_v = $&vtl"
-meas tran vbf avg v(xdut.vbuf) from=420n to=520n
-meas tran vgbv avg v(xdut.xcore.vgb) from=420n to=520n
-meas tran vb1v avg v(xdut.xcore.vb1) from=420n to=520n
-meas tran vb4v avg v(xdut.xcore.vb4) from=420n to=520n
+meas tran vbf avg v(xdut.vbuf) from=210n to=300n
+meas tran vgbv avg v(xdut.xcore.vgb) from=210n to=300n
+meas tran vb1v avg v(xdut.xcore.vb1) from=210n to=300n
+meas tran vb4v avg v(xdut.xcore.vb4) from=210n to=300n
 echo "vbuf_v = $&vbf"
 echo "vgb_v = $&vgbv"
 echo "vb1_v = $&vb1v"

@@ -1,20 +1,25 @@
 """Bench trim: the production trim (bias, then band, then both again at the chosen band), then
-tuning sweeps of the trimmed band and its two neighbours, all on the transistors.
+the tuning sweep of the trimmed band, all on the transistors.
 
 Run by signoff once per corner (command bench; the cells come in $SIGNOFF_NETLIST). The tester's
-readings are stepped inside one transient for each code set (titlo.tester). When the band trim
-moves the band away from 8, the bias is trimmed again at the chosen band and the band trim is
-repeated at that bias (a band move changes the tank's Rp, hence the amplitude: second review of
-the plan, case 3); when a pass changes nothing it is not repeated. Prints, as "name = number":
+readings are stepped inside one transient for each round (titlo.tester). The band trim reads only
+the bands its search needs (titlo.trim.band_next), as a synthesizer's band calibration does: band 8
+first (at 10 ps and 5 ps, which also gives the counter's step correction, R-7), then the predicted
+band and its neighbours. When the band moves away from 8, the bias is trimmed again at the chosen
+band, and if its code changes the chosen band's neighbourhood is read again at the new code (a band
+move changes the tank's Rp, hence the amplitude: second review of the plan, case 3). Prints, as
+"name = number":
   f_low_mhz, f_high_mhz   lowest and highest frequency of the trimmed band over 0.3 to 1.5 V
   kvco_ratio              largest local KVCO over the smallest, 0.42 to 1.38 V, trimmed band
-  lo_swing_min_mvpp       least LO swing over tuning in the trimmed band and its neighbours
+  lo_swing_min_mvpp       least LO swing over tuning in the trimmed band (0.3 to 1.5 V, 11 points)
+                          and its two neighbours (at 0.3 and 1.5 V, from the band search)
   lo_swing_var_db         20 log10(max / min) of that LO swing
   amp_err_pct             core amplitude at the trimmed codes, 0.9 V, against 0.60 V, %
   idd_ma                  supply current at the trimmed codes, 0.9 V (from the transient)
-  bias_code, band_code, band_margin_mhz, kvco_mean_mhz_v   the codes and figures behind them
+  fine_range_mhz, band_step_mhz, bias_code, band_code, band_margin_mhz, kvco_mean_mhz_v,
+  bands_read, step_k_ppm_per_mhz   the figures and codes behind them
   band_trim_refused       1 when the production trim refuses the part (no band covers the band);
-                          the rows are then measured at the best band and show the miss
+                          the rows are then measured at the best band read and show the miss
 Exits non-zero on any failed simulation, measurement or trim.
 """
 
@@ -22,7 +27,7 @@ import math
 
 from titlo import bench, measure, tester, trim
 
-START_BAND = 8
+START_BAND = trim.BAND_START
 
 
 def main():
@@ -30,21 +35,29 @@ def main():
     sigma, i_n = bench.noise_sigma(ctx)
     print(f"tank_noise_pa_rthz = {i_n * 1e12:.4g}")
 
-    bias_result, _ = tester.bias_trim(ctx, sigma, band=START_BAND)
+    bias_result, _, _ = tester.bias_trim(ctx, sigma, band=START_BAND)
     bias = bias_result.code
-    band_result, _, refusal = tester.band_trim(ctx, sigma, bias)
+    k, first, first_steps = tester.step_correction(ctx, sigma, START_BAND, bias)
+    print(f"step_k_ppm_per_mhz = {k * 1e6:.4g}")
+    band_result, readings, steps, refusal = tester.band_search(ctx, sigma, bias, k, first)
+    steps = first_steps + steps
     band = band_result.code
     passes = 1
     if band != START_BAND:
-        second, _ = tester.bias_trim(ctx, sigma, band=band)
+        second, _, _ = tester.bias_trim(ctx, sigma, band=band, codes=tester.codes_around(bias))
         passes = 2
         if second.code != bias:
             bias = second.code
-            band_result, _, refusal = tester.band_trim(ctx, sigma, bias)
+            near = [b for b in (band - 1, band, band + 1) if 0 <= b < trim.N_BANDS]
+            again, again_steps = tester.band_round(ctx, sigma, near, bias, k, f"band_t{bias}_near")
+            band_result, readings, more, refusal = tester.band_search(ctx, sigma, bias, k, again)
+            steps = again_steps + more
             band = band_result.code
     print(f"bias_code = {bias}")
     print(f"band_code = {band}")
     print(f"band_margin_mhz = {band_result.margin_mhz:.1f}")
+    print(f"bands_read = {len({b for b, _ in readings})}")
+    print(f"band_step_mhz = {abs(trim.band_step_mhz(band_result)):.1f}")
     print(f"trim_passes = {passes}")
     # A part that no band covers is refused by the production trim; the rows below are then
     # measured at its best band, so they show by how much it misses (they do not pass for it).
@@ -52,18 +65,20 @@ def main():
     if refusal is not None:
         print(f"band trim refused the part: {refusal}")
 
-    bands = [b for b in (band - 1, band, band + 1) if 0 <= b <= 15]
-    steps = tester.tune_steps(ctx, sigma, bands, bias)
-    own = [s for s in steps if s.band == band]
-    f = [s.freq_mhz for s in own]
+    own = tester.tune_steps(ctx, sigma, band, bias)
+    f = [measure.corrected(s.freq_mhz, k) for s in own]
     vt = [s.vtune for s in own]
-    print(f"f_low_mhz = {measure.worst_min(f):.1f}")
-    print(f"f_high_mhz = {measure.worst_max(f):.1f}")
-    for s in own:
-        print(f"f_v{round(s.vtune * 100):03d}_mhz = {s.freq_mhz:.1f}")
+    f_low, f_high = measure.worst_min(f), measure.worst_max(f)
+    print(f"f_low_mhz = {f_low:.1f}")
+    print(f"f_high_mhz = {f_high:.1f}")
+    print(f"fine_range_mhz = {f_high - f_low:.1f}")
+    for s, fs in zip(own, f):
+        print(f"f_v{round(s.vtune * 100):03d}_mhz = {fs:.1f}")
     print(f"kvco_ratio = {measure.kvco_ratio(vt, [x * 1e6 for x in f]):.3f}")
     print(f"kvco_mean_mhz_v = {(f[-1] - f[0]) / (vt[-1] - vt[0]):.1f}")
-    swings = [s.lo_mvpp for s in steps]
+    neighbours = [s for s in steps if s.bias == bias and s.band in (band - 1, band + 1)]
+    swings = [s.lo_mvpp for s in own + neighbours]
+    print(f"lo_swing_points = {len(swings)}")
     lo_min, lo_max = measure.worst_min(swings), measure.worst_max(swings)
     print(f"lo_swing_min_mvpp = {lo_min:.1f}")
     print(f"lo_swing_var_db = {20 * math.log10(lo_max / lo_min):.3f}")

@@ -236,11 +236,26 @@ def test_band_missing_pair_fails():
         band_trim(parse_band_readings("\n".join(dropped)))
 
 
-def test_band_missing_band_fails():
+def test_band_missing_neighbour_of_the_best_fails():
+    # band_neg_kvco's best band is 11; without band 12 the search is incomplete.
+    lines = [line for line in reading_lines(case("band_neg_kvco.txt"))
+             if not line.startswith("12 ")]
+    for text in reorderings("\n".join(lines)):
+        with pytest.raises(TrimError, match="neighbour band 12 was not read"):
+            band_trim(parse_band_readings(text))
+
+
+def test_band_missing_band_that_the_search_does_not_need_passes():
+    lines = [line for line in reading_lines(case("band_neg_kvco.txt"))
+             if not line.startswith(("15 ", "0 ", "3 "))]
+    assert band_trim(parse_band_readings("\n".join(lines))).code == 11
+
+
+def test_band_missing_band_named_in_bands_fails():
     lines = [line for line in reading_lines(case("band_neg_kvco.txt"))
              if not line.startswith("15 ")]
     with pytest.raises(TrimError, match="band 15 has no reading at 0.3 or 1.5 V"):
-        band_trim(parse_band_readings("\n".join(lines)))
+        band_trim(parse_band_readings("\n".join(lines)), bands=range(16))
 
 
 def test_band_read_outside_the_bands_trimmed_fails():

@@ -22,7 +22,8 @@ EDGE = 0.2e-9           # edge of every stepped source, s
 T_ENABLE = 20e-9        # enable's inverter input falls here
 NOISE_STEP = 50e-12     # step of the fixture's trrandom noise source (benches/fixture.sp)
 MAX_PARALLEL = 2        # ngspice processes of one bench at once
-MAX_STEP = "10p"        # transient step limit: 0.2 % frequency accuracy at 2.4 GHz (top bench, tt)
+MAX_STEP = "10p"        # transient step limit: frequencies read about 0.8% low here (R-7) ...
+HALF_STEP = "5p"        # ... and half as low here: the pair gives the first-order correction
 F_NOISE = 2.44e9        # frequency at which the tank's noise density is taken
 
 CORE_NODES = ("xdut.tank_p", "xdut.tank_n")
@@ -186,12 +187,12 @@ def noise_sigma(ctx, band=8, bias=4, vtune=0.9):
     return i_n / math.sqrt(2 * NOISE_STEP), i_n
 
 
-def transient(ctx, name, schedule, t_stop, sigma, out):
+def transient(ctx, name, schedule, t_stop, sigma, out, step=MAX_STEP):
     """A stepped transient from enable; writes the tank, detector and LO differences and the
     supply current to out (ngspice wrdata, single scale) and returns the deck text."""
     control = ["save v(xdut.tank_p) v(xdut.tank_n) v(det_p) v(det_n) v(lo_p) v(lo_n) i(vsup)",
                f"alter gnz gain = {sigma:.6g}",
-               f"tran {MAX_STEP} {t_stop:.6g} 0 {MAX_STEP}",
+               f"tran {step} {t_stop:.6g} 0 {step}",
                "let d = v(xdut.tank_p) - v(xdut.tank_n)",
                "let ddet = v(det_p) - v(det_n)",
                "let dlo = v(lo_p) - v(lo_n)",

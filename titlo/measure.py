@@ -300,3 +300,36 @@ def worst_min(values):
 def worst_max(values):
     """Largest of values; fails on none or a NaN."""
     return float(np.max(_values(values)))
+
+
+# ---------------------------------------------------------------- the transient step (R-7)
+
+def step_correction(f_coarse, f_fine):
+    """k of the correction f (1 + k f), from frequencies of the same points at a step h
+    (f_coarse) and h / 2 (f_fine).
+
+    The whole circuit's frequency error falls in proportion to the step (10, 5 and 2.5 ps at tt:
+    design review R-7), so 2 f_fine - f_coarse extrapolates to a zero step, and the error
+    relative to f grows with f (a phase error per step of order w h): k is the least-squares
+    fit of (f_0 - f_coarse) / f_coarse = k f_coarse over the points given.
+    """
+    fc = _values(f_coarse)
+    ff = _values(f_fine)
+    if len(fc) != len(ff):
+        raise MeasureError(f"{len(fc)} coarse and {len(ff)} fine frequencies")
+    if not (np.all(np.isfinite(fc)) and np.all(np.isfinite(ff))
+            and np.all(fc > 0) and np.all(ff > 0)):
+        raise MeasureError("frequencies must be positive finite numbers")
+    if np.any(ff < fc) or np.any(ff > 1.05 * fc):
+        raise MeasureError("a frequency at the finer step is not a little above the coarse one: "
+                           f"coarse {fc.tolist()}, fine {ff.tolist()}")
+    rel = (2 * ff - fc - fc) / fc          # (f_0 - f_coarse) / f_coarse
+    return float(np.sum(rel * fc) / np.sum(fc * fc))
+
+
+def corrected(f, k):
+    """A frequency at the coarse step, corrected: f (1 + k f)."""
+    if not (math.isfinite(f) and f > 0 and math.isfinite(k)):
+        raise MeasureError(f"cannot correct frequency {f} with k {k}")
+    return f * (1 + k * f)
+

@@ -4,25 +4,34 @@ Each procedure steps the code pins (or the tuning voltage) inside one transient 
 tester would, rather than one run a code (architecture, section 5), and reads what a tester
 reads: the detector (det_p - det_n) for the bias trim, a frequency counter for the band trim.
 Readings go to the production-trim procedure (titlo.trim) as quantised tester text.
+
+Frequencies and the transient step (design review R-7): the whole circuit's frequency at a 10 ps
+step reads low by about 0.8%, and the error falls only in proportion to the step (10, 5 and
+2.5 ps at tt: docs/review.md, R-7), so a counter reading is taken as the 10 ps transient's
+frequency f times (1 + k f), with k measured in the same bench at band 8 from a pair of runs at
+10 ps and 5 ps and the first-order extrapolation 2 f(5 ps) - f(10 ps) (measure.step_correction).
 """
 
 import math
 import os
 
-from titlo import bench, trim
+from titlo import bench, measure, trim
 
 # Step timing, by the block benches at tt, ss_cold, ff_hot: the detector settles to 1 mV in at
-# most 100 ns after an amplitude step; the core amplitude settles in about 200 ns from enable and in
-# tens of ns after a code change; the bank switches in about 13 ns; vtune's loop filter is 25 ns.
-T_FIRST = 300e-9        # first step: from t = 0, enable at 20 ns
-T_BIAS = 150e-9         # each further bias code
-T_BAND = 60e-9          # each further band code
+# most 100 ns after a rising amplitude step; the core amplitude settles in about 200 ns from enable
+# and in tens of ns after a code change; the bank switches in about 13 ns; vtune's loop filter is
+# 25 ns.
+T_FIRST = 250e-9        # first step: from t = 0, enable at 20 ns
+T_BIAS = 110e-9         # each further bias code (rising: the peak detector follows up fast)
+T_BAND = 60e-9          # each further band code at one tuning voltage
 T_TUNE = 80e-9          # each further tuning voltage
 W_DET = 20e-9           # window measured at the end of a bias step
 W_FREQ = 20e-9          # window measured at the end of a band or tuning step
 
+BIAS_CODES = (2, 3, 4, 5, 6)   # read rising, around the code that is on target at tt
 TUNE_POINTS = tuple(round(0.3 + 0.12 * i, 2) for i in range(11))   # 0.30, 0.42, ... 1.50 V
 TARGET_SE_MV = 300      # the detector's target: 0.60 V peak differential is 0.30 V single-ended
+MAX_SEARCH_ROUNDS = 6   # band-search transients at most (a typical part needs two)
 
 
 def _schedule(values, first, each, row):
@@ -33,72 +42,117 @@ def _schedule(values, first, each, row):
     return rows, t
 
 
+def _band_schedule(bands, bias):
+    """Each band at 0.3 V, then each at 1.5 V in the reverse order: one tuning step. A step
+    lasts T_FIRST (the first), T_TUNE (the tuning voltage changed) or T_BAND (the band did)."""
+    order = ([(b, trim.VTUNE_LOW_V) for b in bands]
+             + [(b, trim.VTUNE_HIGH_V) for b in reversed(bands)])
+    rows, t = [], 0.0
+    for i, (band, vt) in enumerate(order):
+        rows.append((t, band, bias, vt))
+        t += T_FIRST if i == 0 else (T_TUNE if vt != order[i - 1][1] else T_BAND)
+    return rows, t
+
+
 def _run(ctx, sigma, plans, window):
-    """Run (tag, schedule, t_stop) plans as transients, at most two at once; every step, in order."""
-    jobs = [(tag, bench.transient(ctx, tag, schedule, t_stop, sigma, tag + ".txt"))
-            for tag, schedule, t_stop in plans]
+    """Run (tag, schedule, t_stop[, step]) plans as transients, at most two at once; every step,
+    in order (the step defaults to bench.MAX_STEP)."""
+    plans = [p if len(p) == 4 else tuple(p) + (bench.MAX_STEP,) for p in plans]
+    jobs = [(tag, bench.transient(ctx, tag, schedule, t_stop, sigma, tag + ".txt", step))
+            for tag, schedule, t_stop, step in plans]
     bench.run_all(ctx, jobs)
     steps = []
-    for tag, schedule, t_stop in plans:
+    for tag, schedule, t_stop, _ in plans:
         steps += bench.measure_steps(os.path.join(ctx.folder, tag + ".txt"), schedule, t_stop, window)
     return steps
 
 
-def bias_steps(ctx, sigma, band, vtune=0.9, codes=range(8)):
-    """Every bias code at one band and tuning voltage: two transients of four codes each."""
-    codes = list(codes)
-    half = (len(codes) + 1) // 2
-    plans = []
-    for k, group in enumerate((codes[:half], codes[half:])):
-        schedule, t_stop = _schedule(group, T_FIRST, T_BIAS, lambda c: (band, c, vtune))
-        plans.append((f"bias_b{band}_{k}", schedule, t_stop))
-    return _run(ctx, sigma, plans, W_DET)
+def bias_steps(ctx, sigma, band, vtune=0.9, codes=BIAS_CODES):
+    """The given bias codes, rising, at one band and tuning voltage: one transient."""
+    codes = sorted(codes)
+    schedule, t_stop = _schedule(codes, T_FIRST, T_BIAS, lambda c: (band, c, vtune))
+    return _run(ctx, sigma, [(f"bias_b{band}_c{codes[0]}{codes[-1]}", schedule, t_stop)], W_DET)
 
 
-def band_steps(ctx, sigma, bias):
-    """Every band code at 0.3 V and at 1.5 V: one transient for each tuning voltage."""
-    plans = []
-    for vt in (0.3, 1.5):
-        schedule, t_stop = _schedule(range(16), T_FIRST, T_BAND, lambda b, vt=vt: (b, bias, vt))
-        plans.append((f"band_t{bias}_v{round(vt * 10)}", schedule, t_stop))
-    return _run(ctx, sigma, plans, W_FREQ)
+def settled_step(ctx, sigma, band, bias, vtune=0.9, tag=None):
+    """One code set from enable, measured at its end (the amplitude at a code not read)."""
+    schedule = [(0.0, band, bias, vtune)]
+    return _run(ctx, sigma, [(tag or f"at_b{band}_t{bias}", schedule, T_FIRST)], W_DET)[0]
 
 
-def tune_steps(ctx, sigma, bands, bias):
-    """The tuning sweep (TUNE_POINTS) of each band given: one transient a band."""
-    plans = []
-    for band in bands:
-        schedule, t_stop = _schedule(TUNE_POINTS, T_FIRST, T_TUNE, lambda v, b=band: (b, bias, v))
-        plans.append((f"tune_b{band}_t{bias}", schedule, t_stop))
-    return _run(ctx, sigma, plans, W_FREQ)
+def bias_trim(ctx, sigma, band, codes=BIAS_CODES):
+    """Read the detector at the codes given (band given, 0.9 V) and trim.
 
-
-def bias_trim(ctx, sigma, band):
-    """Read the detector at every bias code (band given, 0.9 V) and trim; returns (result, steps)."""
-    steps = bias_steps(ctx, sigma, band)
+    Returns (result, step at the chosen code, steps read). When the chosen code was not read, the
+    core is run from enable at it for its amplitude."""
+    steps = bias_steps(ctx, sigma, band, codes=codes)
     text = trim.format_bias_readings({s.bias: s.det_mv for s in steps})
     with open(os.path.join(ctx.folder, f"bias_readings_b{band}.txt"), "w", encoding="utf-8") as f:
         f.write(text)
     result = trim.bias_trim(trim.parse_bias_readings(text), gain=trim.detector_gain(ctx.temp),
                             target_mv=TARGET_SE_MV)
-    return result, steps
+    chosen = [s for s in steps if s.bias == result.code]
+    at_code = chosen[0] if chosen else settled_step(ctx, sigma, band, result.code)
+    return result, at_code, steps
 
 
-def band_trim(ctx, sigma, bias):
-    """Count the frequency of every band at 0.3 and 1.5 V and trim.
+def codes_around(code, n=len(BIAS_CODES)):
+    """n bias codes centred on code where the DAC's range allows."""
+    lo = min(max(0, code - n // 2), len(trim.DAC_UNITS) - n)
+    return tuple(range(lo, lo + n))
 
-    Returns (result, steps, refusal): refusal is None when the production trim accepts the part,
-    else its error (no band covers); result is then the best band all the same, so that a bench can
-    report by how much the part misses."""
-    steps = band_steps(ctx, sigma, bias)
-    text = trim.format_band_readings({(s.band, s.vtune): s.freq_mhz for s in steps})
+
+def step_correction(ctx, sigma, band, bias):
+    """k of the counter's reading f (1 + k f), and band's readings at 0.3 and 1.5 V, from a
+    pair of runs at 10 ps and 5 ps (R-7). Returns (k, {(band, vtune): corrected MHz}, steps)."""
+    schedule, t_stop = _band_schedule([band], bias)
+    both = _run(ctx, sigma, [(f"cal_b{band}_10ps", schedule, t_stop, bench.MAX_STEP),
+                             (f"cal_b{band}_5ps", schedule, t_stop, bench.HALF_STEP)], W_FREQ)
+    coarse, fine = both[:len(schedule)], both[len(schedule):]
+    k = measure.step_correction([s.freq_mhz for s in coarse], [s.freq_mhz for s in fine])
+    readings = {(s.band, s.vtune): measure.corrected(s.freq_mhz, k) for s in coarse}
+    return k, readings, coarse
+
+
+def band_round(ctx, sigma, bands, bias, k, tag):
+    """Count each band given at 0.3 and 1.5 V in one transient; corrected MHz by (band, vtune)."""
+    schedule, t_stop = _band_schedule(list(bands), bias)
+    steps = _run(ctx, sigma, [(tag, schedule, t_stop)], W_FREQ)
+    return {(s.band, s.vtune): measure.corrected(s.freq_mhz, k) for s in steps}, steps
+
+
+def band_search(ctx, sigma, bias, k, first_readings=None):
+    """The band search of the production trim (trim.band_next), one transient a round.
+
+    Returns (result, readings in MHz by (band, vtune), steps, refusal): refusal is None when the
+    production trim accepts the part, else its error; result is then the best band read all the
+    same, so that a bench can report by how much the part misses."""
+    readings, steps = dict(first_readings or {}), []
+    for round_no in range(MAX_SEARCH_ROUNDS + 1):
+        text = trim.format_band_readings(readings)
+        bands = trim.band_next(trim.parse_band_readings(text))
+        if not bands:
+            break
+        if round_no == MAX_SEARCH_ROUNDS:
+            raise bench.BenchError(f"band search still asks for bands {bands} after "
+                                   f"{MAX_SEARCH_ROUNDS} rounds")
+        new, st = band_round(ctx, sigma, bands, bias, k, f"band_t{bias}_r{round_no}")
+        readings.update(new)
+        steps += st
+    text = trim.format_band_readings(readings)
     with open(os.path.join(ctx.folder, f"band_readings_t{bias}.txt"), "w", encoding="utf-8") as f:
         f.write(text)
-    readings = trim.parse_band_readings(text)
+    parsed = trim.parse_band_readings(text)
     try:
-        return trim.band_trim(readings), steps, None
+        return trim.band_trim(parsed), readings, steps, None
     except trim.TrimError as e:
-        return trim.band_margins(readings), steps, str(e)
+        return trim.band_margins(parsed), readings, steps, str(e)
+
+
+def tune_steps(ctx, sigma, band, bias, points=TUNE_POINTS):
+    """The tuning sweep of one band (points rising): one transient."""
+    schedule, t_stop = _schedule(points, T_FIRST, T_TUNE, lambda v: (band, bias, v))
+    return _run(ctx, sigma, [(f"tune_b{band}_t{bias}", schedule, t_stop)], W_FREQ)
 
 
 def amp_error_pct(amp_v, target_v=2 * TARGET_SE_MV / 1000):

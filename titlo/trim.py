@@ -10,10 +10,16 @@ drifts with temperature (DR-8). A least-squares line det = s * r + k over the co
 read gives s = g * A4; b drops out. A(code) = s * r(code) / g, and the code whose A
 is nearest the target amplitude is chosen.
 
-Step 2, band trim: counter readings (integer MHz) of every band at vtune 0.3 V and
-1.5 V, keyed by (band, vtune). A band's f_low and f_high are the min and max of its
-two readings, whatever the order or the sign of KVCO (DR-6). The band with the
-largest margin min(2400 - f_low, f_high - 2483.5) is chosen.
+Step 2, band trim: counter readings (integer MHz) at vtune 0.3 V and 1.5 V, keyed
+by (band, vtune). A band's f_low and f_high are the min and max of its two readings,
+whatever the order or the sign of KVCO (DR-6); its margin is
+min(2400 - f_low, f_high - 2483.5). As a synthesizer's band calibration does, the
+tester reads only the bands that the search needs (band_next): band 8 first, then the
+band predicted from what was read and its two neighbours, then any neighbour of the
+best band read that is still unread. Each added code adds capacitance, so both edges
+fall with the band code: the margin rises to one peak and falls again, and a band
+whose neighbours were both read and are no better is the best of all sixteen. The
+trim picks the best band read and fails if one of its neighbours was not read.
 
 Reading formats, one reading a line, '#' starts a comment, any order:
     bias:  code det_mV             e.g.  4 412
@@ -46,6 +52,9 @@ DETECTOR_GAIN_27C = 0.711
 DETECTOR_GAIN_TC_PER_K = -3.7e-4
 
 N_BANDS = 16
+BAND_START = 8               # the search's first band: mid code
+BAND_STEP_NOMINAL_MHZ = -22  # f(band + 1) - f(band), nominal: used only to predict the next bands
+BAND_F_MID_MHZ = 2441.75     # a band centred here has equal margins at both ends
 VTUNE_LOW_V = 0.3
 VTUNE_HIGH_V = 1.5
 BAND_F_LOW_MHZ = 2400.0
@@ -232,14 +241,21 @@ def bias_trim(readings, gain, target_mv):
                     error_pct=100.0 * (amplitude[code] - target_mv) / target_mv)
 
 
-def band_trim(readings, bands=range(N_BANDS)):
-    """Band code from {(band, vtune): freq_MHz}, both vtunes of every band in bands.
+def band_trim(readings, bands=None):
+    """Band code from {(band, vtune): freq_MHz}: both vtunes of every band in bands (default:
+    every band read), and both neighbours of the best band read among bands (default: the
+    codes 0..15).
 
     Ties go to the lower band code. A best margin below zero fails: no band covers.
     """
     result = band_margins(readings, bands)
+    code = result.code
+    searched = range(N_BANDS) if bands is None else set(bands)
+    unread = [b for b in (code - 1, code + 1) if b in searched and b not in result.margins_mhz]
+    if unread:
+        raise TrimError(f"band search incomplete: the best band read is {code}, but its "
+                        f"neighbour band {unread[0]} was not read")
     if result.margin_mhz < 0:
-        code = result.code
         raise TrimError(f"no band covers {BAND_F_LOW_MHZ:g}..{BAND_F_HIGH_MHZ:g} MHz over "
                         f"{VTUNE_LOW_V}..{VTUNE_HIGH_V} V: best is band {code}, "
                         f"{result.f_low_mhz[code]}..{result.f_high_mhz[code]} MHz, "
@@ -247,12 +263,14 @@ def band_trim(readings, bands=range(N_BANDS)):
     return result
 
 
-def band_margins(readings, bands=range(N_BANDS)):
+def band_margins(readings, bands=None):
     """Every band's margin and the best band, as band_trim, but a best margin below zero is
     returned rather than refused (for a bench that reports how far a part misses)."""
-    bands = sorted(set(bands))
     for (band, vtune), freq in readings.items():
         _check_band(band, vtune, freq, f"band {band} at {vtune} V")
+    read = sorted({band for band, _ in readings})
+    bands = read if bands is None else sorted(set(bands))
+    for band in read:
         if band not in bands:
             raise TrimError(f"band {band} was read but is not among the bands trimmed {bands}")
     margins, f_low, f_high = {}, {}, {}
@@ -268,6 +286,47 @@ def band_margins(readings, bands=range(N_BANDS)):
     code = max(margins, key=lambda b: (margins[b], -b))
     return BandTrim(code=code, margin_mhz=margins[code], margins_mhz=margins,
                     f_low_mhz=f_low, f_high_mhz=f_high)
+
+
+def band_step_mhz(result):
+    """f(band + 1) - f(band) from the band centres read: a least-squares slope over two or
+    more bands, else the nominal step. It must be negative (each code adds capacitance)."""
+    bands = sorted(result.margins_mhz)
+    if len(bands) < 2:
+        return float(BAND_STEP_NOMINAL_MHZ)
+    centre = {b: (result.f_low_mhz[b] + result.f_high_mhz[b]) / 2 for b in bands}
+    b_mean = sum(bands) / len(bands)
+    c_mean = sum(centre.values()) / len(bands)
+    slope = (sum((b - b_mean) * (centre[b] - c_mean) for b in bands)
+             / sum((b - b_mean) ** 2 for b in bands))
+    if not slope < 0:
+        raise TrimError(f"frequency does not fall with the band code (bands {bands}, "
+                        f"centres {[centre[b] for b in bands]} MHz)")
+    return slope
+
+
+def band_next(readings):
+    """The bands that the band search reads next, given the readings so far; [] when done.
+
+    Nothing read: BAND_START. Done once the best band read has both neighbours read (or is
+    at an end of the code range). Otherwise the band predicted from the best band read (its
+    centre brought to BAND_F_MID_MHZ at the step measured, or the nominal one) and its two
+    neighbours, those not read yet; if all three were read, the best band's unread
+    neighbours. Every band returned is to be read at both 0.3 and 1.5 V."""
+    if not readings:
+        return [BAND_START]
+    result = band_margins(readings)
+    best = result.code
+    read = set(result.margins_mhz)
+    unread_neighbours = [b for b in (best - 1, best + 1) if 0 <= b < N_BANDS and b not in read]
+    if not unread_neighbours:
+        return []
+    centre = (result.f_low_mhz[best] + result.f_high_mhz[best]) / 2
+    predicted = best + round((BAND_F_MID_MHZ - centre) / band_step_mhz(result))
+    predicted = min(N_BANDS - 1, max(0, predicted))
+    wanted = [b for b in (predicted - 1, predicted, predicted + 1)
+              if 0 <= b < N_BANDS and b not in read]
+    return wanted or unread_neighbours
 
 
 # ---------------------------------------------------------------- CLI
