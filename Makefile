@@ -1,7 +1,11 @@
 # Titlo: build the netlists, run the main job, run the tests and the sign-off.
 #   make         netlists, then the whole circuit at tt (frequency, LO swing, supply current)
 #   make test    Python tests, then `signoff run` on every configuration in signoff/
-#   make gen     retype the generated schematics (varactor, bank) from their scripts
+#   make gen     retype the generated files (varactor, bank, the benches' noise burst) from their
+#                scripts
+#   records too long for CI, written down in docs/records.md with their runs:
+#   make convergence   the top bench at 10, 5 and 2.5 ps, at tt and ff_hot (design review R-7)
+#   make crossings     each block's shortest bench at the crossings of the specification's ranges
 # Both `make` and `make test` first install what is missing (make deps).
 
 PYTHON   ?= python3
@@ -11,7 +15,9 @@ NETLISTS := $(CELLS:%=build/sch/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists main test pytest signoff gen clean
+RECORDS  := records/titlo.records.toml
+
+.PHONY: all deps netlists main test pytest signoff gen clean convergence crossings
 
 all: deps netlists main
 
@@ -44,6 +50,12 @@ signoff: netlists
 gen:
 	$(PYTHON) cells/gen/gen_var.py cells/titlo_var.sch
 	$(PYTHON) cells/gen/gen_bank.py cells/titlo_bank.sch
+	$(PYTHON) benches/gen/noise_burst.py benches/noise_burst.sp
+
+# Records (not run by CI). Each prints its figures; build/signoff/ keeps the runs.
+convergence: deps netlists
+	signoff sim $(RECORDS) convergence --corner tt
+	signoff sim $(RECORDS) convergence --corner ff_hot
 
 clean:
 	rm -rf build
