@@ -57,5 +57,17 @@ convergence: deps netlists
 	signoff sim $(RECORDS) convergence --corner tt
 	signoff sim $(RECORDS) convergence --corner ff_hot
 
+# Each block's shortest bench at every crossing corner: one stream a bench (a bench's runs share
+# its build folder, so its corners run one after another), the streams side by side.
+CROSS_CORNERS := ss_cold_hv ss_hot_lv ff_cold_hv ff_hot_lv tt_rc_high tt_rc_low
+CROSS_BENCHES := top var_cv bank_cv buf_swing det_step tail_ladder
+crossings: deps netlists
+	@mkdir -p build/records
+	@for b in $(CROSS_BENCHES); do \
+	  ( for c in $(CROSS_CORNERS); do \
+	      signoff sim $(RECORDS) $$b --corner $$c 2>&1 | grep -E '^(row|$$b )' || echo "$$b $$c: FAILED TO RUN"; \
+	    done > build/records/crossings_$$b.log ) & \
+	done; wait; cat build/records/crossings_*.log
+
 clean:
 	rm -rf build

@@ -3,10 +3,10 @@ Titlo top: the whole macro from enable, band 8, bias 4, vtune 0.9 V
 * load), amp_diff_v (core peak differential amplitude), idd_ma (supply current, from the
 * transient), ct_v, vtail_v, vbuf_v, vgb_v, vb1_v, vb4_v (DC points), tank_noise_pa_rthz (the
 * injected noise's density), fosc_10ps_mhz and fosc_5ps_mhz.
-* The transient step (design review R-7): the whole circuit's frequency reads low by about 0.8% at
-* a 10 ps step and the error falls in proportion to the step (10, 5, 2.5 ps at tt: docs/review.md),
-* so the run is made at 10 ps and at 5 ps and fosc_mhz is the first-order extrapolation
-* 2 f(5 ps) - f(10 ps); the other figures come from the 5 ps run.
+* The transient step (design review R-7): the whole circuit's frequency reads low by about 0.17% at
+* a 10 ps step, and the error falls as the square of the step (10, 5, 2.5 ps at tt: docs/records.md),
+* so the run is made at 10 ps and at 5 ps and fosc_mhz is the extrapolation to a zero step,
+* f(5 ps) + (f(5 ps) - f(10 ps)) / 3; the other figures come from the 5 ps run.
 .param psr0=1 tsr=1n pen=1 ten=20n pb3=1 pb2=0 pb1=0 pb0=0 pt2=1 pt1=0 pt0=0 pvt=0.9
 .include benches/fixture.sp
 .include benches/codes.sp
@@ -47,7 +47,7 @@ meas tran ta when d=0 rise=1 td=210n
 meas tran tb when d=0 rise=201 td=210n
 let f5 = 200 / (tb - ta) / 1e6
 echo "fosc_5ps_mhz = $&f5"
-let fosc = 2 * f5 - $f10v
+let fosc = f5 + (f5 - $f10v) / 3
 echo "fosc_mhz = $&fosc"
 meas tran lmax max dlo from=210n to=300n
 meas tran lmin min dlo from=210n to=300n

@@ -10,6 +10,7 @@ band, and if its code changes the chosen band's neighbourhood is read again at t
 move changes the tank's Rp, hence the amplitude: second review of the plan, case 3). Prints, as
 "name = number":
   f_low_mhz, f_high_mhz   lowest and highest frequency of the trimmed band over 0.3 to 1.5 V
+                          (its band-search readings at the ends and its tuning sweep)
   kvco_ratio              largest local KVCO over the smallest, 0.42 to 1.38 V, trimmed band
   lo_swing_min_mvpp       least LO swing over tuning in the trimmed band (0.3 to 1.5 V, 11 points)
                           and its two neighbours (at 0.3 and 1.5 V, from the band search)
@@ -17,7 +18,8 @@ move changes the tank's Rp, hence the amplitude: second review of the plan, case
   amp_err_pct             core amplitude at the trimmed codes, 0.9 V, against 0.60 V, %
   idd_ma                  supply current at the trimmed codes, 0.9 V (from the transient)
   fine_range_mhz, band_step_mhz, bias_code, band_code, band_margin_mhz, kvco_mean_mhz_v,
-  bands_read, step_k_ppm_per_mhz   the figures and codes behind them
+  bands_read, step_correction_ppm (the 10 ps step's correction at 2440 MHz)   the figures
+                          and codes behind them
   band_trim_refused       1 when the production trim refuses the part (no band covers the band);
                           the rows are then measured at the best band read and show the miss
 Exits non-zero on any failed simulation, measurement or trim.
@@ -38,7 +40,7 @@ def main():
     bias_result, _, _ = tester.bias_trim(ctx, sigma, band=START_BAND)
     bias = bias_result.code
     k, first, first_steps = tester.step_correction(ctx, sigma, START_BAND, bias)
-    print(f"step_k_ppm_per_mhz = {k * 1e6:.4g}")
+    print(f"step_correction_ppm = {k * 2440.0 ** 2 * 1e6:.0f}")   # at 2440 MHz
     band_result, readings, steps, refusal = tester.band_search(ctx, sigma, bias, k, first)
     steps = first_steps + steps
     band = band_result.code
@@ -68,7 +70,10 @@ def main():
     own = tester.tune_steps(ctx, sigma, band, bias)
     f = [measure.corrected(s.freq_mhz, k) for s in own]
     vt = [s.vtune for s in own]
-    f_low, f_high = measure.worst_min(f), measure.worst_max(f)
+    # The band's edges: its settled counter readings at 0.3 and 1.5 V (each from its own run) and
+    # every point of the sweep (whose points lag a little behind their 0.12 V steps).
+    ends = [readings[(band, v)] for v in (trim.VTUNE_LOW_V, trim.VTUNE_HIGH_V)]
+    f_low, f_high = measure.worst_min(ends + f), measure.worst_max(ends + f)
     print(f"f_low_mhz = {f_low:.1f}")
     print(f"f_high_mhz = {f_high:.1f}")
     print(f"fine_range_mhz = {f_high - f_low:.1f}")

@@ -136,17 +136,13 @@ def test_schedules_step_every_code_in_order():
 
 # ---------------------------------------------------------------- band rounds and the step
 
-def test_band_schedule_reads_each_band_low_then_high_with_one_tuning_step():
-    rows, t_stop = tester._band_schedule([7, 8, 9], 4)
-    assert [(r[1], r[3]) for r in rows] == [(7, 0.3), (8, 0.3), (9, 0.3), (9, 1.5), (8, 1.5), (7, 1.5)]
-    starts = [r[0] for r in rows]
-    durations = [b - a for a, b in zip(starts, starts[1:] + [t_stop])]
-    assert durations == pytest.approx([tester.T_FIRST, tester.T_BAND, tester.T_BAND,
-                                       tester.T_TUNE, tester.T_BAND, tester.T_BAND])
-    assert all(r[2] == 4 for r in rows)
-    rows, t_stop = tester._band_schedule([8], 2)
-    assert [(r[1], r[3]) for r in rows] == [(8, 0.3), (8, 1.5)]
-    assert t_stop == pytest.approx(tester.T_FIRST + tester.T_TUNE)
+def test_band_schedule_steps_the_bands_at_one_tuning_voltage():
+    rows, t_stop = tester._band_schedule([7, 8, 9], 4, 1.5)
+    assert [(r[1], r[2], r[3]) for r in rows] == [(7, 4, 1.5), (8, 4, 1.5), (9, 4, 1.5)]
+    assert [r[0] for r in rows] == pytest.approx([0.0, tester.T_FIRST, tester.T_FIRST + tester.T_BAND])
+    assert t_stop == pytest.approx(tester.T_FIRST + 2 * tester.T_BAND)
+    rows, t_stop = tester._band_schedule([8], 2, 0.3)
+    assert rows == [(0.0, 8, 2, 0.3)] and t_stop == pytest.approx(tester.T_FIRST)
 
 
 def test_codes_around_stays_inside_the_dac():
@@ -156,26 +152,35 @@ def test_codes_around_stays_inside_the_dac():
     assert tester.codes_around(6) == (3, 4, 5, 6, 7)
 
 
-def test_step_correction_recovers_a_first_order_error():
-    # A frequency read low by c * f * h at step h: f_h = f0 (1 - c f0 h). With h and h/2 the
-    # extrapolation 2 f_{h/2} - f_h is f0 exactly; k is then (f0 - f_h) / f_h^2.
-    c_h = 3.3e-6                               # per MHz at the coarse step: 0.8% at 2440 MHz
+def test_extrapolation_recovers_a_second_order_error():
+    # f_h = f0 (1 - c (f0 h)^2): with h and h/2, f_fine + (f_fine - f_coarse) / 3 is f0.
+    f0, c = 2440.0, 0.0017 / 2440.0 ** 2          # 0.17% low at the coarse step
+    coarse, fine = f0 * (1 - c * f0 ** 2), f0 * (1 - c * f0 ** 2 / 4)
+    assert measure.extrapolated(coarse, fine) == pytest.approx(f0, abs=1e-6)
+    # a first-order extrapolation, or the coarse reading alone, misses by MHz
+    assert abs((2 * fine - coarse) - f0) > 1.0
+    assert f0 - coarse > 4.0
+
+
+def test_step_correction_recovers_a_second_order_error_at_other_frequencies():
+    c = 0.0017 / 2440.0 ** 2
     f0 = [2380.0, 2500.0]
-    coarse = [f * (1 - c_h * f) for f in f0]
-    fine = [f * (1 - c_h * f / 2) for f in f0]
+    coarse = [f * (1 - c * f * f) for f in f0]
+    fine = [f * (1 - c * f * f / 4) for f in f0]
     k = measure.step_correction(coarse, fine)
     for fc, f in zip(coarse, f0):
-        assert measure.corrected(fc, k) == pytest.approx(f, abs=0.2)
-    # in either order of the points
-    k2 = measure.step_correction(coarse[::-1], fine[::-1])
-    assert k2 == pytest.approx(k)
-    # a factor of 2 in the error shows: the coarse reading alone is 19 MHz low
-    assert f0[0] - coarse[0] > 15
+        assert measure.corrected(fc, k) == pytest.approx(f, abs=0.05)
+    assert measure.step_correction(coarse[::-1], fine[::-1]) == pytest.approx(k)
+    # k from one point serves the whole band plan within 0.1 MHz
+    k1 = measure.step_correction([coarse[0]], [fine[0]])
+    assert measure.corrected(coarse[1], k1) == pytest.approx(f0[1], abs=0.1)
 
 
 def test_step_correction_refuses_swapped_or_garbled_input():
     with pytest.raises(measure.MeasureError):
         measure.step_correction([2450.0], [2440.0])          # the finer step reads lower: swapped
+    with pytest.raises(measure.MeasureError):
+        measure.extrapolated(2450.0, 2440.0)
     with pytest.raises(measure.MeasureError):
         measure.step_correction([2440.0, 2450.0], [2450.0])  # unequal lengths
     with pytest.raises(measure.MeasureError):

@@ -22,8 +22,8 @@ EDGE = 0.2e-9           # edge of every stepped source, s
 T_ENABLE = 20e-9        # enable's inverter input falls here
 NOISE_STEP = 50e-12     # step of the fixture's trrandom noise source (benches/fixture.sp)
 MAX_PARALLEL = 2        # ngspice processes of one bench at once
-MAX_STEP = "10p"        # transient step limit: frequencies read about 0.8% low here ...
-HALF_STEP = "5p"        # ... and half as low here: the pair gives the first-order correction
+MAX_STEP = "10p"        # transient step limit: frequencies read about 0.17% low here ...
+HALF_STEP = "5p"        # ... and a quarter of that here: the pair gives the correction
 F_NOISE = 2.44e9        # frequency at which the tank's noise density is taken
 
 CORE_NODES = ("xdut.tank_p", "xdut.tank_n")

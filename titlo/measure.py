@@ -304,32 +304,44 @@ def worst_max(values):
 
 # ---------------------------------------------------------------- the transient step (R-7)
 
-def step_correction(f_coarse, f_fine):
-    """k of the correction f (1 + k f), from frequencies of the same points at a step h
-    (f_coarse) and h / 2 (f_fine).
+def extrapolated(f_coarse, f_fine):
+    """Frequency at a zero step from runs at a step h (f_coarse) and h / 2 (f_fine).
 
-    The whole circuit's frequency error falls in proportion to the step (10, 5 and 2.5 ps at tt:
-    design review R-7), so 2 f_fine - f_coarse extrapolates to a zero step, and the error
-    relative to f grows with f (a phase error per step of order w h): k is the least-squares
-    fit of (f_0 - f_coarse) / f_coarse = k f_coarse over the points given.
+    The trapezoidal rule reads an oscillation's frequency low by an error that falls as the
+    square of the step (10, 5 and 2.5 ps at tt: design review R-7, docs/records.md), so
+    f_0 = f_fine + (f_fine - f_coarse) / 3.
     """
+    fc, ff = _pair(f_coarse, f_fine)
+    return ff + (ff - fc) / 3
+
+
+def step_correction(f_coarse, f_fine):
+    """k of the correction f (1 + k f^2), from frequencies of the same points at a step h
+    (f_coarse) and h / 2 (f_fine): a least-squares fit of (f_0 - f_coarse) / f_coarse = k f^2,
+    with f_0 from extrapolated() (the error of the trapezoidal rule, relative to f, grows as
+    (w h)^2)."""
     fc = _values(f_coarse)
     ff = _values(f_fine)
     if len(fc) != len(ff):
         raise MeasureError(f"{len(fc)} coarse and {len(ff)} fine frequencies")
-    if not (np.all(np.isfinite(fc)) and np.all(np.isfinite(ff))
-            and np.all(fc > 0) and np.all(ff > 0)):
-        raise MeasureError("frequencies must be positive finite numbers")
-    if np.any(ff < fc) or np.any(ff > 1.05 * fc):
-        raise MeasureError("a frequency at the finer step is not a little above the coarse one: "
-                           f"coarse {fc.tolist()}, fine {ff.tolist()}")
-    rel = (2 * ff - fc - fc) / fc          # (f_0 - f_coarse) / f_coarse
-    return float(np.sum(rel * fc) / np.sum(fc * fc))
+    f0 = np.array([extrapolated(a, b) for a, b in zip(fc, ff)])
+    rel = (f0 - fc) / fc
+    x = fc * fc
+    return float(np.sum(rel * x) / np.sum(x * x))
 
 
 def corrected(f, k):
-    """A frequency at the coarse step, corrected: f (1 + k f)."""
+    """A frequency at the coarse step, corrected: f (1 + k f^2)."""
     if not (math.isfinite(f) and f > 0 and math.isfinite(k)):
         raise MeasureError(f"cannot correct frequency {f} with k {k}")
-    return f * (1 + k * f)
+    return f * (1 + k * f * f)
 
+
+def _pair(f_coarse, f_fine):
+    fc, ff = float(f_coarse), float(f_fine)
+    if not (math.isfinite(fc) and math.isfinite(ff) and fc > 0 and ff > 0):
+        raise MeasureError(f"frequencies {f_coarse}, {f_fine} must be positive finite numbers")
+    if not fc <= ff <= 1.05 * fc:
+        raise MeasureError(f"the frequency at the finer step ({ff}) is not a little above the "
+                           f"coarse one ({fc}): steps swapped, or not one oscillation")
+    return fc, ff

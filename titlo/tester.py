@@ -6,10 +6,10 @@ reads: the detector (det_p - det_n) for the bias trim, a frequency counter for t
 Readings go to the production-trim procedure (titlo.trim) as quantised tester text.
 
 Frequencies and the transient step (design review R-7): the whole circuit's frequency at a 10 ps
-step reads low by about 0.8%, and the error falls only in proportion to the step (10, 5 and
-2.5 ps at tt: docs/review.md, R-7), so a counter reading is taken as the 10 ps transient's
-frequency f times (1 + k f), with k measured in the same bench at band 8 from a pair of runs at
-10 ps and 5 ps and the first-order extrapolation 2 f(5 ps) - f(10 ps) (measure.step_correction).
+step reads low by about 0.17%, an error that falls as the square of the step (10, 5 and 2.5 ps at
+tt: docs/records.md), so a counter reading is taken as the 10 ps transient's frequency f times
+(1 + k f^2), with k measured in the same bench at band 8 from a pair of runs at 10 ps and 5 ps
+(measure.step_correction).
 """
 
 import math
@@ -24,7 +24,7 @@ from titlo import bench, measure, trim
 T_FIRST = 250e-9        # first step: from t = 0, enable at 20 ns
 T_BIAS = 110e-9         # each further bias code (rising: the peak detector follows up fast)
 T_BAND = 60e-9          # each further band code at one tuning voltage
-T_TUNE = 80e-9          # each further tuning voltage
+T_TUNE = 100e-9         # each further tuning voltage (0.12 V steps of the sweep)
 W_DET = 20e-9           # window measured at the end of a bias step
 W_FREQ = 20e-9          # window measured at the end of a band or tuning step
 
@@ -42,16 +42,13 @@ def _schedule(values, first, each, row):
     return rows, t
 
 
-def _band_schedule(bands, bias):
-    """Each band at 0.3 V, then each at 1.5 V in the reverse order: one tuning step. A step
-    lasts T_FIRST (the first), T_TUNE (the tuning voltage changed) or T_BAND (the band did)."""
-    order = ([(b, trim.VTUNE_LOW_V) for b in bands]
-             + [(b, trim.VTUNE_HIGH_V) for b in reversed(bands)])
-    rows, t = [], 0.0
-    for i, (band, vt) in enumerate(order):
-        rows.append((t, band, bias, vt))
-        t += T_FIRST if i == 0 else (T_TUNE if vt != order[i - 1][1] else T_BAND)
-    return rows, t
+def _band_schedule(bands, bias, vtune):
+    """Each band in turn at one tuning voltage: T_FIRST for the first, T_BAND for each next.
+
+    One tuning voltage a transient: vtune settles with enable, while a step of the full 1.2 V
+    inside a run took over 100 ns to settle through the loop filter and the varactor gates'
+    coupling into their bias taps (failure note 40)."""
+    return _schedule(list(bands), T_FIRST, T_BAND, lambda b: (b, bias, vtune))
 
 
 def _run(ctx, sigma, plans, window):
@@ -103,21 +100,29 @@ def codes_around(code, n=len(BIAS_CODES)):
 
 
 def step_correction(ctx, sigma, band, bias):
-    """k of the counter's reading f (1 + k f), and band's readings at 0.3 and 1.5 V, from a
-    pair of runs at 10 ps and 5 ps (R-7). Returns (k, {(band, vtune): corrected MHz}, steps)."""
-    schedule, t_stop = _band_schedule([band], bias)
-    both = _run(ctx, sigma, [(f"cal_b{band}_10ps", schedule, t_stop, bench.MAX_STEP),
-                             (f"cal_b{band}_5ps", schedule, t_stop, bench.HALF_STEP)], W_FREQ)
-    coarse, fine = both[:len(schedule)], both[len(schedule):]
-    k = measure.step_correction([s.freq_mhz for s in coarse], [s.freq_mhz for s in fine])
-    readings = {(s.band, s.vtune): measure.corrected(s.freq_mhz, k) for s in coarse}
-    return k, readings, coarse
+    """k of the counter's reading f (1 + k f), and band's readings at 0.3 and 1.5 V: runs at
+    10 ps at both tuning voltages and one at 5 ps at 0.3 V (R-7). Returns (k, {(band, vtune):
+    corrected MHz}, steps at 10 ps)."""
+    plans = []
+    for vt in (trim.VTUNE_LOW_V, trim.VTUNE_HIGH_V):
+        schedule, t_stop = _band_schedule([band], bias, vt)
+        plans.append((f"cal_b{band}_v{round(vt * 10)}_10ps", schedule, t_stop, bench.MAX_STEP))
+    schedule, t_stop = _band_schedule([band], bias, trim.VTUNE_LOW_V)
+    plans.append((f"cal_b{band}_v3_5ps", schedule, t_stop, bench.HALF_STEP))
+    low, high, fine = _run(ctx, sigma, plans, W_FREQ)
+    k = measure.step_correction([low.freq_mhz], [fine.freq_mhz])
+    readings = {(s.band, s.vtune): measure.corrected(s.freq_mhz, k) for s in (low, high)}
+    return k, readings, [low, high]
 
 
 def band_round(ctx, sigma, bands, bias, k, tag):
-    """Count each band given at 0.3 and 1.5 V in one transient; corrected MHz by (band, vtune)."""
-    schedule, t_stop = _band_schedule(list(bands), bias)
-    steps = _run(ctx, sigma, [(tag, schedule, t_stop)], W_FREQ)
+    """Count each band given at 0.3 V and at 1.5 V, one transient for each voltage; corrected
+    MHz by (band, vtune), and the steps."""
+    plans = []
+    for vt in (trim.VTUNE_LOW_V, trim.VTUNE_HIGH_V):
+        schedule, t_stop = _band_schedule(list(bands), bias, vt)
+        plans.append((f"{tag}_v{round(vt * 10)}", schedule, t_stop))
+    steps = _run(ctx, sigma, plans, W_FREQ)
     return {(s.band, s.vtune): measure.corrected(s.freq_mhz, k) for s in steps}, steps
 
 

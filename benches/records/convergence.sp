@@ -1,8 +1,9 @@
 Titlo convergence: the top bench run at 10, 5 and 2.5 ps steps (design review R-7)
 * Figures: fosc_10ps_mhz, fosc_5ps_mhz, fosc_2p5ps_mhz (the frequency over 200 cycles from 210 ns,
 * as the top bench measures it), order_p (the apparent order of the error in the step,
-* log2 of the ratio of the two differences), fosc_x10_5_mhz and fosc_x5_2p5_mhz (the first-order
-* extrapolations 2 f(h/2) - f(h) from each pair: the top bench reports the first).
+* log2 of the ratio of the two differences), fosc_x10_5_mhz and fosc_x5_2p5_mhz (the extrapolations
+* to a zero step, f(h/2) + (f(h/2) - f(h)) / 3, from each pair: the top bench reports the first),
+* fosc_x1_10_5_mhz (2 f(5) - f(10), the extrapolation if the error were first order).
 * Too long for CI (seven times a 10 ps run): run by `make convergence`, written down in
 * docs/records.md.
 .param psr0=1 tsr=1n pen=1 ten=20n pb3=1 pb2=0 pb1=0 pb0=0 pt2=1 pt1=0 pt0=0 pvt=0.9
@@ -55,9 +56,11 @@ echo "fosc_5ps_mhz = $&f5"
 echo "fosc_2p5ps_mhz = $&f2"
 let p = log((f5 - f10) / (f2 - f5)) / log(2)
 echo "order_p = $&p"
-let x1 = 2 * f5 - f10
-let x2 = 2 * f2 - f5
+let x1 = f5 + (f5 - f10) / 3
+let x2 = f2 + (f2 - f5) / 3
+let x3 = 2 * f5 - f10
 echo "fosc_x10_5_mhz = $&x1"
 echo "fosc_x5_2p5_mhz = $&x2"
+echo "fosc_x1_10_5_mhz = $&x3"
 .endc
 .end

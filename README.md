@@ -68,7 +68,7 @@ after the fit, and the trimmed codes are printed by biastrim and trim beside the
   every bias at or above vss the C-V is not monotonic over the KVCO window. Its gates are therefore
   biased above the well, so the segments work in accumulation, KVCO is positive, and the KVCO
   ratio is in reach (block bench 1.4 to 1.6). This needs the specification owner's agreement; it
-  is written in docs/failures.md (note 7) and doc/design_review.rst.
+  is written in docs/failures.md (note 7) and docs/design_review.rst.
 - **Reference.** The Vgs/R reference uses a level-shifted diode for its pfet mirror (pfet |Vtp|
   is 1.1 to 1.3 V, and the plain stack does not fit 1.62 V).
 
@@ -105,4 +105,4 @@ SIGNOFF FAIL or ERROR.
 | titlo/measure.py, bench.py, tester.py, stress.py | measurements and the command benches' plumbing |
 | tests/ | pytest; cases the project writes in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | titlo.toml (cells, benches, faults), titlo.limits.toml (equal copy of the locked limits), pending |
-| docs/review.md, docs/failures.md, doc/design_review.rst | review table, design failures, second-review cases |
+| docs/review.md, docs/failures.md, docs/design_review.rst | review table, design failures, second-review cases |

@@ -5,7 +5,7 @@ naming the run or test that answers it and its state. A finding is closed only b
 "tt" below means the run was made at the typical corner while working (`signoff sim ... --corner
 tt` or a hand run of the same deck); the corner runs are CI's `signoff run`, whose table is
 build/signoff/titlo/spec/table.md. The cases of the second review of the plan are in
-doc/design_review.rst.
+docs/design_review.rst.
 
 | finding | what the design does | answered by | state |
 |---|---|---|---|
