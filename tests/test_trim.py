@@ -10,13 +10,22 @@ from pathlib import Path
 
 import pytest
 
-from titlo.trim import (DAC_UNITS, TrimError, band_trim, bias_trim, dac_ratio,
+from titlo import trim
+from titlo.trim import (DAC_UNITS, TrimError, band_trim, dac_ratio,
                         format_bias_readings, parse_band_readings, parse_bias_readings)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 GAIN = 0.93
 TARGET_MV = 300.0
+# The bias cases below were made with an amplitude proportional to the tail current, (10 + code)
+# / 14 (their files say so); they test the fit with that law. The product's own law (a base of
+# trim.AMP_LAW_BASE) has its cases at the end.
+CURRENT_LAW_BASE = 10
+
+
+def bias_trim(readings, gain, target_mv):
+    return trim.bias_trim(readings, gain, target_mv, law_base=CURRENT_LAW_BASE)
 
 
 def case(name):
@@ -296,7 +305,8 @@ def run_cli(*args):
 
 
 def test_cli_bias():
-    out = run_cli("bias", str(CASES / "bias_a4_320.txt"), "--gain", "0.93", "--target-mv", "300")
+    out = run_cli("bias", str(CASES / "bias_a4_320.txt"), "--gain", "0.93", "--target-mv", "300",
+                  "--law-base", "10")
     assert out.returncode == 0, out.stderr
     assert out.stdout.splitlines()[0] == "code = 3"
 
@@ -331,3 +341,44 @@ def test_band_margins_returns_the_best_band_that_band_trim_refuses():
     assert best.code == 5 and best.margin_mhz == -5
     with pytest.raises(trim.TrimError, match="band 5"):
         trim.band_trim(readings)
+
+
+# ---------------------------------------------------------------- the core's amplitude law
+
+def soft_law_text(a4_mv, gain, offset_mv, codes, base):
+    """Readings det = g * A4 * (base + code) / (base + 4) - b, quantised to 1 mV."""
+    return format_bias_readings({c: gain * a4_mv * (base + c) / (base + 4) - offset_mv
+                                 for c in codes})
+
+
+def test_amp_ratio_is_the_law_and_checks_its_input():
+    assert trim.amp_ratio(4) == 1.0
+    assert trim.amp_ratio(0, 8.5) == pytest.approx(8.5 / 12.5)
+    assert trim.amp_ratio(7, 10) == pytest.approx(dac_ratio(7))
+    for bad in (0, -1, float("nan")):
+        with pytest.raises(TrimError):
+            trim.amp_ratio(4, bad)
+    with pytest.raises(TrimError):
+        trim.amp_ratio(8)
+
+
+def test_soft_law_readings_give_the_known_code_with_the_law_and_miss_without_it():
+    # The whole circuit's law at tt (base 8.5): A4 = 282.5 mV single-ended, so code 5 gives
+    # 282.5 * 13.5 / 12.5 = 305.1 mV (1.7% from 300) and code 4 282.5 (5.8%): the answer is 5.
+    text = soft_law_text(282.5, 0.711, 23.8, range(2, 7), 8.5)
+    for order in reorderings(text):
+        result = trim.bias_trim(parse_bias_readings(order), 0.711, 300.0)
+        assert result.code == 5
+        assert result.amplitude_mv[5] == pytest.approx(305.1, abs=2.0)   # 1 mV quantisation
+    # Read with the tail current's law, the same part looks 11% larger and is trimmed to code 3
+    # (amplitude 259.9 mV, 13% low): the failure that the law mends.
+    wrong = trim.bias_trim(parse_bias_readings(text), 0.711, 300.0, law_base=10)
+    assert wrong.code == 3
+    assert wrong.amplitude_mv[4] > 1.10 * 282.5
+
+
+def test_soft_law_offset_still_drops_out():
+    codes = [c.code for c in (trim.bias_trim(parse_bias_readings(
+        soft_law_text(282.5, 0.711, b, range(2, 7), 8.5)), 0.711, 300.0) for b in (0, 25, 60, 90))]
+    assert codes == [5, 5, 5, 5]
+

@@ -5,10 +5,14 @@ bias-DAC codes, at band 8 and 0.9 V. The detector reads
 
     det(code) = g * A(code) - b,      A(code) = A4 * r(code)
 
-with g the detector's nominal gain, r the DAC's known ratios and b an offset that
-drifts with temperature (DR-8). A least-squares line det = s * r + k over the codes
-read gives s = g * A4; b drops out. A(code) = s * r(code) / g, and the code whose A
-is nearest the target amplitude is chosen.
+with g the detector's nominal gain, r the core's known amplitude ratios over the DAC
+and b an offset that drifts with temperature (DR-8). A least-squares line
+det = s * r + k over the codes read gives s = g * A4; b drops out. A(code) =
+s * r(code) / g, and the code whose A is nearest the target amplitude is chosen.
+The amplitude ratios are not quite the tail current's (10 + code) / 14: the pair
+switches softly at this amplitude, and about 1.5 DAC units of tail current give no
+fundamental, so r(code) = (AMP_LAW_BASE + code) / (AMP_LAW_BASE + 4), characterised on
+the whole circuit like the detector's gain.
 
 Step 2, band trim: counter readings (integer MHz) at vtune 0.3 V and 1.5 V, keyed
 by (band, vtune). A band's f_low and f_high are the min and max of its two readings,
@@ -43,6 +47,11 @@ from dataclasses import dataclass
 DAC_UNITS = (10, 11, 12, 13, 14, 15, 16, 17)
 DAC_CODE_TARGET = 4
 MIN_BIAS_CODES = 3
+
+# The core's amplitude over the DAC code, A(code) = A4 (AMP_LAW_BASE + code) / (AMP_LAW_BASE + 4):
+# the amplitudes that the biastrim and trim benches print at codes 2 to 6 fit this law with a base
+# of 8.4 to 8.6 at tt (1.8 and 1.98 V), where the tail current's own law has 10 (failure note 41).
+AMP_LAW_BASE = 8.5
 
 # The detector's nominal gain (reading per volt of single-ended tank amplitude), from the block
 # bench of titlo_det (benches/blocks/det_step.sp) at tt: 0.711 at 27 C, falling 3.7e-4 per kelvin
@@ -88,6 +97,15 @@ def detector_gain(temp_c):
 def dac_ratio(code):
     """I(code) / I(4) of the bias DAC."""
     return DAC_UNITS[code] / DAC_UNITS[DAC_CODE_TARGET]
+
+
+def amp_ratio(code, law_base=AMP_LAW_BASE):
+    """A(code) / A(4) of the core: the amplitude law over the DAC code."""
+    if not (isinstance(law_base, numbers.Real) and math.isfinite(law_base) and law_base > 0):
+        raise TrimError(f"amplitude law base {law_base!r} must be a positive number")
+    if not _is_int(code) or not 0 <= code < len(DAC_UNITS):
+        raise TrimError(f"code {code} outside 0..{len(DAC_UNITS) - 1}")
+    return (law_base + code) / (law_base + DAC_CODE_TARGET)
 
 
 @dataclass(frozen=True)
@@ -202,12 +220,13 @@ def format_band_readings(freq_mhz):
 
 # ---------------------------------------------------------------- trims
 
-def bias_trim(readings, gain, target_mv):
+def bias_trim(readings, gain, target_mv, law_base=AMP_LAW_BASE):
     """Bias code from {code: det_mV} readings at 3 or more codes.
 
     gain is the detector's nominal d(det)/dA, target_mv the amplitude wanted, in
     the same terms as gain (0.60 V peak differential for the product, or 0.30 V if
-    gain refers to one side's peak). Ties go to the lower code.
+    gain refers to one side's peak); law_base the amplitude law's base (amp_ratio).
+    Ties go to the lower code.
     """
     if not (math.isfinite(gain) and gain > 0):
         raise TrimError(f"detector gain {gain} must be a positive number")
@@ -220,7 +239,7 @@ def bias_trim(readings, gain, target_mv):
                         f"got {len(readings)} (codes {sorted(readings)})")
 
     codes = sorted(readings)
-    r = [dac_ratio(c) for c in codes]
+    r = [amp_ratio(c, law_base) for c in codes]
     det = [float(readings[c]) for c in codes]
     n = len(codes)
     r_mean = sum(r) / n
@@ -234,7 +253,7 @@ def bias_trim(readings, gain, target_mv):
                         f"readings {[readings[c] for c in codes]} mV)")
     residual = math.sqrt(sum((y - slope * x - intercept) ** 2 for x, y in zip(r, det)) / n)
 
-    amplitude = {c: slope * dac_ratio(c) / gain for c in range(len(DAC_UNITS))}
+    amplitude = {c: slope * amp_ratio(c, law_base) / gain for c in range(len(DAC_UNITS))}
     code = min(amplitude, key=lambda c: (abs(amplitude[c] - target_mv), c))
     return BiasTrim(code=code, amplitude_mv=amplitude, residual_mv=residual,
                     offset_mv=-intercept,
@@ -349,6 +368,8 @@ def main(argv=None):
     bias.add_argument("file", help="readings file, or - for stdin")
     bias.add_argument("--gain", type=float, required=True, help="detector nominal gain d(det)/dA")
     bias.add_argument("--target-mv", type=float, required=True, help="target amplitude, mV")
+    bias.add_argument("--law-base", type=float, default=AMP_LAW_BASE,
+                      help=f"the core's amplitude law base (default {AMP_LAW_BASE})")
     band = sub.add_parser("band", help="band code from 'band vtune_V freq_MHz' readings")
     band.add_argument("file", help="readings file, or - for stdin")
     args = parser.parse_args(argv)
@@ -356,7 +377,8 @@ def main(argv=None):
     try:
         text, source = _read(args.file)
         if args.step == "bias":
-            result = bias_trim(parse_bias_readings(text, source), args.gain, args.target_mv)
+            result = bias_trim(parse_bias_readings(text, source), args.gain, args.target_mv,
+                               args.law_base)
             print(f"code = {result.code}")
             for c, a in result.amplitude_mv.items():
                 print(f"amp_mv_code{c} = {a:.2f}")
