@@ -6,6 +6,7 @@
 #   records too long for CI, written down in docs/records.md with their runs:
 #   make convergence   the top bench at 10, 5 and 2.5 ps, at tt and ff_hot (design review R-7)
 #   make crossings     each block's shortest bench at the crossings of the specification's ranges
+#   make sweeps        every band at both tuning ends and full tuning curves, at each corner
 # Both `make` and `make test` first install what is missing (make deps).
 
 PYTHON   ?= python3
@@ -17,7 +18,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RECORDS  := records/titlo.records.toml
 
-.PHONY: all deps netlists main test pytest signoff gen clean convergence crossings
+.PHONY: all deps netlists main test pytest signoff gen clean convergence crossings sweeps
 
 all: deps netlists main
 
@@ -56,6 +57,11 @@ gen:
 convergence: deps netlists
 	signoff sim $(RECORDS) convergence --corner tt
 	signoff sim $(RECORDS) convergence --corner ff_hot
+
+sweeps: deps netlists
+	signoff sim $(RECORDS) sweeps --corner tt
+	signoff sim $(RECORDS) sweeps --corner ss_cold
+	signoff sim $(RECORDS) sweeps --corner ff_hot
 
 # Each block's shortest bench at every crossing corner: one stream a bench (a bench's runs share
 # its build folder, so its corners run one after another), the streams side by side.
