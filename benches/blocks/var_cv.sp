@@ -6,8 +6,8 @@ titlo_var large-signal C-V per side: C_eff, Q and local dC/dV against vtune
 * var_dcdv_ratio is largest over smallest |dC/dV| there when every local dC/dV has one sign
 * (either KVCO sign), printed as 999 when they do not (the C-V is then not monotonic there:
 * the KVCO stops or changes sign inside the window).
-.param vb1v=0 vb2v=0 vb3v=0 vb4v=0.5 av=0.25 vcm=1.2 f0=2.44e9
-vdd vdd 0 {vdd}
+* Taps: the fixed, vss-referenced levels of the R-1 ladder (the same at every corner and supply).
+.param vb1v=0.20 vb2v=0.60 vb3v=0.90 vb4v=1.35 av=0.25 vcm=1.2 f0=2.44e9
 vsp sp 0 dc {vcm} sin({vcm} {av} {f0} 0 0 0)
 vsn sn 0 dc {vcm} sin({vcm} {av} {f0} 0 0 180)
 rsp sp t_p 1
@@ -34,6 +34,12 @@ let npt = 21
 let cres = vector(npt)
 let qres = vector(npt)
 let vres = vector(npt)
+* DC current into vtune at its lowest point (0.3 V): the loop filter's load (junction leakage)
+alter vt dc = 0.3
+op
+let ivt = abs(i(vt))*1e9
+echo "var_ivtune_na = $&ivt"
+destroy all
 save v(t_p) i(vsp)
 let k = 0
 while k < npt
@@ -84,6 +90,9 @@ let c090 = cres[10]
 let c120 = cres[15]
 let c138 = cres[18]
 let c150 = cres[20]
+let q030 = qres[0]
+let q090 = qres[10]
+let q150 = qres[20]
 let k = 0
 while k < npt
   let pv = vres[k]
@@ -104,5 +113,8 @@ echo "var_dcdv_max_ffpv = $&dmax"
 echo "var_dcdv_min_ffpv = $&dmin"
 echo "var_dcdv_ratio = $&ratio"
 echo "var_q_min = $&qmin"
+echo "var_q030 = $&q030"
+echo "var_q090 = $&q090"
+echo "var_q150 = $&q150"
 .endc
 .end

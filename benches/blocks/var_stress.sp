@@ -1,9 +1,12 @@
-titlo_var device stress: largest gate-to-well (= source = drain) voltage with the swing on
-* t_p and t_n in antiphase at 2.44 GHz, av single-ended on a 1.2 V tank DC, through 1 Ohm;
-* vtune at 0, 0.75 and 1.5 V (100 Ohm). Over the last 10 of 40 cycles, the largest
-* |v(gate) - v(vtune)| of any segment (both sides) is var_vgw_max_v; run at 1.98 V (ff_hot).
-.param vb1v=0 vb2v=0 vb3v=0 vb4v=0.5 av=0.25 vcm=1.2 f0=2.44e9
-vdd vdd 0 {vdd}
+titlo_var device stress: largest voltage across any two terminals of the pfets with the swing on
+* t_p and t_n in antiphase at 2.44 GHz, av single-ended on a 1.2 V tank DC, through 1 Ohm; vtune
+* at 0, 0.75 and 1.5 V (100 Ohm); taps at their fixed levels. Each pfet has its segment's gate g,
+* sources and drains at vb1 and its n-well at vtune (through the well resistance), so over the last 10 of 40
+* cycles the figure var_vmos_max_v is the largest of |v(g) - v(vtune)| (gate to well),
+* |v(g) - v(vb1)| (gate to source and drain) and |v(vb1) - v(vtune)| (junction) over every gate
+* of both sides; var_vgw_max_v is the gate-to-well part alone. The cell has no supply pin: its
+* stress depends on the taps, vtune and the swing, not on vdd (run at 1.98 V by the corners).
+.param vb1v=0.20 vb2v=0.60 vb3v=0.90 vb4v=1.35 av=0.3 vcm=1.2 f0=2.44e9
 vsp sp 0 dc {vcm} sin({vcm} {av} {f0} 0 0 0)
 vsn sn 0 dc {vcm} sin({vcm} {av} {f0} 0 0 180)
 rsp sp t_p 1
@@ -25,24 +28,37 @@ let per = 1/2.44e9
 let tstop = 40*per
 let tstart = 30*per
 let tstp = per/100
-save vtune v(xvar.g1p) v(xvar.g2p) v(xvar.g3p) v(xvar.g4p) v(xvar.g1n) v(xvar.g2n) v(xvar.g3n) v(xvar.g4n)
+save vtune vb1 v(xvar.g2p) v(xvar.g3p) v(xvar.g4p) v(xvar.g2n) v(xvar.g3n) v(xvar.g4n)
 let worst = 0
+let worst_gw = 0
 foreach vtx 0 0.75 1.5
   alter vt dc = $vtx
   tran $&tstp $&tstop $&tstart $&tstp
-  let here = 0
-  foreach g g1p g2p g3p g4p g1n g2n g3n g4n
-    let m = vecmax(abs(v(xvar.$g) - v(vtune)))
-    if m > here
-      let here = m
+  let here = vecmax(abs(v(vb1) - v(vtune)))
+  let here_gw = 0
+  foreach g g2p g3p g4p g2n g3n g4n
+    let mgw = vecmax(abs(v(xvar.$g) - v(vtune)))
+    let mgs = vecmax(abs(v(xvar.$g) - v(vb1)))
+    if mgw > here_gw
+      let here_gw = mgw
+    end
+    if mgw > here
+      let here = mgw
+    end
+    if mgs > here
+      let here = mgs
     end
   end
-  echo "var_stress_point vtune $vtx vgw_max $&here"
+  echo "var_stress_point vtune $vtx vmos_max $&here vgw_max $&here_gw"
   if here > const.worst
     let const.worst = here
   end
+  if here_gw > const.worst_gw
+    let const.worst_gw = here_gw
+  end
   destroy all
 end
-echo "var_vgw_max_v = $&worst"
+echo "var_vmos_max_v = $&worst"
+echo "var_vgw_max_v = $&worst_gw"
 .endc
 .end
