@@ -1,205 +1,125 @@
-titlo_bank device stress with the tank swing on, codes 0 and 9
-* t_p and t_n in antiphase at 2.44 GHz, av single-ended on the tank DC vct (= ct), through
-* 1 Ohm; b3..b0 through 1 kOhm. Over the last 10 of 40 cycles, the largest voltage across any
-* two terminals of the LSB unit (unit 1, bit 0) and of one MSB unit (unit 15, bit 3) and of
-* their bias devices: switch, pull-downs, bias resistors, MIM, inverter, pull-up, pull-down.
-* bank_vmax_v is the largest over both codes; run at 1.98 V (ff_hot).
-* Codes: b3..b0 = 0000, then b3 = b0 = 1 with b2 = b1 = 0 (code 9: units 1 and 15 both on).
-.param av=0.3 vct=1.45 f0=2.44e9
+titlo_bank device stress: every device, both states and both transitions of every bit
+* The largest voltage across any two terminals of every device of the bank (bank_vmax_v), over one
+* run that steps the code through both states and both transitions of every bit, with the tank's
+* swing on. Run at vdd = 1.98 V (the row device_stress) with ff, tt and ss process.
+* Tank: t_p and t_n in antiphase at f0, av single-ended, on the tank DC vct (= ct), each through
+* 1 Ohm, plus the common-mode ripple that the whole circuit puts on the tank and on ct (acm2 at
+* 2 f0, acmh at fh): a scratch run of the whole circuit (benches/top.sp at band 15, tt, 1.98 V,
+* 320 ns) had 0.243 V single-ended at 2.30 GHz, ct at 1.366 V, and on the tank and ct a
+* common-mode ripple of 9 mV at 2 f0 and 21 mV at 16.4 GHz (35 mV peak), which took the on
+* switches' x nodes 31 mV below vss. acmh is set to 30 mV so that this bench's on x node dips as
+* far (27 mV, old bank, tt). vct 1.45 V is ct's peak during enable (failure note 5).
+* Bit lines: each driven by a kit inverter (sky130_fd_sc_hd__inv_1) at vdd, as in the whole
+* circuit, its input stepped through 1 kOhm with 0.2 ns edges.
+* Code sequence, 50 ns a step from 20 ns: 0, 15, 0, 8, 7, 15, 7, 15, 14, 15 (all bits on together
+* and off together, the MSB on and off alone and against the three LSBs, the LSB off and on alone).
+* Figures: bank_vmax_v (worst over the run after 5 ns), bank_vmax_steady_v (worst in the last
+* 10 ns of each step), bank_xon_min_v (lowest on-state x node, unit 15, in the last 10 ns of the
+* code-15 steps), bank_xo_min_v / bank_xo_max_v (the on-state x bias over the run).
+.param av=0.35 vct=1.45 f0=2.44e9 acm2=0.009 acmh=0.03 fh=16.4e9
+.param tedge=0.2n tst=50n
+vss vss 0 0
 vdd vdd 0 {vdd}
-vsp sp 0 dc {vct} sin({vct} {av} {f0} 0 0 0)
-vsn sn 0 dc {vct} sin({vct} {av} {f0} 0 0 180)
+* tank common mode (vct plus the ripple), then the differential swing on it
+vcm0 cm0 0 dc {vct}
+vcm2 cm1 cm0 dc 0 sin(0 {acm2} {2*f0})
+vcmh cm cm1 dc 0 sin(0 {acmh} {fh})
+vsp sp cm dc 0 sin(0 {av} {f0} 0 0 0)
+vsn sn cm dc 0 sin(0 {av} {f0} 0 0 180)
 rsp sp t_p 1
 rsn sn t_n 1
-vct cts 0 dc {vct}
-rct cts ct 10
-vb3 s3 0 dc 0
-vb0 s0 0 dc 0
-rb3 s3 b3 1k
-rb2 0 b2 1k
-rb1 0 b1 1k
-rb0 s0 b0 1k
-xbank t_p t_n b3 b2 b1 b0 ct vdd 0 titlo_bank
+rct cm ct 10
+* bit drivers: the source carries the complement of the bit (kit inverter between)
+vi3 i3s 0 pwl(0 {vdd} 20n {vdd} {20n+tedge} 0 70n 0 {70n+tedge} {vdd} 120n {vdd} {120n+tedge} 0
++ 170n 0 {170n+tedge} {vdd} 220n {vdd} {220n+tedge} 0 270n 0 {270n+tedge} {vdd} 320n {vdd} {320n+tedge} 0)
+vi2 i2s 0 pwl(0 {vdd} 20n {vdd} {20n+tedge} 0 70n 0 {70n+tedge} {vdd} 170n {vdd} {170n+tedge} 0)
+vi1 i1s 0 pwl(0 {vdd} 20n {vdd} {20n+tedge} 0 70n 0 {70n+tedge} {vdd} 170n {vdd} {170n+tedge} 0)
+vi0 i0s 0 pwl(0 {vdd} 20n {vdd} {20n+tedge} 0 70n 0 {70n+tedge} {vdd} 170n {vdd} {170n+tedge} 0
++ 370n 0 {370n+tedge} {vdd} 420n {vdd} {420n+tedge} 0)
+ri3 i3s i3 1k
+ri2 i2s i2 1k
+ri1 i1s i1 1k
+ri0 i0s i0 1k
+xd3 i3 vss vss vdd vdd b3 sky130_fd_sc_hd__inv_1
+xd2 i2 vss vss vdd vdd b2 sky130_fd_sc_hd__inv_1
+xd1 i1 vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
+xd0 i0 vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
+xbank t_p t_n b3 b2 b1 b0 ct vdd vss titlo_bank
 .control
 set num_threads=1
-let vddv = 0
-op
-let const.vddv = v(vdd)
-destroy all
-let per = 1/2.44e9
-let tstop = 40*per
-let tstart = 30*per
-let tstp = per/100
-let worst = 0
-save v(b0) v(b3) v(ct) v(t_n) v(t_p) v(vdd) v(xbank.bb0) v(xbank.bb3) v(xbank.x15n) v(xbank.x15p) v(xbank.x1n) v(xbank.x1p) v(xbank.xb0) v(xbank.xb3)
-foreach lv 0 1
-  let lvl = $lv*vddv
-  alter vb0 dc = lvl
-  alter vb3 dc = lvl
-  tran $&tstp $&tstop $&tstart $&tstp
-  let here = 0
-  let m = vecmax(abs(v(xbank.x1p) - v(b0)))
-  if m > here
-    let here = m
+* The on-state x bias net (the pull-downs' sources): xbank.xo.
+set s = xbank.xo
+* Every pair of nets that one device of the bank joins (pa[i], pb[i]).
+set pa = ( vdd vdd $s )
+set pb = ( $s vss vss )
+let k = 0
+while k < 4
+  set ks = "$&k"
+  set b = b{$ks}
+  set xb = xbank.xb{$ks}
+  set bb = xbank.bb{$ks}
+* inverter (bb, b, vdd, vss), pull-up (ct, bb, xb, vss), pull-down of xb (xb, b, s, vss), decoupling
+  set pa = ( $pa $bb $bb $b $bb ct ct ct $bb $xb $xb $xb $b $b )
+  set pb = ( $pb $b vdd vdd vss $bb $xb vss $xb $s $b vss $s vss )
+  let u = 2^k
+  while u < 2^(k+1)
+    set us = "$&u"
+    set xp = xbank.x{$us}p
+    set xn = xbank.x{$us}n
+* MIMs (x, t), switch (xp, b, xn, vss), pull-downs (x, b, s, vss), resistors (xb, x, vss)
+    set pa = ( $pa $xp $xn $xp $xn $xp $xp $xn $xp $xn $xp $xn )
+    set pb = ( $pb t_p t_n $b $b $xn vss vss $s $s $xb $xb )
+    let u = u + 1
   end
-  let m = vecmax(abs(v(xbank.x1n) - v(b0)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x1p) - v(xbank.x1n)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x1p)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x1n)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x1p) - v(t_p)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x1n) - v(t_n)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x1p) - v(xbank.xb0)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x1n) - v(xbank.xb0)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.xb0)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.bb0) - v(ct)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.bb0) - v(xbank.xb0)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(ct) - v(xbank.xb0)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.bb0)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(vdd) - v(xbank.bb0)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(vdd) - v(b0)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(b0)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(b0) - v(xbank.bb0)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x15p) - v(b3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x15n) - v(b3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x15p) - v(xbank.x15n)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x15p)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x15n)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x15p) - v(t_p)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x15n) - v(t_n)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x15p) - v(xbank.xb3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.x15n) - v(xbank.xb3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.xb3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.bb3) - v(ct)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.bb3) - v(xbank.xb3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(ct) - v(xbank.xb3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(xbank.bb3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(vdd) - v(xbank.bb3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(vdd) - v(b3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(b3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(b3) - v(xbank.bb3)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(ct)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(t_p)))
-  if m > here
-    let here = m
-  end
-  let m = vecmax(abs(v(t_n)))
-  if m > here
-    let here = m
-  end
-  echo "bank_stress_point code_all_bits_$lv vmax $&here"
-  if here > const.worst
-    let const.worst = here
-  end
-  destroy all
+  let k = k + 1
 end
+echo "bank_stress_pairs $#pa"
+save v(vdd) v(vss) v(ct) v(t_p) v(t_n) v(b3) v(b2) v(b1) v(b0) v($s)
++ v(xbank.bb0) v(xbank.bb1) v(xbank.bb2) v(xbank.bb3) v(xbank.xb0) v(xbank.xb1) v(xbank.xb2) v(xbank.xb3)
++ v(xbank.x1p) v(xbank.x1n) v(xbank.x2p) v(xbank.x2n) v(xbank.x3p) v(xbank.x3n) v(xbank.x4p) v(xbank.x4n)
++ v(xbank.x5p) v(xbank.x5n) v(xbank.x6p) v(xbank.x6n) v(xbank.x7p) v(xbank.x7n) v(xbank.x8p) v(xbank.x8n)
++ v(xbank.x9p) v(xbank.x9n) v(xbank.x10p) v(xbank.x10n) v(xbank.x11p) v(xbank.x11n) v(xbank.x12p) v(xbank.x12n)
++ v(xbank.x13p) v(xbank.x13n) v(xbank.x14p) v(xbank.x14n) v(xbank.x15p) v(xbank.x15n)
+tran 2p 470n 0 2p
+* steady windows: the last 10 ns of each 50 ns step (steps end at 70n, 120n, ... 470n)
+let tm = time
+let steady = 0 * tm
+let j = 1
+while j < 10
+  let te = 20e-9 + 50e-9 * j
+  let steady = steady + (tm gt te - 10e-9) * (tm lt te)
+  let j = j + 1
+end
+let after = tm gt 5e-9
+let worst = 0
+let wsteady = 0
+set where = none
+let i = 1
+while i <= $#pa
+  set ia = "$&i"
+  let d = abs(v($pa[$ia]) - v($pb[$ia]))
+  let m = vecmax(d * after)
+  let ms = vecmax(d * steady)
+  if m > worst
+    let worst = m
+    set where = "$pa[$ia] $pb[$ia]"
+  end
+  if ms > wsteady
+    let wsteady = ms
+  end
+  let i = i + 1
+end
+* the on-state x node of unit 15 in the last 10 ns of the code-15 steps (ending at 70, 270, 370, 470 ns)
+let on15 = (tm gt 60e-9) * (tm lt 70e-9) + (tm gt 260e-9) * (tm lt 270e-9) + (tm gt 360e-9) * (tm lt 370e-9)
+let on15 = on15 + (tm gt 460e-9) * (tm lt 470e-9)
+let xon = vecmin(v(xbank.x15p) * on15 + 9 * (1 - on15))
+let xomin = vecmin(v($s) + 9 * (1 - after))
+let xomax = vecmax(v($s) * after)
+echo "bank_stress_worst_pair $where"
 echo "bank_vmax_v = $&worst"
+echo "bank_vmax_steady_v = $&wsteady"
+echo "bank_xon_min_v = $&xon"
+echo "bank_xo_min_v = $&xomin"
+echo "bank_xo_max_v = $&xomax"
 .endc
 .end
