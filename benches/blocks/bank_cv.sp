@@ -3,6 +3,9 @@ titlo_bank C and Q per side against code, with the tank swing on
 * 1 Ohm; ct at vct through 10 Ohm; b3..b0 at 0 or vdd through 1 kOhm. For each code 0..15:
 * C and Q from the fundamental of v(t_p) and of the current into t_p over the last 4 of 30
 * cycles. bank_step_min/max_ff are the smallest and largest steps between neighbour codes.
+* Per unit: C on and off a side (bank_unit_con_ff, bank_unit_coff_ff: code 15 and code 0 over 15;
+* nothing but the units' MIMs touches t_p). bank_ron_ohm: unit 1's on resistance from x_p to x_n
+* (switch pair and pull-downs together), from a 10 uA step at code 15 (iron, 0 in the sweep).
 .param av=0.3 vct=1.2 f0=2.44e9
 vdd vdd 0 {vdd}
 vsp sp 0 dc {vct} sin({vct} {av} {f0} 0 0 0)
@@ -20,6 +23,7 @@ rb2 s2 b2 1k
 rb1 s1 b1 1k
 rb0 s0 b0 1k
 xbank t_p t_n b3 b2 b1 b0 ct vdd 0 titlo_bank
+iron xbank.x1p xbank.x1n dc 0
 .control
 set num_threads=1
 let vddv = 0
@@ -33,7 +37,8 @@ let tstart = 26*per
 let tstp = per/100
 let cres = vector(16)
 let qres = vector(16)
-save v(t_p) i(vsp)
+let ronv = 0
+save v(t_p) i(vsp) v(xbank.x1p) v(xbank.x1n)
 let code = 0
 while code < 16
   let r = code
@@ -92,6 +97,12 @@ let c8m0 = cres[8] - cres[0]
 let q0 = qres[0]
 let q8 = qres[8]
 let q15 = qres[15]
+let con = cres[15]/15
+let coff = cres[0]/15
+alter iron dc = 10u
+op
+let const.ronv = (v(xbank.x1n) - v(xbank.x1p)) / 1e-5
+setplot const
 let k = 0
 while k < 16
   let pc = cres[k]
@@ -109,5 +120,8 @@ echo "bank_step_max_ff = $&smax"
 echo "bank_q0 = $&q0"
 echo "bank_q8 = $&q8"
 echo "bank_q15 = $&q15"
+echo "bank_unit_con_ff = $&con"
+echo "bank_unit_coff_ff = $&coff"
+echo "bank_ron_ohm = $&ronv"
 .endc
 .end

@@ -14,8 +14,11 @@ titlo_bank device stress: every device, both states and both transitions of ever
 * Code sequence, 50 ns a step from 20 ns: 0, 15, 0, 8, 7, 15, 7, 15, 14, 15 (all bits on together
 * and off together, the MSB on and off alone and against the three LSBs, the LSB off and on alone).
 * Figures: bank_vmax_v (worst over the run after 5 ns), bank_vmax_steady_v (worst in the last
-* 10 ns of each step), bank_xon_min_v (lowest on-state x node, unit 15, in the last 10 ns of the
-* code-15 steps), bank_xo_min_v / bank_xo_max_v (the on-state x bias over the run).
+* 10 ns of each step), bank_vmax_unit_v and bank_vmax_unit_steady_v (the same over the units'
+* devices alone: MIMs, switches, pull-downs, bias resistors; the bias devices between vdd and vss
+* see vdd itself, 1.98 V, plus the bit lines' ripple), bank_xon_min_v (lowest on-state x node, unit 15, in the last 10 ns of the
+* code-15 steps), bank_vg_v and bank_g3_v (the gate rail and the MSB's gates at the end),
+* bank_vg_min_v / bank_vg_max_v (the gate rail over the run); every pair above 1.95 V is listed.
 .param av=0.35 vct=1.45 f0=2.44e9 acm2=0.009 acmh=0.03 fh=16.4e9
 .param tedge=0.2n tst=50n
 vss vss 0 0
@@ -47,35 +50,41 @@ xd0 i0 vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
 xbank t_p t_n b3 b2 b1 b0 ct vdd vss titlo_bank
 .control
 set num_threads=1
-* The on-state x bias net (the pull-downs' sources): xbank.xo.
-set s = xbank.xo
-* Every pair of nets that one device of the bank joins (pa[i], pb[i]).
-set pa = ( vdd vdd $s )
-set pb = ( $s vss vss )
+* Every pair of nets that one device of the bank joins (pa[i], pb[i]): the gate rail's divider and
+* decoupling (vdd, vg, vss), then per bit and per unit.
+set vg = xbank.vg
+set pa = ( vdd vdd $vg )
+set pb = ( $vg vss vss )
+set qa = ( )
+set qb = ( )
 let k = 0
 while k < 4
   set ks = "$&k"
   set b = b{$ks}
-  set xb = xbank.xb{$ks}
   set bb = xbank.bb{$ks}
-* inverter (bb, b, vdd, vss), pull-up (ct, bb, xb, vss), pull-down of xb (xb, b, s, vss), decoupling
-  set pa = ( $pa $bb $bb $b $bb ct ct ct $bb $xb $xb $xb $b $b )
-  set pb = ( $pb $b vdd vdd vss $bb $xb vss $xb $s $b vss $s vss )
+  set gb = xbank.gb{$ks}
+  set g = xbank.g{$ks}
+  set xb = xbank.xb{$ks}
+* inverter b -> bb on vdd, inverter b -> gb and driver gb -> g on vg (wells on vg), pull-up
+* (ct, bb, xb, vss), pull-down of xb (xb, g, vss, vss), bit-line decoupling (b, vss)
+  set pa = ( $pa $bb $bb $b $bb $b $gb $gb $b $gb $g $g $g ct ct ct $bb $xb $xb )
+  set pb = ( $pb $b vdd vdd vss vss $b $vg $vg vss $gb $vg vss $bb $xb vss $xb vss $g )
   let u = 2^k
   while u < 2^(k+1)
     set us = "$&u"
     set xp = xbank.x{$us}p
     set xn = xbank.x{$us}n
-* MIMs (x, t), switch (xp, b, xn, vss), pull-downs (x, b, s, vss), resistors (xb, x, vss)
-    set pa = ( $pa $xp $xn $xp $xn $xp $xp $xn $xp $xn $xp $xn )
-    set pb = ( $pb t_p t_n $b $b $xn vss vss $s $s $xb $xb )
+* MIMs (x, t), switch (xp, g, xn, vss), pull-downs (x, g, vss, vss), resistors (xb, x, vss)
+    set qa = ( $qa $xp $xn $xp $xn $xp $xp $xn $xp $xn $g )
+    set qb = ( $qb t_p t_n $g $g $xn vss vss $xb $xb vss )
     let u = u + 1
   end
   let k = k + 1
 end
-echo "bank_stress_pairs $#pa"
-save v(vdd) v(vss) v(ct) v(t_p) v(t_n) v(b3) v(b2) v(b1) v(b0) v($s)
+echo "bank_stress_pairs $#pa bias, $#qa unit"
+save v(vdd) v(vss) v(ct) v(t_p) v(t_n) v(b3) v(b2) v(b1) v(b0) v(xbank.vg)
 + v(xbank.bb0) v(xbank.bb1) v(xbank.bb2) v(xbank.bb3) v(xbank.xb0) v(xbank.xb1) v(xbank.xb2) v(xbank.xb3)
++ v(xbank.gb0) v(xbank.gb1) v(xbank.gb2) v(xbank.gb3) v(xbank.g0) v(xbank.g1) v(xbank.g2) v(xbank.g3)
 + v(xbank.x1p) v(xbank.x1n) v(xbank.x2p) v(xbank.x2n) v(xbank.x3p) v(xbank.x3n) v(xbank.x4p) v(xbank.x4n)
 + v(xbank.x5p) v(xbank.x5n) v(xbank.x6p) v(xbank.x6n) v(xbank.x7p) v(xbank.x7n) v(xbank.x8p) v(xbank.x8n)
 + v(xbank.x9p) v(xbank.x9n) v(xbank.x10p) v(xbank.x10n) v(xbank.x11p) v(xbank.x11n) v(xbank.x12p) v(xbank.x12n)
@@ -91,8 +100,11 @@ while j < 10
   let j = j + 1
 end
 let after = tm gt 5e-9
+* the bias devices (pa, pb), then the units' devices (qa, qb)
 let worst = 0
 let wsteady = 0
+let wunit = 0
+let wunits = 0
 set where = none
 let i = 1
 while i <= $#pa
@@ -100,6 +112,9 @@ while i <= $#pa
   let d = abs(v($pa[$ia]) - v($pb[$ia]))
   let m = vecmax(d * after)
   let ms = vecmax(d * steady)
+  if m > 1.95
+    echo "bank_stress_high $pa[$ia] $pb[$ia] $&m"
+  end
   if m > worst
     let worst = m
     set where = "$pa[$ia] $pb[$ia]"
@@ -109,17 +124,50 @@ while i <= $#pa
   end
   let i = i + 1
 end
+set whereu = none
+let i = 1
+while i <= $#qa
+  set ia = "$&i"
+  let d = abs(v($qa[$ia]) - v($qb[$ia]))
+  let m = vecmax(d * after)
+  let ms = vecmax(d * steady)
+  if m > 1.95
+    echo "bank_stress_high $qa[$ia] $qb[$ia] $&m"
+  end
+  if m > wunit
+    let wunit = m
+    set whereu = "$qa[$ia] $qb[$ia]"
+  end
+  if ms > wunits
+    let wunits = ms
+  end
+  let i = i + 1
+end
+if wunit > worst
+  let worst = wunit
+  set where = "$whereu"
+end
+if wunits > wsteady
+  let wsteady = wunits
+end
 * the on-state x node of unit 15 in the last 10 ns of the code-15 steps (ending at 70, 270, 370, 470 ns)
 let on15 = (tm gt 60e-9) * (tm lt 70e-9) + (tm gt 260e-9) * (tm lt 270e-9) + (tm gt 360e-9) * (tm lt 370e-9)
 let on15 = on15 + (tm gt 460e-9) * (tm lt 470e-9)
 let xon = vecmin(v(xbank.x15p) * on15 + 9 * (1 - on15))
-let xomin = vecmin(v($s) + 9 * (1 - after))
-let xomax = vecmax(v($s) * after)
+let vgmin = vecmin(v(xbank.vg) + 9 * (1 - after))
+let vgmax = vecmax(v(xbank.vg) * after)
+meas tran vgdc avg v(xbank.vg) from=460n to=470n
+meas tran g3dc avg v(xbank.g3) from=460n to=470n
 echo "bank_stress_worst_pair $where"
 echo "bank_vmax_v = $&worst"
 echo "bank_vmax_steady_v = $&wsteady"
+echo "bank_stress_worst_unit_pair $whereu"
+echo "bank_vmax_unit_v = $&wunit"
+echo "bank_vmax_unit_steady_v = $&wunits"
 echo "bank_xon_min_v = $&xon"
-echo "bank_xo_min_v = $&xomin"
-echo "bank_xo_max_v = $&xomax"
+echo "bank_vg_v = $&vgdc"
+echo "bank_g3_v = $&g3dc"
+echo "bank_vg_min_v = $&vgmin"
+echo "bank_vg_max_v = $&vgmax"
 .endc
 .end
