@@ -6,6 +6,14 @@ titlo_bank C and Q per side against code, with the tank swing on
 * Per unit: C on and off a side (bank_unit_con_ff, bank_unit_coff_ff: code 15 and code 0 over 15;
 * nothing but the units' MIMs touches t_p). bank_ron_ohm: unit 1's on resistance from x_p to x_n
 * (switch pair and pull-downs together), from a 10 uA step at code 15 (iron, 0 in the sweep).
+* Hand runs of this deck (kit corner files; tt 1.8 V 27 C, ss_cold 1.62 V -40 C cap high,
+* ff_hot 1.98 V 85 C cap low), 5.0 um units, gates on vg:
+*   corner   C0    C8    C15 (fF a side)  LSB   C on  C off  Q0    Q8    Q15   Ron
+*   tt      168.1 502.7  795.4           41.8  53.0  11.2   52.1  45.7  44.6  54.9 Ohm
+*   ss_cold 192.2 580.1  919.7           48.5  61.3  12.8   61.9  40.5  38.1  55.6 Ohm
+*   ff_hot  148.3 433.1  682.2           35.6  45.5   9.9   43.2  50.6  52.4  54.6 Ohm
+* The same at tt with 4.8 um units and the gates on vdd: 165.2, 469.1, 734.9 fF, LSB 38.0 fF,
+* Q15 50.0; 5.0 um units with the gates on vdd: Q15 46.2 (tt), 40.0 (ss_cold), Ron 53.1, 52.9 Ohm.
 .param av=0.3 vct=1.2 f0=2.44e9
 vdd vdd 0 {vdd}
 vsp sp 0 dc {vct} sin({vct} {av} {f0} 0 0 0)

@@ -16,11 +16,21 @@ titlo_bank device stress: every device, both states and both transitions of ever
 * Figures: bank_vmax_v (worst over the run after 5 ns), bank_vmax_steady_v (worst in the last
 * 10 ns of each step), bank_vmax_unit_v and bank_vmax_unit_steady_v (the same over the units'
 * devices alone: MIMs, switches, pull-downs, bias resistors; the bias devices between vdd and vss
-* see vdd itself, 1.98 V, plus the bit lines' ripple), bank_xon_min_v (lowest on-state x node, unit 15, in the last 10 ns of the
-* code-15 steps), bank_vg_v and bank_g3_v (the gate rail and the MSB's gates at the end),
-* bank_vg_min_v / bank_vg_max_v (the gate rail over the run); every pair above 1.95 V is listed.
+* see vdd itself, 1.98 V, plus the bit lines' ripple), bank_xon_min_v (lowest on-state x node,
+* unit 15, in the last 10 ns of the code-15 steps), bank_vg_v and bank_g3_v (the gate rail and the
+* MSB's gates at the end), bank_vg_min_v / bank_vg_max_v (the gate rail over the run); every pair
+* above 1.95 V is listed.
+* Hand runs of this deck (kit corner files, vdd 1.98 V, each corner's temperature and passives),
+* ff_hot / tt / ss_cold:
+*   switch gates on the bit line (the bank before the gate rail; this deck with that bank's pairs):
+*     bank_vmax_v 2.0034 / 2.0046 / 2.0054 V, gate (b0) to x1n in the steady on state, x 26 to
+*     27 mV below vss
+*   switch gates on the rail vg (this bank): bank_vmax_unit_v 1.915 / 1.917 / 1.916 V (g0 to vss,
+*     x2p to t_p); bank_vmax_v 1.990 / 1.989 / 1.988 V (gb2 to b2: the bit line's own ripple and
+*     edges about vdd, as at any gate on vdd); vg droops to 1.39 / 1.47 / 1.53 V when all four bits
+*     turn on together and recovers in about 11 ns
 .param av=0.35 vct=1.45 f0=2.44e9 acm2=0.009 acmh=0.03 fh=16.4e9
-.param tedge=0.2n tst=50n
+.param tedge=0.2n
 vss vss 0 0
 vdd vdd 0 {vdd}
 * tank common mode (vct plus the ripple), then the differential swing on it
