@@ -29,6 +29,9 @@ titlo_bank device stress: every device, both states and both transitions of ever
 *     x2p to t_p); bank_vmax_v 1.990 / 1.989 / 1.988 V (gb2 to b2: the bit line's own ripple and
 *     edges about vdd, as at any gate on vdd); vg droops to 1.39 / 1.47 / 1.53 V when all four bits
 *     turn on together and recovers in about 11 ns
+* The whole circuit with this bank (biastrim's stress runs from enable at bands 0, 8, 15 and 0.3,
+* 1.5 V; signoff sim --samples 0 at tt, ss_cold, ff_hot, 1.98 V): the bank's worst pair 1.986 to
+* 1.988 V (b3 to gb3), its units' worst 1.929 to 1.934 V (g3 to vg, band 0).
 .param av=0.35 vct=1.45 f0=2.44e9 acm2=0.009 acmh=0.03 fh=16.4e9
 .param tedge=0.2n
 vss vss 0 0
