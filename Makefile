@@ -18,7 +18,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RECORDS  := records/titlo.records.toml
 
-.PHONY: all deps netlists main test pytest signoff gen clean convergence crossings sweeps
+.PHONY: all deps netlists main test pytest signoff gen clean convergence crossings sweeps layout
 
 all: deps netlists main
 
@@ -36,6 +36,14 @@ build/sch/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/sch -N $*.spice $< >build/sch/$*.xschem.log 2>&1 || { cat build/sch/$*.xschem.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Drawn cells (layout/titlo.tcl, one Magic script): build/layout/CELL.mag, its generated device
+# cells, and CELL.gds.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/titlo.tcl >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -f build/layout/titlo_pair.mag || { cat build/layout/magic.log; echo "no build/layout/titlo_pair.mag"; exit 1; }
 
 main: netlists
 	signoff sim signoff/titlo.toml top --corner tt
