@@ -48,12 +48,14 @@ proc titlo::ptap_ring {x1 y1 x2 y2} {
 
 # titlo_pair: M1 (d_p, gate g_n) and M2 (d_n, gate g_p), 20 fingers of 5 x 0.15 um each, on one
 # diffusion strip of 40 fingers. A unit is two fingers around one drain (s g d g s); the 20 units
-# run ABBA ABBA ABBA ABBA ABBA (A = M1), common-centroid and mirror-symmetric about x = 0; the
+# run ABBA ABBA ABBA ABBA ABBA (A = M1), common-centroid and mirror-symmetric about x = 0, and the
 # outer diffusions are sources. One dummy finger (MD1, MD2, all on vss) at each end, a p-tap ring
-# on vss around everything. Rows (y): gate buses on m2 below the strip, the source bus on m2 over
-# it, the drain buses on m2 above it; the inner drain bus is d_p and the inner gate bus g_p
-# (tank_p's side both inner), every drain stripe and every gate stub runs to the outer bus, so
-# each net has the same bus, stripe and via lengths.
+# on vss around everything. The source bus (m2) lies over the strip; the drain buses (m2) above
+# it, d_p inner; the gate buses (m2) below it, g_p inner (tank_p's side inner on both). Every
+# drain stripe and every gate stub runs to the outer bus, and each bus has a vss line on one side
+# and its partner on the other, so d_p and d_n (g_p and g_n) see the same wiring. The gates are
+# contacted at the bottom end only: 5 um of poly a finger, about 27 Ohm a device (hand estimate,
+# 48 Ohm/sq, R/3 of a finger over 20 fingers), 0.06 of a radian against about 150 fF at 2.44 GHz.
 proc titlo::pair {} {
     variable pitch
     set nf 40               ;# 2 x 20 fingers
