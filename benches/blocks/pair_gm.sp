@@ -5,8 +5,8 @@ titlo_pair differential transconductance at the balanced point, biased as in the
 * is set from a bench source so that it sinks I_tail = 2.2 mA (the core's tail at bias code 4,
 * architecture section 5). The gate voltage is found by a secant search on operating points.
 * pair_gm_ms = d(I(d_p) - I(d_n)) / d(V(g_n) - V(g_p)) at the balanced point (M1's drain is
-* d_p, its gate g_n), from a small-signal run there at 1 kHz: the gm of one half, which the start-up budget n gm Rp,diff / 2 >= 2.5 uses (n 0.7, Rp,diff 430 Ohm:
-* gm >= 16.6 mS).
+* d_p, its gate g_n), from a small-signal run there at 1 kHz: the gm of one half, which the
+* start-up budget n gm Rp,diff / 2 >= 2.5 uses (n 0.7, Rp,diff 430 Ohm: gm >= 16.6 mS).
 * Also printed: the operating point (pair_id_ma: the sink's current; pair_vs_v: the common source;
 * pair_vgs_v: a half's Vgs).
 .param vct=1.2 vgb=1.03 itail=2.2e-3 rprim=3.066 rsec=3.066
@@ -21,8 +21,9 @@ vgp gp 0 dc {vgb} ac 0.5 180
 vgn gn 0 dc {vgb} ac 0.5
 rgp gp g_p {rsec}
 rgn gn g_n {rsec}
-* Current sink: W = 40 um (8 x 5 um), L = 0.5 um, so that 2.2 mA flows with its gate near 0.8 V
-* and its drain (the pair's common source, about 0.4 V) above its Vdsat.
+* Current sink: W = 40 um (8 x 5 um), L = 0.5 um. With the common source at 0.17 to 0.30 V its
+* gate settles at 1.24 to 1.29 V (signoff run, extracted pair, three corners), in triode: the
+* search sets its current all the same, and the differential drive leaves the common source still.
 vsg sg 0 dc 0.8
 xsink s sg 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xpair d_p d_n g_p g_n s 0 titlo_pair
