@@ -25,7 +25,7 @@ all: deps netlists main
 deps:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet numpy pytest matplotlib
-	@for t in xschem ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@for t in xschem ngspice magic signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -n "$(PDK_ROOT)" && test -f "$(XSCHEMRC)" || { echo "PDK_ROOT does not hold sky130A's xschemrc"; exit 1; }
 
 netlists: $(NETLISTS)
@@ -48,12 +48,12 @@ layout:
 main: netlists
 	signoff sim signoff/titlo.toml top --corner tt
 
-test: deps netlists pytest signoff
+test: deps netlists layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@rc=0; for c in $(SIGNOFF_CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 gen:

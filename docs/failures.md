@@ -129,3 +129,64 @@ circuit, hand-run ngspice with the kit's corner models, or `signoff sim`) or in 
     it. biasup does not see this (its enable is high from the start of the ramp). Fix: z is held at
     vss while disabled (a minimum nfet on enb). Scratch run of the top deck at ss_cold, 260 ns:
     505.9 mVpp, 0.436 V peak differential.
+
+## Second round: CI time, the transient step, the transformer, the varactor and the bank
+
+37. **Frequencies read 0.74% low at the 10 ps step, with an error falling only as the step**
+    (R-7): the top bench at tt read 2437.8 / 2446.8 / 2451.3 MHz at 10 / 5 / 2.5 ps with the
+    transformer's halves uncoupled; a bare LC converges as the trapezoidal rule's square law.
+    Fix: R-2's coupled halves brought the square law back (2429.9 / 2432.9 / 2433.7 MHz); every
+    frequency a row reads now comes from a 10 ps and 5 ps pair extrapolated to a zero step, or a
+    10 ps reading corrected by k from such a pair in the same bench (docs/records.md).
+38. **The trrandom noise source kept ngspice at first order and cost 30% of the run time:**
+    every one of its 50 ps steps is a breakpoint, where the integration restarts with a
+    first-order step. Fix: a seeded noise burst (benches/noise_burst.sp, generated) that ends at
+    260 ns, after the slowest start-up.
+39. **A hand run of a signoff deck simulated another circuit:** run without signoff's start-up
+    lines (`set ngbehavior=hsa` above all), the top deck settled the varactor taps at 0.84 V
+    instead of 0.62 V and read 2417 MHz instead of 2445 MHz. Fix: hand runs use signoff's
+    start-up lines (num_threads, ng_nomodcheck, norefvalue, numdgt, ngbehavior=hsa).
+40. **A 1.2 V tuning step inside a run had not settled 70 ns later** (band rounds reading
+    0.3 and 1.5 V in one transient, tt: still about 25 MHz short), through the loop filter and
+    the varactor gates' coupling into their bias taps. Fix: one tuning voltage a band-search
+    transient (both in parallel); the sweep's 0.12 V steps get 100 ns, and the band's edges are
+    its settled band-search readings.
+41. **The bias trim landed 12.7% low in amplitude at tt** (trim bench, after R-2): the fit
+    assumed the amplitude proportional to the tail current, (10 + code) / 14, but the pair
+    switches softly at this amplitude and about 1.5 DAC units give no fundamental: the
+    amplitudes at codes 2 to 6 (0.4745 to 0.6563 V) fit (8.4 + code) at tt, so the fit read the
+    part 11% large and picked code 3. Fix: the trim's amplitude law has a characterised base of
+    8.5 (titlo.trim.AMP_LAW_BASE); the detector's offset still drops out of the fit.
+
+The varactor (block benches in benches/blocks, hand runs with signoff's corner header):
+
+42. **Sources and drains at vtune with fixed taps at or below 1.35 V** (R-1 caps the taps): the
+    channel inverts once vtune passes a gate tap by 0.3 to 0.6 V, so C-V turned back up. Fix:
+    sources and drains on the lowest tap.
+43. **Sources and drains on vb1 = 0.55 V** leaked 88 nA into vtune at 0.3 V and 110 uA at
+    vtune 0 (ff_hot, operating point). Fix: vb1 = 0.20 V, for sources and drains only, with three
+    gate segments on vb2 to vb4.
+44. **Bias resistors scaled from 28.5 um** took 146 ns to settle to 1 mV after enable at
+    ss_cold. Fix: 16.5 um x 9 / n: 91 ns, at a cost in branch Q at 1.5 V (30 to 21).
+45. **The kit's cap_var_lvt as 472 separate instances** did not finish its transient. Fix: the
+    kit's VM multiplier for the comparison run only (the comparison is in docs/review.md, R-3).
+46. Noise-deck slips: `${k}` is not substituted inside vector names; `.noise` aborts with an input
+    source that has no AC value; a `let` inside the noise plot overwrote a vector of the same
+    name. Fixed in var_noise.sp.
+47. **A smaller top-segment MIM to lift ff_hot's slope near 1.38 V** made the KVCO ratio worse
+    (2.76 against 2.45). Rejected.
+
+The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with the old transformer):
+
+48. **The on-switch node biased above vss** (pull-downs and xb returned to a 74 mV divider node,
+    1.6 pF) met the steady on-state stress, but switching bits on dumped the x nodes' charge into
+    that node: it rose to 0.84 V and lifted b2 to 2.034 V. Fix: dropped for a gate rail vg of
+    0.955 vdd (poly divider, 1.6 pF), whose charge draw only makes vg droop.
+49. **A vg-level gate driver fed from the vdd-level bb, its pfet well on vdd,** let g ripple about
+    40 mV below vss with the bit off (about 2.02 V well to g). Fix: a separate minimum inverter on
+    vg drives the driver, and both wells are on vg.
+50. **The block stress bench with a purely differential tank read 1.985 V and missed the
+    whole circuit's 2.011 V:** the whole circuit puts common-mode ripple on the tank and ct (9 mV
+    at 2 f0, 21 mV at 16.4 GHz). Fix: the bench adds those tones.
+51. Bench slips: `>` and `<` in an ngspice `let` redirect output (use gt, lt); a `save` list also
+    limits what `op` keeps; a `let const.name` vector must already exist in the const plot.
