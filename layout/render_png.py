@@ -1,5 +1,5 @@
 # Render a drawn cell's GDS to a small PNG with the kit's layer colours (KLayout, no display).
-#   QT_QPA_PLATFORM=offscreen klayout -z -rd gds=build/layout/titlo_pair.gds -rd png=layout/titlo_pair.png -r layout/render_png.py
+#   QT_QPA_PLATFORM=offscreen klayout -z -rd gds=build/layout/titlo_pair.gds -rd png=docs/titlo_pair_layout.png -r layout/render_png.py
 import os
 import pya as lay
 
