@@ -305,43 +305,230 @@ C {devices/lab_pin.sym} 480 2400 0 0 {name=l192 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2400 0 0 {name=CVB W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 2370 0 1 {name=l171 lab=vbuf}
 C {devices/lab_pin.sym} 700 2430 0 1 {name=l172 lab=vss}
-T {Varactor gate ladder: the varactor segments work in accumulation (gate above the well), which
-needs gates near the top rail: a string hangs from vdd and a sink MLS (four nb units, nfet W 4, L 0.5,
-about 41 uA at its Vds) pulls it down. Offsets below vdd at tt: vb4 0.15, vb3 0.30, vb2 0.70, vb1
-1.15 V (RL4 3.7k, RL3 3.7k, RL2 9.8k, RL1 11k; res_high_po 0.35 wide). The taps drive about 1 pF of
-varactor gates each: 41 uA lets them settle within about 150 ns of enable (7.5 uA took 500 ns). Each offset is I_ref * R, so the poly corner
-cancels and the ladder follows vdd, as the accumulation C-V does at ss_cold. CL1..CL4 (10 x 10 um,
-0.2 pF) bypass the taps; larger caps made vb1 take over 300 ns to settle after enable. With en low the sink is off and every tap sits at vdd (gate to well at most vdd).} 0 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 2700 0 0 {name=RL4 L=3.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 2670 0 1 {name=l173 lab=vdd}
-C {devices/lab_pin.sym} 100 2730 0 1 {name=l174 lab=vb4}
-C {devices/lab_pin.sym} 80 2700 0 0 {name=l175 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 2700 0 0 {name=RL3 L=3.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 2670 0 1 {name=l177 lab=vb4}
-C {devices/lab_pin.sym} 300 2730 0 1 {name=l178 lab=vb3}
-C {devices/lab_pin.sym} 280 2700 0 0 {name=l179 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 2700 0 0 {name=RL2 L=9.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 2670 0 1 {name=l180 lab=vb3}
-C {devices/lab_pin.sym} 500 2730 0 1 {name=l181 lab=vb2}
-C {devices/lab_pin.sym} 480 2700 0 0 {name=l182 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 2700 0 0 {name=RL1 L=10.1 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2670 0 1 {name=l183 lab=vb2}
-C {devices/lab_pin.sym} 700 2730 0 1 {name=l184 lab=vb1}
-C {devices/lab_pin.sym} 680 2700 0 0 {name=l185 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2700 0 0 {name=MLS W=4 L=0.5 nf=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2670 0 1 {name=l186 lab=vb1}
-C {devices/lab_pin.sym} 880 2700 0 0 {name=l187 lab=nb}
-C {devices/lab_pin.sym} 920 2730 0 1 {name=l188 lab=vss}
-C {devices/lab_pin.sym} 920 2700 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3000 0 0 {name=CL4 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 2970 0 1 {name=l193 lab=vb4}
-C {devices/lab_pin.sym} 100 3030 0 1 {name=l194 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3000 0 0 {name=CL3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 2970 0 1 {name=l195 lab=vb3}
-C {devices/lab_pin.sym} 300 3030 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 3000 0 0 {name=CL2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 2970 0 1 {name=l197 lab=vb2}
-C {devices/lab_pin.sym} 500 3030 0 1 {name=l198 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3000 0 0 {name=CL1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 2970 0 1 {name=l199 lab=vb1}
-C {devices/lab_pin.sym} 700 3030 0 1 {name=l200 lab=vss}
+T {Varactor gate ladder, referenced to vss (R-1). A self-biased loop sets the current of a replica ladder
+(RP4..RP1) so that its node lr3 equals Vgs of the sense device MLA at the current that RY feeds it; the tap
+ladder (RT4..RT1, the same four resistors) takes an equal current from MLT, a copy of MLR at the same drain
+voltage, so vb_i = lr_i at every supply. Loop: lr3 up -> MLA pulls ly down -> MLB and the diode MLD carry
+less -> MLR less -> lr3 down. RY (lr4 to ly) feeds MLA with (lr4 - ly)/RY, so MLA's current comes from the
+loop itself, not from the supply-dependent Vgs/R reference (that reference's current moves about 14% from
+1.62 to 1.98 V, scratch DC run); RYD and MYD load the tap ladder's top as RY and MLB load the replica's.
+Tap mapping: vb_i = lr3 * R(RT1..RTi) / R(RT1..RT3), R(L) about 0.995 kohm per um of L plus 0.96 kohm of
+ends (res_high_po_0p35, tt, 27 C); RP_i repeats RT_i (edit both). Lengths 2.55, 2.05, 2.05, 2.05 um give
+vb = 0.28, 0.52, 0.76, 1.00 x lr3. With MLA W 1 L 1, lr3 is 0.78 V at tt, 27 C, so the taps sit at
+0.29, 0.53, 0.78, 1.03 V (tail_ladder block bench, tt), under the first setting 0.35/0.65/0.95/1.25 V:
+not yet met (the sense device's Vgs sets the scale).} 0 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2700 0 0 {name=MLD W=10 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2670 0 1 {name=l301 lab=lp}
+C {devices/lab_pin.sym} 80 2700 0 0 {name=l302 lab=lp}
+C {devices/lab_pin.sym} 120 2730 0 1 {name=l303 lab=vdd}
+C {devices/lab_pin.sym} 120 2700 0 1 {name=l304 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2700 0 0 {name=MLR W=40 L=1 nf=4 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2670 0 1 {name=l305 lab=lr4}
+C {devices/lab_pin.sym} 280 2700 0 0 {name=l306 lab=lp}
+C {devices/lab_pin.sym} 320 2730 0 1 {name=l307 lab=vdd}
+C {devices/lab_pin.sym} 320 2700 0 1 {name=l308 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2700 0 0 {name=MLT W=40 L=1 nf=4 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2670 0 1 {name=l309 lab=la4}
+C {devices/lab_pin.sym} 480 2700 0 0 {name=l310 lab=lp}
+C {devices/lab_pin.sym} 520 2730 0 1 {name=l311 lab=vdd}
+C {devices/lab_pin.sym} 520 2700 0 1 {name=l312 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2700 0 0 {name=MLA W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2670 0 1 {name=l313 lab=ly}
+C {devices/lab_pin.sym} 680 2700 0 0 {name=l314 lab=lr3}
+C {devices/lab_pin.sym} 720 2730 0 1 {name=l315 lab=vss}
+C {devices/lab_pin.sym} 720 2700 0 1 {name=l316 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2700 0 0 {name=MLB W=2 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2670 0 1 {name=l317 lab=lp}
+C {devices/lab_pin.sym} 880 2700 0 0 {name=l318 lab=ly}
+C {devices/lab_pin.sym} 920 2730 0 1 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 920 2700 0 1 {name=l320 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2700 0 0 {name=MYD W=1.1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2670 0 1 {name=l321 lab=lyd}
+C {devices/lab_pin.sym} 1080 2700 0 0 {name=l322 lab=lyd}
+C {devices/lab_pin.sym} 1120 2730 0 1 {name=l323 lab=vss}
+C {devices/lab_pin.sym} 1120 2700 0 1 {name=l324 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 2700 0 0 {name=RY L=38 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 2670 0 1 {name=l325 lab=lr4}
+C {devices/lab_pin.sym} 1300 2730 0 1 {name=l326 lab=ly}
+C {devices/lab_pin.sym} 1280 2700 0 0 {name=l327 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 2700 0 0 {name=RYD L=38 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 2670 0 1 {name=l328 lab=la4}
+C {devices/lab_pin.sym} 1500 2730 0 1 {name=l329 lab=lyd}
+C {devices/lab_pin.sym} 1480 2700 0 0 {name=l330 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2700 0 0 {name=CLY W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 2670 0 1 {name=l331 lab=ly}
+C {devices/lab_pin.sym} 1700 2730 0 1 {name=l332 lab=vss}
+T {MLD 10/1 (about 28 uA) mirrors 4x into MLR and MLT (40/1, nf 4, about 114 uA each: 100 uA down the ladder,
+the rest through RY): L 1 and 2.9 uA/um keep |Vov| small, so MLT stays saturated with the top tap at ss_cold.
+MLB (2/0.5) sinks MLD's current; MYD (1.1/0.5) sits at about MLB's Vgs. CLY (50 fF) on ly: dominant pole of the
+loop and a load against enable kicks. RY, RYD 38 um (about 39 kohm): about 13 uA into MLA at tt.} 0 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 3100 0 0 {name=RP4 L=2.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 3070 0 1 {name=l333 lab=lr4}
+C {devices/lab_pin.sym} 100 3130 0 1 {name=l334 lab=lr3}
+C {devices/lab_pin.sym} 80 3100 0 0 {name=l335 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 3100 0 0 {name=RP3 L=2.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 3070 0 1 {name=l336 lab=lr3}
+C {devices/lab_pin.sym} 300 3130 0 1 {name=l337 lab=lr2}
+C {devices/lab_pin.sym} 280 3100 0 0 {name=l338 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 3100 0 0 {name=RP2 L=2.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 3070 0 1 {name=l339 lab=lr2}
+C {devices/lab_pin.sym} 500 3130 0 1 {name=l340 lab=lr1}
+C {devices/lab_pin.sym} 480 3100 0 0 {name=l341 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 3100 0 0 {name=RP1 L=2.55 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 3070 0 1 {name=l342 lab=lr1}
+C {devices/lab_pin.sym} 700 3130 0 1 {name=l343 lab=vss}
+C {devices/lab_pin.sym} 680 3100 0 0 {name=l344 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 3100 0 0 {name=RT4 L=2.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 3070 0 1 {name=l345 lab=la4}
+C {devices/lab_pin.sym} 900 3130 0 1 {name=l346 lab=la3}
+C {devices/lab_pin.sym} 880 3100 0 0 {name=l347 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 3100 0 0 {name=RT3 L=2.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 3070 0 1 {name=l348 lab=la3}
+C {devices/lab_pin.sym} 1100 3130 0 1 {name=l349 lab=la2}
+C {devices/lab_pin.sym} 1080 3100 0 0 {name=l350 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 3100 0 0 {name=RT2 L=2.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 3070 0 1 {name=l351 lab=la2}
+C {devices/lab_pin.sym} 1300 3130 0 1 {name=l352 lab=la1}
+C {devices/lab_pin.sym} 1280 3100 0 0 {name=l353 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 3100 0 0 {name=RT1 L=2.55 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 3070 0 1 {name=l354 lab=la1}
+C {devices/lab_pin.sym} 1500 3130 0 1 {name=l355 lab=vss}
+C {devices/lab_pin.sym} 1480 3100 0 0 {name=l356 lab=vss}
+T {Enable and start-up of the ladder loop. MLPE holds lp at vdd and MLNE holds ly at vss while disabled.
+Start-up as in the reference: MUW (0.42/20, under 1 uA, gate on vss for good) lifts lw, the follower MU1 (1/0.5)
+lifts ly until lr3 is up, then MUD (2/0.5, gate lr3) holds lw low and MU1 is off. A start current into lp instead
+left the loop in a low state (ly follows lr4 through RY, and MLB needs about 0.7 V), and a permanent one from nb
+fought the loop (tail_ladder block bench, scratch runs). MUN holds lw low while disabled.} 0 3460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 3400 0 0 {name=MLPE W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 3370 0 1 {name=l357 lab=lp}
+C {devices/lab_pin.sym} 80 3400 0 0 {name=l358 lab=en}
+C {devices/lab_pin.sym} 120 3430 0 1 {name=l359 lab=vdd}
+C {devices/lab_pin.sym} 120 3400 0 1 {name=l360 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3400 0 0 {name=MLNE W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3370 0 1 {name=l361 lab=ly}
+C {devices/lab_pin.sym} 280 3400 0 0 {name=l362 lab=enb}
+C {devices/lab_pin.sym} 320 3430 0 1 {name=l363 lab=vss}
+C {devices/lab_pin.sym} 320 3400 0 1 {name=l364 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3400 0 0 {name=MUW W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 3370 0 1 {name=l365 lab=lw}
+C {devices/lab_pin.sym} 480 3400 0 0 {name=l366 lab=vss}
+C {devices/lab_pin.sym} 520 3430 0 1 {name=l367 lab=vdd}
+C {devices/lab_pin.sym} 520 3400 0 1 {name=l368 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 3400 0 0 {name=MUD W=2 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 3370 0 1 {name=l369 lab=lw}
+C {devices/lab_pin.sym} 680 3400 0 0 {name=l370 lab=lr3}
+C {devices/lab_pin.sym} 720 3430 0 1 {name=l371 lab=vss}
+C {devices/lab_pin.sym} 720 3400 0 1 {name=l372 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3400 0 0 {name=MUN W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 3370 0 1 {name=l373 lab=lw}
+C {devices/lab_pin.sym} 880 3400 0 0 {name=l374 lab=enb}
+C {devices/lab_pin.sym} 920 3430 0 1 {name=l375 lab=vss}
+C {devices/lab_pin.sym} 920 3400 0 1 {name=l376 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 3400 0 0 {name=MU1 W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 3370 0 1 {name=l377 lab=vdd}
+C {devices/lab_pin.sym} 1080 3400 0 0 {name=l378 lab=lw}
+C {devices/lab_pin.sym} 1120 3430 0 1 {name=l379 lab=ly}
+C {devices/lab_pin.sym} 1120 3400 0 1 {name=l380 lab=vss}
+T {Tap filters (R-5): RF 500 um (about 0.5 Mohm) into CF (22 x 22 um, about 1 pF) plus the varactor's gate load
+(about 1.2 pF a tap): corner about 0.1 MHz, so the ladder's and mirrors' noise is filtered well below 1 MHz; RF's own
+noise is about 90 nV/rtHz below the corner. The filter alone would take microseconds to settle from enable, so
+transmission gates (MBN nfet_01v8_lvt 2/0.15, MBP pfet_01v8_lvt 4/0.35: both kinds, since at 1.62 V and -40 C
+neither alone passes 0.8 to 0.95 V) short each RF while pre is high: from en low until about 400 ns after enable
+(RD 600 um, about 0.6 Mohm, onto CD 22 x 22 um: pre falls as ld crosses the inverter's threshold, about 400 ns at tt (the taps charge about 2.2 pF each from 100 uA); 200 um, 140 ns, ended the precharge before the loop had started, tail_ladder block bench). With en low the
+switches are closed and every tap rests at vss with the ladder.} 0 3760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 3700 0 0 {name=RF4 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 3670 0 1 {name=l381 lab=la4}
+C {devices/lab_pin.sym} 100 3730 0 1 {name=l382 lab=vb4}
+C {devices/lab_pin.sym} 80 3700 0 0 {name=l383 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 3700 0 0 {name=CF4 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 3670 0 1 {name=l384 lab=vb4}
+C {devices/lab_pin.sym} 900 3730 0 1 {name=l385 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 3700 0 0 {name=RF3 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 3670 0 1 {name=l386 lab=la3}
+C {devices/lab_pin.sym} 300 3730 0 1 {name=l387 lab=vb3}
+C {devices/lab_pin.sym} 280 3700 0 0 {name=l388 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 3700 0 0 {name=CF3 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 3670 0 1 {name=l389 lab=vb3}
+C {devices/lab_pin.sym} 1100 3730 0 1 {name=l390 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 3700 0 0 {name=RF2 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 3670 0 1 {name=l391 lab=la2}
+C {devices/lab_pin.sym} 500 3730 0 1 {name=l392 lab=vb2}
+C {devices/lab_pin.sym} 480 3700 0 0 {name=l393 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 3700 0 0 {name=CF2 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 3670 0 1 {name=l394 lab=vb2}
+C {devices/lab_pin.sym} 1300 3730 0 1 {name=l395 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 3700 0 0 {name=RF1 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 3670 0 1 {name=l396 lab=la1}
+C {devices/lab_pin.sym} 700 3730 0 1 {name=l397 lab=vb1}
+C {devices/lab_pin.sym} 680 3700 0 0 {name=l398 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3700 0 0 {name=CF1 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3670 0 1 {name=l399 lab=vb1}
+C {devices/lab_pin.sym} 1500 3730 0 1 {name=l400 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 4100 0 0 {name=MBN4 W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 4070 0 1 {name=l401 lab=la4}
+C {devices/lab_pin.sym} 80 4100 0 0 {name=l402 lab=pre}
+C {devices/lab_pin.sym} 120 4130 0 1 {name=l403 lab=vb4}
+C {devices/lab_pin.sym} 120 4100 0 1 {name=l404 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 4100 0 0 {name=MBP4 W=4 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 4070 0 1 {name=l405 lab=la4}
+C {devices/lab_pin.sym} 280 4100 0 0 {name=l406 lab=preb}
+C {devices/lab_pin.sym} 320 4130 0 1 {name=l407 lab=vb4}
+C {devices/lab_pin.sym} 320 4100 0 1 {name=l408 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 4100 0 0 {name=MBN3 W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 4070 0 1 {name=l409 lab=la3}
+C {devices/lab_pin.sym} 480 4100 0 0 {name=l410 lab=pre}
+C {devices/lab_pin.sym} 520 4130 0 1 {name=l411 lab=vb3}
+C {devices/lab_pin.sym} 520 4100 0 1 {name=l412 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 4100 0 0 {name=MBP3 W=4 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 4070 0 1 {name=l413 lab=la3}
+C {devices/lab_pin.sym} 680 4100 0 0 {name=l414 lab=preb}
+C {devices/lab_pin.sym} 720 4130 0 1 {name=l415 lab=vb3}
+C {devices/lab_pin.sym} 720 4100 0 1 {name=l416 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 4100 0 0 {name=MBN2 W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 4070 0 1 {name=l417 lab=la2}
+C {devices/lab_pin.sym} 880 4100 0 0 {name=l418 lab=pre}
+C {devices/lab_pin.sym} 920 4130 0 1 {name=l419 lab=vb2}
+C {devices/lab_pin.sym} 920 4100 0 1 {name=l420 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 4100 0 0 {name=MBP2 W=4 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 4070 0 1 {name=l421 lab=la2}
+C {devices/lab_pin.sym} 1080 4100 0 0 {name=l422 lab=preb}
+C {devices/lab_pin.sym} 1120 4130 0 1 {name=l423 lab=vb2}
+C {devices/lab_pin.sym} 1120 4100 0 1 {name=l424 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 4100 0 0 {name=MBN1 W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 4070 0 1 {name=l425 lab=la1}
+C {devices/lab_pin.sym} 1280 4100 0 0 {name=l426 lab=pre}
+C {devices/lab_pin.sym} 1320 4130 0 1 {name=l427 lab=vb1}
+C {devices/lab_pin.sym} 1320 4100 0 1 {name=l428 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 4100 0 0 {name=MBP1 W=4 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 4070 0 1 {name=l429 lab=la1}
+C {devices/lab_pin.sym} 1480 4100 0 0 {name=l430 lab=preb}
+C {devices/lab_pin.sym} 1520 4130 0 1 {name=l431 lab=vb1}
+C {devices/lab_pin.sym} 1520 4100 0 1 {name=l432 lab=vdd}
+T {Precharge timing: MD1 (0.42/1 each, slow input) and MD2 (minimum, pfet twice the nfet) make pre and preb.} 0 4460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 4400 0 0 {name=RD L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 4370 0 1 {name=l433 lab=en}
+C {devices/lab_pin.sym} 100 4430 0 1 {name=l434 lab=ld}
+C {devices/lab_pin.sym} 80 4400 0 0 {name=l435 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 4400 0 0 {name=CD W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 4370 0 1 {name=l436 lab=ld}
+C {devices/lab_pin.sym} 300 4430 0 1 {name=l437 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4400 0 0 {name=MD1P W=0.42 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 4370 0 1 {name=l438 lab=pre}
+C {devices/lab_pin.sym} 480 4400 0 0 {name=l439 lab=ld}
+C {devices/lab_pin.sym} 520 4430 0 1 {name=l440 lab=vdd}
+C {devices/lab_pin.sym} 520 4400 0 1 {name=l441 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 4400 0 0 {name=MD1N W=0.42 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 4370 0 1 {name=l442 lab=pre}
+C {devices/lab_pin.sym} 680 4400 0 0 {name=l443 lab=ld}
+C {devices/lab_pin.sym} 720 4430 0 1 {name=l444 lab=vss}
+C {devices/lab_pin.sym} 720 4400 0 1 {name=l445 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 4400 0 0 {name=MD2P W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 4370 0 1 {name=l446 lab=preb}
+C {devices/lab_pin.sym} 880 4400 0 0 {name=l447 lab=pre}
+C {devices/lab_pin.sym} 920 4430 0 1 {name=l448 lab=vdd}
+C {devices/lab_pin.sym} 920 4400 0 1 {name=l449 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 4400 0 0 {name=MD2N W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 4370 0 1 {name=l450 lab=preb}
+C {devices/lab_pin.sym} 1080 4400 0 0 {name=l451 lab=pre}
+C {devices/lab_pin.sym} 1120 4430 0 1 {name=l452 lab=vss}
+C {devices/lab_pin.sym} 1120 4400 0 1 {name=l453 lab=vss}
