@@ -3,8 +3,8 @@ titlo_tail varactor-bias ladder: taps vb1..vb4 against supply and temperature, a
 * titlo_var on vb1..vb4 with its tank nodes held at their 1.2 V DC through 1 ohm and vtune at
 * 0.9 V through 100 ohm; bias code 4 (t2 high). Enable rises at 10 ns through 1 kohm with a
 * 0.2 ns edge. One transient from enable at each temperature (-40, 27, 85 C); the process,
-* resistor and capacitor corner is the header's. The supply holds 1.8 V to 620 ns, then 1.62 V
-* (from 640 ns), then 1.98 V (from 840 ns). The ladder's taps la1..la4 (equal in DC to vb1..vb4,
+* resistor and capacitor corner is the header's. The supply holds 1.62 V (the slowest start) to
+* 620 ns, then 1.8 V (from 640 ns), then 1.98 V (from 840 ns). The ladder's taps la1..la4 (equal in DC to vb1..vb4,
 * which follow them through the tap filters, corner about 0.1 MHz) are averaged over the last
 * 50 ns of each supply level; the filtered taps vb1..vb4 at 600 ns are printed beside them.
 * Figures: ladder_point lines (taps at each temperature and supply); ladder_settle lines (from
@@ -12,9 +12,9 @@ titlo_tail varactor-bias ladder: taps vb1..vb4 against supply and temperature, a
 * tap_vdd_mv_v_max (largest tap move per volt of supply, 1.62 to 1.98 V, any temperature);
 * tap_temp_mv_max (largest tap move over -40 to 85 C at any of the three supplies);
 * settle_ns_max (slowest settling); vb_ladder_mv_max (largest difference between a filtered tap
-* at 600 ns and its ladder node at 1.8 V: what the precharge leaves for the filter to settle).
-vsup vdd 0 pwl(0 1.8 620n 1.8 640n 1.62 820n 1.62 840n 1.98)
-ven enr 0 pwl(0 0 10n 0 10.2n 1.8 620n 1.8 640n 1.62 820n 1.62 840n 1.98)
+* at 600 ns and its ladder node at 1.62 V: what the precharge leaves for the filter to settle).
+vsup vdd 0 pwl(0 1.62 620n 1.62 640n 1.8 820n 1.8 840n 1.98)
+ven enr 0 pwl(0 0 10n 0 10.2n 1.62 620n 1.62 640n 1.8 820n 1.8 840n 1.98)
 ren enr en 1k
 vs s 0 dc 0.25
 xt s vgb vb1 vb2 vb3 vb4 vbuf nb en vdd 0 0 vdd 0 titlo_tail
@@ -69,7 +69,7 @@ meas tran a3 avg v(xt.la3) from=570n to=620n
 set p003 = "$&a3"
 meas tran a4 avg v(xt.la4) from=570n to=620n
 set p004 = "$&a4"
-echo "ladder_point T -40 V 1.8 vb1 $p001 vb2 $p002 vb3 $p003 vb4 $p004"
+echo "ladder_point T -40 V 1.62 vb1 $p001 vb2 $p002 vb3 $p003 vb4 $p004"
 meas tran a1 avg v(xt.la1) from=770n to=820n
 set p011 = "$&a1"
 meas tran a2 avg v(xt.la2) from=770n to=820n
@@ -78,7 +78,7 @@ meas tran a3 avg v(xt.la3) from=770n to=820n
 set p013 = "$&a3"
 meas tran a4 avg v(xt.la4) from=770n to=820n
 set p014 = "$&a4"
-echo "ladder_point T -40 V 1.62 vb1 $p011 vb2 $p012 vb3 $p013 vb4 $p014"
+echo "ladder_point T -40 V 1.8 vb1 $p011 vb2 $p012 vb3 $p013 vb4 $p014"
 meas tran a1 avg v(xt.la1) from=950n to=1000n
 set p021 = "$&a1"
 meas tran a2 avg v(xt.la2) from=950n to=1000n
@@ -150,7 +150,7 @@ meas tran a3 avg v(xt.la3) from=570n to=620n
 set p103 = "$&a3"
 meas tran a4 avg v(xt.la4) from=570n to=620n
 set p104 = "$&a4"
-echo "ladder_point T 27 V 1.8 vb1 $p101 vb2 $p102 vb3 $p103 vb4 $p104"
+echo "ladder_point T 27 V 1.62 vb1 $p101 vb2 $p102 vb3 $p103 vb4 $p104"
 meas tran a1 avg v(xt.la1) from=770n to=820n
 set p111 = "$&a1"
 meas tran a2 avg v(xt.la2) from=770n to=820n
@@ -159,7 +159,7 @@ meas tran a3 avg v(xt.la3) from=770n to=820n
 set p113 = "$&a3"
 meas tran a4 avg v(xt.la4) from=770n to=820n
 set p114 = "$&a4"
-echo "ladder_point T 27 V 1.62 vb1 $p111 vb2 $p112 vb3 $p113 vb4 $p114"
+echo "ladder_point T 27 V 1.8 vb1 $p111 vb2 $p112 vb3 $p113 vb4 $p114"
 meas tran a1 avg v(xt.la1) from=950n to=1000n
 set p121 = "$&a1"
 meas tran a2 avg v(xt.la2) from=950n to=1000n
@@ -231,7 +231,7 @@ meas tran a3 avg v(xt.la3) from=570n to=620n
 set p203 = "$&a3"
 meas tran a4 avg v(xt.la4) from=570n to=620n
 set p204 = "$&a4"
-echo "ladder_point T 85 V 1.8 vb1 $p201 vb2 $p202 vb3 $p203 vb4 $p204"
+echo "ladder_point T 85 V 1.62 vb1 $p201 vb2 $p202 vb3 $p203 vb4 $p204"
 meas tran a1 avg v(xt.la1) from=770n to=820n
 set p211 = "$&a1"
 meas tran a2 avg v(xt.la2) from=770n to=820n
@@ -240,7 +240,7 @@ meas tran a3 avg v(xt.la3) from=770n to=820n
 set p213 = "$&a3"
 meas tran a4 avg v(xt.la4) from=770n to=820n
 set p214 = "$&a4"
-echo "ladder_point T 85 V 1.62 vb1 $p211 vb2 $p212 vb3 $p213 vb4 $p214"
+echo "ladder_point T 85 V 1.8 vb1 $p211 vb2 $p212 vb3 $p213 vb4 $p214"
 meas tran a1 avg v(xt.la1) from=950n to=1000n
 set p221 = "$&a1"
 meas tran a2 avg v(xt.la2) from=950n to=1000n
@@ -272,18 +272,18 @@ if tw > $tset
   set tset = "$&tw"
 end
 destroy all
-* Summary: supply levels 1 = 1.62 V, 2 = 1.98 V; temperatures 0, 1, 2 = -40, 27, 85 C.
+* Summary: supply levels 0 = 1.62 V, 2 = 1.98 V; temperatures 0, 1, 2 = -40, 27, 85 C.
 let sv = 0
 let st = 0
-let d = abs($p021 - $p011) / 0.36 * 1000
+let d = abs($p021 - $p001) / 0.36 * 1000
 if d > sv
   let sv = d
 end
-let d = abs($p121 - $p111) / 0.36 * 1000
+let d = abs($p121 - $p101) / 0.36 * 1000
 if d > sv
   let sv = d
 end
-let d = abs($p221 - $p211) / 0.36 * 1000
+let d = abs($p221 - $p201) / 0.36 * 1000
 if d > sv
   let sv = d
 end
@@ -329,15 +329,15 @@ let d = d * 1000
 if d > st
   let st = d
 end
-let d = abs($p022 - $p012) / 0.36 * 1000
+let d = abs($p022 - $p002) / 0.36 * 1000
 if d > sv
   let sv = d
 end
-let d = abs($p122 - $p112) / 0.36 * 1000
+let d = abs($p122 - $p102) / 0.36 * 1000
 if d > sv
   let sv = d
 end
-let d = abs($p222 - $p212) / 0.36 * 1000
+let d = abs($p222 - $p202) / 0.36 * 1000
 if d > sv
   let sv = d
 end
@@ -383,15 +383,15 @@ let d = d * 1000
 if d > st
   let st = d
 end
-let d = abs($p023 - $p013) / 0.36 * 1000
+let d = abs($p023 - $p003) / 0.36 * 1000
 if d > sv
   let sv = d
 end
-let d = abs($p123 - $p113) / 0.36 * 1000
+let d = abs($p123 - $p103) / 0.36 * 1000
 if d > sv
   let sv = d
 end
-let d = abs($p223 - $p213) / 0.36 * 1000
+let d = abs($p223 - $p203) / 0.36 * 1000
 if d > sv
   let sv = d
 end
@@ -437,15 +437,15 @@ let d = d * 1000
 if d > st
   let st = d
 end
-let d = abs($p024 - $p014) / 0.36 * 1000
+let d = abs($p024 - $p004) / 0.36 * 1000
 if d > sv
   let sv = d
 end
-let d = abs($p124 - $p114) / 0.36 * 1000
+let d = abs($p124 - $p104) / 0.36 * 1000
 if d > sv
   let sv = d
 end
-let d = abs($p224 - $p214) / 0.36 * 1000
+let d = abs($p224 - $p204) / 0.36 * 1000
 if d > sv
   let sv = d
 end
