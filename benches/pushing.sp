@@ -1,7 +1,8 @@
 Titlo pushing: the whole macro from enable, band 8, bias 4, vtune 0.9 V, supply stepped vdd -3% to +3%
 * Figures: pushing_mhz_v (frequency change over supply change, MHz/V), f_low_mhz (at 0.97 vdd),
 * f_high_mhz (at 1.03 vdd), vb1_low_v, vb4_low_v, vb1_high_v, vb4_high_v (varactor bias taps in
-* each window), tank_noise_pa_rthz (the injected noise's density).
+* each window), amp_low_v, amp_high_v (core peak differential amplitude in each window), ct_low_v,
+* ct_high_v (primary centre tap), tank_noise_pa_rthz (the injected noise's density).
 * One transient from enable (ten = 10 ns): the supply holds at 0.97 vdd until the oscillation and
 * the biases have settled (the tail's tap filters are bypassed for about 400 ns after enable), the
 * frequency is counted over 125 periods (about 51 ns) from 450 ns, the supply ramps over 30 ns from
@@ -42,7 +43,7 @@ echo "tank_noise_pa_rthz = $&inpa"
 alter venop dc = 0
 alter gnz gain = $sigv
 alter @vsup[pwl] = [ 0 $vlos 510n $vlos 540n $vhis ]
-save xdut.tank_p xdut.tank_n xdut.xcore.vb1 xdut.xcore.vb4 vsup
+save xdut.tank_p xdut.tank_n xdut.xcore.vb1 xdut.xcore.vb4 xdut.xcore.ct vsup
 tran 10p 650n 0 10p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran tl0 when d=0 rise=1 td=450n
@@ -67,5 +68,17 @@ echo "vb1_high_v = $&vb1h"
 echo "vb4_high_v = $&vb4h"
 echo "vsup_low_v = $&vsl"
 echo "vsup_high_v = $&vsh"
+meas tran dxl max d from=450n to=500n
+meas tran dnl min d from=450n to=500n
+meas tran dxh max d from=590n to=640n
+meas tran dnh min d from=590n to=640n
+let ampl = (dxl - dnl) / 2
+let amph = (dxh - dnh) / 2
+echo "amp_low_v = $&ampl"
+echo "amp_high_v = $&amph"
+meas tran ctl avg v(xdut.xcore.ct) from=450n to=500n
+meas tran cth avg v(xdut.xcore.ct) from=590n to=640n
+echo "ct_low_v = $&ctl"
+echo "ct_high_v = $&cth"
 .endc
 .end
