@@ -4,12 +4,18 @@ Titlo pushing: the whole macro from enable, band 8, bias 4, vtune 0.9 V, supply 
 * each window), amp_low_v, amp_high_v (core peak differential amplitude in each window), ct_low_v,
 * ct_high_v (primary centre tap), tank_noise_pa_rthz (the injected noise's density).
 * One transient from enable (ten = 10 ns): the supply holds at 0.97 vdd until the oscillation and
-* the biases have settled (the tail's tap filters are bypassed for about 400 ns after enable), the
-* frequency is counted over 125 periods (about 51 ns) from 450 ns, the supply ramps over 30 ns from
-* 510 ns to 1.03 vdd, and after 50 ns of settling the frequency is counted again from 590 ns.
-* Cost: 650 ns of whole-circuit transient, about 2.5 minutes on one core. The supply source is the fixture's vsup, reshaped by alter in the control
-* block. Frequencies are read at the 10 ps step, which reads an LC low by about 0.2%; the same error
-* stands in both windows and drops out of the difference.
+* the biases have settled (the tail's tap filters are bypassed by the precharge until about 0.25 us
+* after enable at tt and 0.35 us at ss_cold), the frequency is counted over 125 periods (about
+* 51 ns) from 450 ns, the supply ramps over 30 ns from 510 ns to 1.03 vdd, and after 50 ns of
+* settling the frequency is counted again from 590 ns. At constant supply the count moves 0.23 MHz
+* between the two windows at ss_cold (scratch run of this deck), about 2 MHz/V of the figure.
+* The taps' filters (corner about 90 kHz) hold them through the step: the tank's common mode
+* (ct follows vdd) reaches them through the varactor's MIMs, about 6 mV here, and that part of
+* the figure would decay over microseconds in a slower supply change.
+* Cost: 650 ns of whole-circuit transient, about 3.5 minutes on one core. The supply source is the
+* fixture's vsup, reshaped by alter in the control block. Frequencies are read at the 10 ps step,
+* which reads an LC low by about 0.2%; the same error stands in both windows and drops out of the
+* difference.
 .param psr0=1 tsr=1n pen=1 ten=10n pb3=1 pb2=0 pb1=0 pb0=0 pt2=1 pt1=0 pt0=0 pvt=0.9
 .include benches/fixture.sp
 .include benches/codes.sp
