@@ -26,7 +26,8 @@ from titlo import bench, stress, tester, trim
 DET_OFFSET_NOMINAL_MV = 22.5   # the detector's offset b at tt, 27 C (block bench det_step.sp)
 STRESS_VDD = 1.98              # the supply at which the specification bounds device voltages
 STRESS_RUNS = [(band, vt) for band in (0, 8, 15) for vt in (0.3, 1.5)]
-STRESS_T_STOP = 260e-9         # enable at 20 ns; the start-up overshoot is over by about 200 ns
+STRESS_T_STOP = 420e-9         # enable at 20 ns; start-up, and the taps' precharge ending at 0.25
+                               # to 0.35 us after enable (tail_ladder block bench), are over
 
 
 def main():

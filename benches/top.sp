@@ -29,45 +29,46 @@ let sig = in0 / sqrt(2 * 50e-12)
 set sigv = "$&sig"
 let inpa = in0 * 1e12
 echo "tank_noise_pa_rthz = $&inpa"
-* The runs from enable (ten = 20 ns); measured over 200 cycles from 210 ns.
+* The runs from enable (ten = 20 ns); measured over 200 cycles from 360 ns, after the varactor taps
+* settle (their precharge ends 0.25 to 0.35 us after enable: tail_ladder block bench).
 alter venop dc = 0
 alter gnz gain = $sigv
 save v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vsup) v(xdut.xcore.ct) v(xdut.xcore.s) v(xdut.vbuf) v(xdut.xcore.vgb) v(xdut.xcore.vb1) v(xdut.xcore.vb4)
-tran 10p 300n 0 10p
+tran 10p 460n 0 10p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
-meas tran ta when d=0 rise=1 td=210n
-meas tran tb when d=0 rise=201 td=210n
+meas tran ta when d=0 rise=1 td=360n
+meas tran tb when d=0 rise=201 td=360n
 let f10 = 200 / (tb - ta) / 1e6
 set f10v = "$&f10"
 echo "fosc_10ps_mhz = $&f10"
-tran 5p 300n 0 5p
+tran 5p 460n 0 5p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
 let dlo = v(lo_p) - v(lo_n)
-meas tran ta when d=0 rise=1 td=210n
-meas tran tb when d=0 rise=201 td=210n
+meas tran ta when d=0 rise=1 td=360n
+meas tran tb when d=0 rise=201 td=360n
 let f5 = 200 / (tb - ta) / 1e6
 echo "fosc_5ps_mhz = $&f5"
 let fosc = f5 + (f5 - $f10v) / 3
 echo "fosc_mhz = $&fosc"
-meas tran lmax max dlo from=210n to=300n
-meas tran lmin min dlo from=210n to=300n
+meas tran lmax max dlo from=360n to=460n
+meas tran lmin min dlo from=360n to=460n
 let lsw = (lmax - lmin) * 1000
 echo "lo_swing_mvpp = $&lsw"
-meas tran dmax max d from=210n to=300n
-meas tran dmin min d from=210n to=300n
+meas tran dmax max d from=360n to=460n
+meas tran dmin min d from=360n to=460n
 let amp = (dmax - dmin) / 2
 echo "amp_diff_v = $&amp"
-meas tran isup avg i(vsup) from=210n to=300n
+meas tran isup avg i(vsup) from=360n to=460n
 let idd = -isup * 1000
 echo "idd_ma = $&idd"
-meas tran vct avg v(xdut.xcore.ct) from=210n to=300n
-meas tran vtl avg v(xdut.xcore.s) from=210n to=300n
+meas tran vct avg v(xdut.xcore.ct) from=360n to=460n
+meas tran vtl avg v(xdut.xcore.s) from=360n to=460n
 echo "ct_v = $&vct"
 echo "vtail_v = $&vtl"
-meas tran vbf avg v(xdut.vbuf) from=210n to=300n
-meas tran vgbv avg v(xdut.xcore.vgb) from=210n to=300n
-meas tran vb1v avg v(xdut.xcore.vb1) from=210n to=300n
-meas tran vb4v avg v(xdut.xcore.vb4) from=210n to=300n
+meas tran vbf avg v(xdut.vbuf) from=360n to=460n
+meas tran vgbv avg v(xdut.xcore.vgb) from=360n to=460n
+meas tran vb1v avg v(xdut.xcore.vb1) from=360n to=460n
+meas tran vb4v avg v(xdut.xcore.vb4) from=360n to=460n
 echo "vbuf_v = $&vbf"
 echo "vgb_v = $&vgbv"
 echo "vb1_v = $&vb1v"

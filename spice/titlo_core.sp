@@ -12,9 +12,10 @@ xbank tank_p tank_n b3 b2 b1 b0 ct vdd vss titlo_bank
 xtail s vgb vb1 vb2 vb3 vb4 vbuf nb en t2 t1 t0 vdd vss titlo_tail
 * Fixed tank capacitance, differential (half the area of two single-ended caps): the rest of the
 * 1.06 pF differential that 4 nH needs at 2.442 GHz, after the pair, varactor at 0.9 V, bank at
-* code 8, buffer and detector inputs and wiring: 15.9 x 15.9 um, about 0.52 pF, sized from the top
-* bench at tt (15.5 um gave 2472 MHz; 2.442 GHz needs 2.5% more total capacitance).
-xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=15.9 L=15.9 MF=1
+* code 8, buffer and detector inputs and wiring: 14.6 x 14.6 um, about 0.44 pF, sized from the top
+* bench at tt: 15.9 um read 2356 MHz once the varactor (three segments, vss-referenced taps) and
+* the bank (5 um units) had grown by about 140 fF a side; 14.6 um takes 155 fF a side off.
+xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=14.6 L=14.6 MF=1
 * Estimated wire loads (schematic only; a drawn core replaces them with extracted capacitance):
 * tank nets about 300 um of wide metal each side (transformer ports to pair, varactor, bank);
 * gate nets about 150 um; tail and centre-tap nets about 100 um.

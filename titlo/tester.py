@@ -19,9 +19,10 @@ from titlo import bench, measure, trim
 
 # Step timing, by the block benches at tt, ss_cold, ff_hot: the detector settles to 1 mV in at
 # most 100 ns after a rising amplitude step; the core amplitude settles in about 200 ns from enable
-# and in tens of ns after a code change; the bank switches in about 13 ns; vtune's loop filter is
-# 25 ns.
-T_FIRST = 250e-9        # first step: from t = 0, enable at 20 ns
+# and in tens of ns after a code change; the varactor taps' precharge ends 0.25 us (tt) to 0.35 us
+# (ss_cold) after enable (tail_ladder block bench); the bank switches in about 13 ns; vtune's loop
+# filter is 25 ns.
+T_FIRST = 400e-9        # first step: from t = 0, enable at 20 ns
 T_BIAS = 110e-9         # each further bias code (rising: the peak detector follows up fast)
 T_BAND = 60e-9          # each further band code at one tuning voltage
 T_TUNE = 100e-9         # each further tuning voltage (0.12 V steps of the sweep)

@@ -1,5 +1,5 @@
 Titlo convergence: the top bench run at 10, 5 and 2.5 ps steps (design review R-7)
-* Figures: fosc_10ps_mhz, fosc_5ps_mhz, fosc_2p5ps_mhz (the frequency over 200 cycles from 210 ns,
+* Figures: fosc_10ps_mhz, fosc_5ps_mhz, fosc_2p5ps_mhz (the frequency over 200 cycles from 360 ns,
 * as the top bench measures it), order_p (the apparent order of the error in the step,
 * log2 of the ratio of the two differences), fosc_x10_5_mhz and fosc_x5_2p5_mhz (the extrapolations
 * to a zero step, f(h/2) + (f(h/2) - f(h)) / 3, from each pair: the top bench reports the first),
@@ -32,22 +32,22 @@ echo "tank_noise_pa_rthz = $&inpa"
 alter venop dc = 0
 alter gnz gain = $sigv
 save v(xdut.tank_p) v(xdut.tank_n)
-tran 10p 300n 0 10p
+tran 10p 460n 0 10p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
-meas tran ta when d=0 rise=1 td=210n
-meas tran tb when d=0 rise=201 td=210n
+meas tran ta when d=0 rise=1 td=360n
+meas tran tb when d=0 rise=201 td=360n
 let f10 = 200 / (tb - ta) / 1e6
 set f10v = "$&f10"
-tran 5p 300n 0 5p
+tran 5p 460n 0 5p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
-meas tran ta when d=0 rise=1 td=210n
-meas tran tb when d=0 rise=201 td=210n
+meas tran ta when d=0 rise=1 td=360n
+meas tran tb when d=0 rise=201 td=360n
 let f5 = 200 / (tb - ta) / 1e6
 set f5v = "$&f5"
-tran 2.5p 300n 0 2.5p
+tran 2.5p 460n 0 2.5p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
-meas tran ta when d=0 rise=1 td=210n
-meas tran tb when d=0 rise=201 td=210n
+meas tran ta when d=0 rise=1 td=360n
+meas tran tb when d=0 rise=201 td=360n
 let f2 = 200 / (tb - ta) / 1e6
 let f10 = $f10v
 let f5 = $f5v
