@@ -298,12 +298,14 @@ proc titlo::bank {} {
         set yx [expr {$yf0 + 0.8 * (7 - $b)}]
         set g [dict get $gx $b]
         titlo::rect m3 [expr {$g - 0.2}] 0.55 [expr {$g + 0.2}] [expr {$yg + 0.25}]
-        titlo::net g$b m3 [expr {$g - 0.2}] 0.55 [expr {$g + 0.2}] [expr {$yg + 0.25}]
+        titlo::net g$b m3 [expr {$g - 0.2}] [expr {$yg - 1.0}] [expr {$g + 0.2}] [expr {$yg - 0.6}]
         set d [dict get $xbd $b]
         foreach sx {-1 1} {
             titlo::rr m3 [expr {$sx * ($d - 0.2)}] 1.4 [expr {$sx * ($d + 0.2)}] [expr {$yx + 0.25}]
         }
-        titlo::net xb$b m3 [expr {$d - 0.2}] 1.4 [expr {$d + 0.2}] [expr {$yx + 0.25}]
+        foreach sx {-1 1} {
+            titlo::net xb$b m3 [expr {$sx * ($d - 0.2)}] [expr {$yx - 1.0}] [expr {$sx * ($d + 0.2)}] [expr {$yx - 0.6}]
+        }
     }
 
     # Drivers: four bit columns of 16.3 um (b3 on the left), then the vg divider.
