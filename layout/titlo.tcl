@@ -2,8 +2,8 @@
 # Run from the project's root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/titlo.tcl
 # Writes build/layout/CELL.mag (with the generated device cells beside it) and CELL.gds.
-# Drawn so far: titlo_pair. The varactor, bank, tail and the assembled core come as further
-# procedures (titlo::var, titlo::bank, titlo::tail, titlo::core) called from the list at the end.
+# Drawn so far: titlo_pair, titlo_bank. The varactor, tail and the assembled core come as further
+# procedures (titlo::var, titlo::tail, titlo::core) called from the list at the end.
 # All sizes are in um on the 5 nm grid.
 
 namespace eval titlo {
@@ -204,8 +204,8 @@ proc titlo::stack {x y a b} {
 
 # titlo_bank: 15 unit rows of 10 um stacked on the tank's axis (x = 0), each mirror-symmetric
 # about it: t_p's half on the left, t_n's on the right. A row, from the axis out: the switch pair
-# (two W 4 x 2 fingers, reversed: x_p x_n x_p on the left, x_n x_p x_n on the right, so the two
-# devices are each other's mirror image), the W 2 pull-down, the 200 kOhm snake (26 fingers of
+# (two W 8 devices of 2 fingers, reversed: x_p x_n x_p on the left, x_n x_p x_n on the right, so
+# the two devices are each other's mirror image), the W 2 pull-down, the 200 kOhm snake (26 fingers of
 # 7.75 um), the four xb lines, the 5 x 5 um MIM (bottom plate on the bus) and the t_p or t_n bus
 # (m3, 2 um, the whole height, with the same neighbours on both sides). x_p and x_n run on m2
 # over the switch (x_p above, x_n below) and each rises to its MIM's top plate on m4 at the same
@@ -215,6 +215,11 @@ proc titlo::stack {x y a b} {
 # rows: the gate and bias lines' fan-out, the bit drivers (per bit b -> bb on vdd, b -> gb -> g
 # on vg, the ct pull-up and the pull-down of xb), the vg divider, and the MIM row (10 x 10 um
 # bit-line caps above their bits, the two 20 x 20 um vg caps above them) on one m3 plane at vss.
+# Extracted (signoff run signoff/titlo_bank.toml, bench bank_cv): Q at code 15 is 52.0 at tt,
+# 44.3 at ss_cold, 61.0 at ff_hot; the LSB is 36.6 fF a side at tt (41.8 on the schematic) and
+# code 0 is 321 fF (168): each x node carries about 10 fF of wiring (signoff extract): 4.9 fF to
+# vss, 2.2 of it on the m4 run to the MIM (a hand Magic extraction without that run), 3.6 fF x_p
+# to x_n in the switch, and the MIM's own m4 adds 2.7 fF from t_p to x.
 proc titlo::bank {} {
     set X 46.0              ;# ring centre lines at x = -X, X
     set H 10.0              ;# row pitch
