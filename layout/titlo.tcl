@@ -188,16 +188,17 @@ proc titlo::dev {kind inst x y flip args} {
     }
 }
 
-# Vias from metal a to metal b (1 to 4) in a row at y, the first at x, each next 0.45 um to the
-# right (Magic writes no cuts for vias stacked in place), with 0.5 um pads of the metals between.
-proc titlo::stack {x y a b} {
+# Vias from metal a to metal b (1 to 4) in a row at y, the first at x, each next 0.45 um further
+# in direction dir (1 right, -1 left; Magic writes no cuts for vias stacked in place), with
+# 0.5 um pads of the metals between.
+proc titlo::stack {x y a b {dir 1}} {
     set cut {0 0.13 0.14 0.16}
     for {set m $a} {$m < $b} {incr m} {
         set h [lindex $cut $m]
-        set xv [expr {$x + ($m - $a) * 0.45}]
+        set xv [expr {$x + $dir * ($m - $a) * 0.45}]
         titlo::rect via$m [expr {$xv - $h}] [expr {$y - $h}] [expr {$xv + $h}] [expr {$y + $h}]
         if {$m > $a} {
-            titlo::rect m$m [expr {$xv - 0.7}] [expr {$y - 0.25}] [expr {$xv + 0.25}] [expr {$y + 0.25}]
+            titlo::rr m$m [expr {$xv - $dir * 0.7}] [expr {$y - 0.25}] [expr {$xv + $dir * 0.25}] [expr {$y + 0.25}]
         }
     }
 }
@@ -205,28 +206,29 @@ proc titlo::stack {x y a b} {
 # titlo_bank: 15 unit rows of 10 um stacked on the tank's axis (x = 0), each mirror-symmetric
 # about it: t_p's half on the left, t_n's on the right. A row, from the axis out: the switch pair
 # (two W 8 devices of 2 fingers, reversed: x_p x_n x_p on the left, x_n x_p x_n on the right, so
-# the two devices are each other's mirror image), the W 2 pull-down, the 200 kOhm snake (26 fingers of
-# 7.75 um), the four xb lines, the 5 x 5 um MIM (bottom plate on the bus) and the t_p or t_n bus
-# (m3, 2 um, the whole height, with the same neighbours on both sides). x_p and x_n run on m2
-# over the switch (x_p above, x_n below) and each rises to its MIM's top plate on m4 at the same
-# place on its side. The four gate lines (m3) run on the axis. Rows from the bottom by bit:
-# 1 2 2 3 3 3 3 0 3 3 3 3 2 2 1, so the eight MSB units sit in the middle and every bit's units
-# are centred on the column's middle. Every row has a p-tap ring on vss (shared sides). Above the
-# rows: the gate and bias lines' fan-out, the bit drivers (per bit b -> bb on vdd, b -> gb -> g
-# on vg, the ct pull-up and the pull-down of xb), the vg divider, and the MIM row (10 x 10 um
-# bit-line caps above their bits, the two 20 x 20 um vg caps above them) on one m3 plane at vss.
-# Extracted (signoff run signoff/titlo_bank.toml, bench bank_cv): Q at code 15 is 52.0 at tt,
-# 44.3 at ss_cold, 61.0 at ff_hot; the LSB is 36.6 fF a side at tt (41.8 on the schematic) and
-# code 0 is 321 fF (168): each x node carries about 10 fF of wiring (signoff extract): 4.9 fF to
-# vss, 2.2 of it on the m4 run to the MIM (a hand Magic extraction without that run), 3.6 fF x_p
-# to x_n in the switch, and the MIM's own m4 adds 2.7 fF from t_p to x.
+# the two devices are each other's mirror image), the W 2 pull-down, the 5 x 5 um MIM (its top
+# plate on x, a short m4 away), the t_p or t_n bus (m3, 2 um, the whole height, the same
+# neighbours on both sides, the MIMs' bottom plates on it), the 200 kOhm snake (26 fingers of
+# 7.75 um, reached from x on an m1 line under the bus) and the four xb lines. x_p and x_n run on
+# m2 over the switch (x_p above, x_n below). The four gate lines (m3) run on the axis. Rows from
+# the bottom by bit: 1 2 2 3 3 3 3 0 3 3 3 3 2 2 1, so the eight MSB units sit in the middle and
+# every bit's units are centred on the column's middle. Every row has a p-tap ring on vss (shared
+# sides). Above the rows: the gate and bias lines' fan-out, the bit drivers (per bit b -> bb on
+# vdd, b -> gb -> g on vg, the ct pull-up and the pull-down of xb), the vg divider, and the MIM
+# row (10 x 10 um bit-line caps above their bits, the two 20 x 20 um vg caps above them) on one
+# m3 plane at vss.
+# Extracted (signoff run signoff/titlo_bank.toml, bench bank_cv): Q at code 15 is 51.4 at tt,
+# 43.8 at ss_cold, 60.2 at ff_hot; the LSB is 38.0 fF a side at tt (41.8 on the schematic) and
+# code 0 is 303 fF (168). Each x node carries about 9 fF of wiring (signoff extract): 4.1 fF to
+# vss, 3.1 fF x_p to x_n in the switch, 3.1 fF from t_p (mostly the MIM's own m4). A first cut
+# with the MIM outside the snake, 25 um of m4 away, read 36.6 fF and 321 fF.
 proc titlo::bank {} {
     set X 46.0              ;# ring centre lines at x = -X, X
     set H 10.0              ;# row pitch
     set slots {1 2 2 3 3 3 3 0 3 3 3 3 2 2 1}
     set gx [dict create 3 -0.55 2 0.55 1 -1.65 0 1.65]   ;# gate lines (m3)
-    set xbd [dict create 3 26.0 2 26.8 1 27.6 0 28.4]    ;# xb lines (m3), both sides
-    set cu 33.3             ;# unit MIM centre, from the axis: its plate 1.34 um from the xb lines
+    set xbd [dict create 3 36.475 2 37.275 1 38.075 0 38.875]   ;# xb lines (m3), both sides
+    set cu 8.5              ;# unit MIM centre, from the axis: its capm 1.34 um from the x riser
     set fet {l 0.15 m 1 guard 0 topc 0 botc 1 min_effl 0.26 min_allc 0 viasrc 100 viadrn 100 viagate 100}
 
     cellname create titlo_bank
@@ -254,26 +256,29 @@ proc titlo::bank {} {
             titlo::rr m1 [expr {$sx * 2.15}] [expr {$y + 2.0}] [expr {$sx * 2.41}] [expr {$y + 5.8}]
             titlo::rr m1 [expr {$sx * 2.59}] [expr {$y + 2.0}] [expr {$sx * 2.85}] [expr {$y + $H}]
             titlo::rr via1 [expr {$sx * 2.15}] [expr {$y + 4.4}] [expr {$sx * 2.41}] [expr {$y + 5.7}]
-            titlo::dev res_high_po_0p35 u${u}r$side [expr {$sx * 14.275 - 10.55}] [expr {$y + 1.1}] "" \
+            titlo::dev res_high_po_0p35 u${u}r$side [expr {$sx * 24.75 - 10.55}] [expr {$y + 1.1}] "" \
                 w 0.35 l 7.75 nx 26 snake 1 guard 0
-            # snake ends: inner (x) at 3.9, outer (xb) at 24.65 from the axis, li stubs to mcon
-            titlo::rr li [expr {$sx * 3.0}] [expr {$y + 1.3}] [expr {$sx * 3.9}] [expr {$y + 2.0}]
-            titlo::rr mcon [expr {$sx * 3.1}] [expr {$y + 1.45}] [expr {$sx * 3.27}] [expr {$y + 1.85}]
-            titlo::rr m1 [expr {$sx * 3.04}] [expr {$y + 1.39}] [expr {$sx * 3.33}] [expr {$y + 3.7}]
-            titlo::rr via1 [expr {$sx * 3.055}] [expr {$y + 2.3}] [expr {$sx * 3.315}] [expr {$y + 3.6}]
-            titlo::rr li [expr {$sx * 24.65}] [expr {$y + 1.3}] [expr {$sx * 25.5}] [expr {$y + 2.0}]
-            titlo::rr mcon [expr {$sx * 25.2}] [expr {$y + 1.45}] [expr {$sx * 25.37}] [expr {$y + 1.85}]
-            titlo::rr m1 [expr {$sx * 25.14}] [expr {$y + 1.39}] [expr {$sx * 25.95}] [expr {$y + 1.91}]
-            titlo::rr via1 [expr {$sx * 25.6}] [expr {$y + 1.52}] [expr {$sx * 25.86}] [expr {$y + 1.78}]
+            # snake ends: inner (x) at 14.375, outer (xb) at 35.125 from the axis, li stubs to mcon;
+            # the inner one reaches x on an m1 line under the MIM's row and the bus
+            titlo::rr li [expr {$sx * 13.475}] [expr {$y + 1.3}] [expr {$sx * 14.375}] [expr {$y + 2.0}]
+            titlo::rr mcon [expr {$sx * 13.575}] [expr {$y + 1.45}] [expr {$sx * 13.745}] [expr {$y + 1.85}]
+            titlo::rr m1 [expr {$sx * 13.515}] [expr {$y + 0.65}] [expr {$sx * 13.805}] [expr {$y + 1.91}]
+            titlo::rr m1 [expr {$sx * 3.15}] [expr {$y + 0.65}] [expr {$sx * 13.805}] [expr {$y + 0.95}]
+            titlo::rr m1 [expr {$sx * 3.15}] [expr {$y + 0.65}] [expr {$sx * 3.45}] [expr {$y + 2.9}]
+            titlo::rr via1 [expr {$sx * 3.17}] [expr {$y + 2.3}] [expr {$sx * 3.43}] [expr {$y + 2.8}]
+            titlo::rr li [expr {$sx * 35.125}] [expr {$y + 1.3}] [expr {$sx * 35.975}] [expr {$y + 2.0}]
+            titlo::rr mcon [expr {$sx * 35.675}] [expr {$y + 1.45}] [expr {$sx * 35.845}] [expr {$y + 1.85}]
+            titlo::rr m1 [expr {$sx * 35.615}] [expr {$y + 1.39}] [expr {$sx * 36.425}] [expr {$y + 1.91}]
+            titlo::rr via1 [expr {$sx * 36.075}] [expr {$y + 1.52}] [expr {$sx * 36.335}] [expr {$y + 1.78}]
             set d [dict get $xbd $bit]
-            titlo::rr m2 [expr {$sx * 25.5}] [expr {$y + 1.4}] [expr {$sx * ($d + 0.2)}] [expr {$y + 1.9}]
+            titlo::rr m2 [expr {$sx * 35.975}] [expr {$y + 1.4}] [expr {$sx * ($d + 0.2)}] [expr {$y + 1.9}]
             titlo::rr via2 [expr {$sx * ($d - 0.14)}] [expr {$y + 1.51}] [expr {$sx * ($d + 0.14)}] [expr {$y + 1.79}]
             titlo::dev cap_mim_m3_1 u${u}c$side [expr {$sx * $cu - 3.43}] [expr {$y + 2.3}] \
                 [expr {$sx < 0 ? "sideways" : ""}] w 5 l 5
-            # own node: m2 block beside the switch, riser to the MIM's top plate (m4)
-            titlo::rr m2 [expr {$sx * 2.0}] [expr {$y + 2.2}] [expr {$sx * 5.8}] [expr {$y + 5.8}]
-            titlo::stack [expr {$sx < 0 ? -5.45 : 5.0}] [expr {$y + 5.05}] 2 4
-            titlo::rr m4 [expr {$sx * 4.7}] [expr {$y + 4.6}] [expr {$sx * 30.5}] [expr {$y + 5.5}]
+            # own node: m2 block beside the switch, vias up to a short m4 onto the MIM's top plate
+            titlo::rr m2 [expr {$sx * 2.0}] [expr {$y + 2.2}] [expr {$sx * 3.8}] [expr {$y + 5.8}]
+            titlo::stack [expr {$sx * 3.1}] [expr {$y + 5.05}] 2 4 $sx
+            titlo::rr m4 [expr {$sx * 3.3}] [expr {$y + 4.6}] [expr {$sx * 5.8}] [expr {$y + 5.5}]
         }
         # gate strap and the tap onto this bit's gate line
         titlo::rect m1 -2.645 [expr {$y + 1.61}] 2.645 [expr {$y + 1.84}]
@@ -282,22 +287,22 @@ proc titlo::bank {} {
         titlo::rect via1 [expr {$g - 0.13}] [expr {$y + 1.07}] [expr {$g + 0.13}] [expr {$y + 1.33}]
         titlo::rect m2 [expr {$g - 0.2}] [expr {$y + 0.55}] [expr {$g + 0.2}] [expr {$y + 1.45}]
         titlo::rect via2 [expr {$g - 0.14}] [expr {$y + 0.61}] [expr {$g + 0.14}] [expr {$y + 0.89}]
-        # x_p over the switch's upper half, x_n over its lower half
-        titlo::rect m2 -2.0 [expr {$y + 4.3}] 1.3 [expr {$y + 5.8}]
-        titlo::rect m2 -1.3 [expr {$y + 2.2}] 2.0 [expr {$y + 3.7}]
+        # x_p over the switch's upper half, x_n over its lower half (0.6 um wide: less x_p to x_n)
+        titlo::rect m2 -2.0 [expr {$y + 4.9}] 1.3 [expr {$y + 5.5}]
+        titlo::rect m2 -1.3 [expr {$y + 2.5}] 2.0 [expr {$y + 3.1}]
         foreach x {-1.65 -0.55 1.1} {
-            titlo::rect via1 [expr {$x - 0.13}] [expr {$y + 4.4}] [expr {$x + 0.13}] [expr {$y + 5.7}]
+            titlo::rect via1 [expr {$x - 0.13}] [expr {$y + 5.07}] [expr {$x + 0.13}] [expr {$y + 5.33}]
         }
         foreach x {-1.1 0.55 1.65} {
-            titlo::rect via1 [expr {$x - 0.13}] [expr {$y + 2.3}] [expr {$x + 0.13}] [expr {$y + 3.6}]
+            titlo::rect via1 [expr {$x - 0.13}] [expr {$y + 2.67}] [expr {$x + 0.13}] [expr {$y + 2.93}]
         }
-        titlo::net x${u}p m2 -5.8 [expr {$y + 2.2}] -2.0 [expr {$y + 5.8}]
-        titlo::net x${u}n m2 2.0 [expr {$y + 2.2}] 5.8 [expr {$y + 5.8}]
+        titlo::net x${u}p m2 -3.8 [expr {$y + 2.2}] -2.0 [expr {$y + 5.8}]
+        titlo::net x${u}n m2 2.0 [expr {$y + 2.2}] 3.8 [expr {$y + 5.8}]
     }
     # t_p and t_n buses (m3), gate lines and xb lines up to the fan-out tracks
     set yf0 [expr {$ytop + 1.2}]
-    titlo::rect m3 -37.8 0.5 -35.8 [expr {$ytop - 0.5}]
-    titlo::rect m3 35.8 0.5 37.8 [expr {$ytop - 0.5}]
+    titlo::rect m3 -13.7 0.5 -11.7 [expr {$ytop - 0.5}]
+    titlo::rect m3 11.7 0.5 13.7 [expr {$ytop - 0.5}]
     foreach b {3 2 1 0} {
         set yg [expr {$yf0 + 0.8 * (3 - $b)}]
         set yx [expr {$yf0 + 0.8 * (7 - $b)}]
@@ -373,7 +378,7 @@ proc titlo::bank {} {
         # its fan track to band B
         set yg [expr {$yf0 + 0.8 * (3 - $b)}]
         set yx [expr {$yf0 + 0.8 * (7 - $b)}]
-        foreach n {bb gb g xb} lx {3.4 4.2 5.0 5.8} y0 [list [dict get $yA bb] [dict get $yA gb] $yg $yx] {
+        foreach n {bb gb g xb} lx {5.0 5.8 3.4 4.2} y0 [list [dict get $yA bb] [dict get $yA gb] $yg $yx] {
             set x [expr {$bx + $lx}]
             set y1 [dict get $yB $n]
             titlo::rect m3 [expr {$x - 0.2}] [expr {$y0 - 0.25}] [expr {$x + 0.2}] [expr {$y1 + 0.25}]
@@ -386,11 +391,11 @@ proc titlo::bank {} {
         }
         # fan-out tracks (m2): gate line to this bit's g jumper; both xb lines to its xb jumper
         set xg [dict get $gx $b]
-        set xj [expr {$bx + 5.0}]
+        set xj [expr {$bx + 3.4}]
         titlo::rect m2 [expr {min($xg, $xj) - 0.25}] [expr {$yg - 0.2}] [expr {max($xg, $xj) + 0.25}] [expr {$yg + 0.2}]
         titlo::rect via2 [expr {$xg - 0.14}] [expr {$yg - 0.14}] [expr {$xg + 0.14}] [expr {$yg + 0.14}]
         set d [dict get $xbd $b]
-        set xj [expr {$bx + 5.8}]
+        set xj [expr {$bx + 4.2}]
         titlo::rect m2 [expr {min(-$d, $xj) - 0.25}] [expr {$yx - 0.2}] [expr {max($d, $xj) + 0.25}] [expr {$yx + 0.2}]
         foreach x [list [expr {-$d}] $d] {
             titlo::rect via2 [expr {$x - 0.14}] [expr {$yx - 0.14}] [expr {$x + 0.14}] [expr {$yx + 0.14}]
@@ -436,8 +441,8 @@ proc titlo::bank {} {
     }
 
     # Ports on metal, in the schematic's order (b3..b0 above).
-    titlo::pin t_p 1 m3 -37.8 0.5 -35.8 2.5
-    titlo::pin t_n 2 m3 35.8 0.5 37.8 2.5
+    titlo::pin t_p 1 m3 -13.7 0.5 -11.7 2.5
+    titlo::pin t_n 2 m3 11.7 0.5 13.7 2.5
     titlo::pin ct 7 m2 -45.0 [expr {$yt(ct) - 0.2}] -42.0 [expr {$yt(ct) + 0.2}]
     titlo::pin vdd 8 m2 -45.0 [expr {$yt(vdd) - 0.2}] -42.0 [expr {$yt(vdd) + 0.2}]
     titlo::pin vss 9 m1 [expr {-$X - 0.1}] 4.0 [expr {-$X + 0.1}] 6.0
