@@ -203,6 +203,19 @@ proc titlo::stack {x y a b {dir 1}} {
     }
 }
 
+# A minimum driver device's terminals to its tracks: source and drain (0.22 um either side of x) up
+# on m1 to their m2 tracks in yB, the gate (its contact gstop below yd) down to its track in yA.
+proc titlo::tie {x yd yB yA src drn gate gstop} {
+    foreach dx {-0.22 0.22} n [list $src $drn] {
+        set yy [dict get $yB $n]
+        titlo::rect m1 [expr {$x + $dx - 0.13}] $yd [expr {$x + $dx + 0.13}] [expr {$yy + 0.2}]
+        titlo::rect via1 [expr {$x + $dx - 0.13}] [expr {$yy - 0.13}] [expr {$x + $dx + 0.13}] [expr {$yy + 0.13}]
+    }
+    set yy [dict get $yA $gate]
+    titlo::rect m1 [expr {$x - 0.15}] [expr {$yy - 0.2}] [expr {$x + 0.15}] [expr {$yd - $gstop}]
+    titlo::rect via1 [expr {$x - 0.13}] [expr {$yy - 0.13}] [expr {$x + 0.13}] [expr {$yy + 0.13}]
+}
+
 # titlo_bank: 15 unit rows of 10 um stacked on the tank's axis (x = 0), each mirror-symmetric
 # about it: t_p's half on the left, t_n's on the right. A row, from the axis out: the switch pair
 # (two W 8 devices of 2 fingers, reversed: x_p x_n x_p on the left, x_n x_p x_n on the right, so
@@ -351,28 +364,14 @@ proc titlo::bank {} {
             titlo::dev pfet_01v8 b${b}p$i [expr {$x - 1.055}] [expr {$yd - 1.1}] "" w $w l 0.15 nf 1 m 1 \
                 guard 1 topc 0 botc 1 viagl 100 viagr 100 viagt 0 viagb 0 viasrc 100 viadrn 100 viagate 100
             titlo::rect m1 [expr {$x - 0.905}] [expr {$yd + $w + 0.2}] [expr {$x - 0.09}] [expr {$yd + $w + 0.45}]
-            foreach dx {-0.22 0.22} n [list $src $drn] {
-                set yy [dict get $yB $n]
-                titlo::rect m1 [expr {$x + $dx - 0.13}] $yd [expr {$x + $dx + 0.13}] [expr {$yy + 0.2}]
-                titlo::rect via1 [expr {$x + $dx - 0.13}] [expr {$yy - 0.13}] [expr {$x + $dx + 0.13}] [expr {$yy + 0.13}]
-            }
-            set yy [dict get $yA $gate]
-            titlo::rect m1 [expr {$x - 0.15}] [expr {$yy - 0.2}] [expr {$x + 0.15}] [expr {$yd - 0.205}]
-            titlo::rect via1 [expr {$x - 0.13}] [expr {$yy - 0.13}] [expr {$x + 0.13}] [expr {$yy + 0.13}]
+            titlo::tie $x $yd $yB $yA $src $drn $gate 0.205
         }
         # nfets: N1 b->bb, N2 b->gb, N3 gb->g, N4 ct pull-up (gate bb), N5 xb pull-down (gate g)
         foreach c $nch w {0.5 0.5 2 0.42 0.42} src {vss vss vss xb vss} drn {bb gb g ct xb} \
             gate {b b gb bb g} i {1 2 3 4 5} {
             set x [expr {$bx + $c}]
             titlo::dev nfet_01v8 b${b}n$i [expr {$x - 0.365}] [expr {$yd - 0.44}] "" w $w nf 1 {*}$fet
-            foreach dx {-0.22 0.22} n [list $src $drn] {
-                set yy [dict get $yB $n]
-                titlo::rect m1 [expr {$x + $dx - 0.13}] $yd [expr {$x + $dx + 0.13}] [expr {$yy + 0.2}]
-                titlo::rect via1 [expr {$x + $dx - 0.13}] [expr {$yy - 0.13}] [expr {$x + $dx + 0.13}] [expr {$yy + 0.13}]
-            }
-            set yy [dict get $yA $gate]
-            titlo::rect m1 [expr {$x - 0.15}] [expr {$yy - 0.2}] [expr {$x + 0.15}] [expr {$yd - 0.16}]
-            titlo::rect via1 [expr {$x - 0.13}] [expr {$yy - 0.13}] [expr {$x + 0.13}] [expr {$yy + 0.13}]
+            titlo::tie $x $yd $yB $yA $src $drn $gate 0.16
         }
         # m3 jumpers: bb and gb between the bands; g from its fan track through both bands; xb from
         # its fan track to band B

@@ -1,19 +1,42 @@
 # Titlo: review table
 
-One line for each finding of the design review of the plan (the design review, DR-1 to DR-8),
-naming the run or test that answers it and its state. A finding is closed only by a recorded run.
-"tt" below means the run was made at the typical corner while working (`signoff sim ... --corner
-tt` or a hand run of the same deck); the corner runs are CI's `signoff run`, whose table is
-build/signoff/titlo/spec/table.md. The cases of the second review of the plan are in
-docs/design_review.rst.
+One line for each finding of the design review: of the plan (DR-1 to DR-8) and of the first
+landing (R-1 to R-7), naming the run or test that answers it and its state. A finding is closed
+only by a recorded run. "CI run" is the `signoff run` of one `.ci/run` on a clean clone of the
+commit named in the README's results; its table is build/signoff/titlo/spec/table.md. "tt" alone
+means `signoff sim ... --corner tt` while working. Block benches are in benches/blocks, records
+in docs/records.md, the second review's cases in docs/design_review.rst.
 
 | finding | what the design does | answered by | state |
 |---|---|---|---|
-| DR-1 buffer and detector DC-coupled to a low ct | MIM-coupled inputs; gates biased from vbuf = 0.79 V + Vgs(lvt slice of the follower), through poly R; the detector's reference follower on the same vbuf | top bench, main_lo_swing (512 / 571 / 660 mVpp at ss_cold / tt / ff_hot, CI run); trim bench, lo_swing_min 544 to 620 mVpp and flatness at most 0.18 dB at every corner | closed by those runs |
-| DR-2 pair headroom with the source riding up | ct from an nfet_01v8_lvt follower, drop 0.57 / 0.64 / 0.71 V at ff_hot / tt / ss_cold (feed alone at 2.2 mA, scratch run); target 0.60 V peak differential | biastrim prints the amplitude at every bias code at each corner (at 1.98 V); trim's amp_error at ss_cold | run at every corner at 1.98 V (tt: 0.406 to 0.736 V over codes 0 to 7); amp_error after trim 5.1 / 1.4 / 0.9% at tt / ss_cold / ff_hot (trim bench) |
-| DR-3 DAC range, step and centre | I(code) = I_unit (10 + code), code 4 at target: steps 7 to 10%, span 1.7x | biastrim's amplitude-per-code table; rows amp_error, amp_error_mismatch | run: untrimmed code 4 spans 0.447 to 0.836 V over the corners (top bench, CI run), wider than the plan's +-20%, yet trim lands within 8% at every corner |
-| DR-4 varactor gate to n-well | wells at vtune with sources and drains; the segments are biased into accumulation (gates 0.62 to 1.63 V at tt), which the case assumed "never reached" | row device_stress: biastrim's stress runs count every terminal pair of every kit device of the macro, varactors included; block bench var_stress (1.83 V at ff_hot) | block bench run; device_stress in CI |
-| DR-5 KVCO ratio | four segments with staggered gate biases from a vdd-referenced ladder | row kvco_ratio (trim bench) at every corner; block bench var_cv (1.36 / 1.59 / 1.38 at tt / ss_cold / ff_hot, ideal ladder) | trim bench at every corner: 1.35 / 1.40 / 1.47 at tt / ss_cold / ff_hot; met |
-| DR-6 band trim sign and order | readings keyed by (band, vtune); f_low, f_high are each band's min and max | tests/test_trim.py: shuffled and reversed readings, both KVCO signs, missing, duplicate and garbled readings | closed by the tests (pass) |
-| DR-7 enable overstress and varactor kick | tail current ramps with vgb (about 60 ns); ct bleed (failure note 5); varactor ladder settles in about 150 ns | row device_stress, maximum over runs from enable at bands 0, 8, 15 and 0.3, 1.5 V (biastrim at 1.98 V); startup bench prints vtank_max_v and ct_max_v | run at every corner: five enable and coupling faults found and mended (failure notes 5, 31, 33 to 35), 2.56 V to 2.011 V; still 11 mV over at a bank switch: open, pending |
-| DR-8 detector offset drift | the bias trim fits reading = g r(code) - b over all eight codes; g(T) from the detector's block bench (0.711 at 27 C, -3.7e-4 per K) | biastrim prints det_err_pct (after the fit) and det_err_raw_pct (nominal offset) at each corner; amp_error_mismatch (12 samples at tt, worst 8.51%, CI run) | run; the detector's estimate reads about 4% high at 1.98 V, which the datasheet is to state |
+| DR-1 buffer and detector DC-coupled to a low ct | MIM-coupled inputs; gates biased from vbuf = 0.79 V + Vgs of an lvt slice of the follower, through poly R; the detector's reference follower on the same vbuf | top bench main_lo_swing and trim bench lo_swing_min, lo_swing_flatness at every corner | @DR1@ |
+| DR-2 pair headroom with the source riding up | ct from an nfet_01v8_lvt follower (drop 0.57 / 0.64 / 0.71 V at ff_hot / tt / ss_cold, feed alone at 2.2 mA); target 0.60 V peak differential | biastrim's amplitude at every code read, at each corner; trim's amp_error at ss_cold | @DR2@ |
+| DR-3 DAC range, step and centre | tail current I_unit (10 + code), code 4 at target: steps 7 to 10%, span 1.7x; the core's amplitude follows (8.5 + code), which the trim now uses (failure note 41) | biastrim's amplitude table; rows amp_error, amp_error_mismatch; tests/test_trim.py (the amplitude law's known-answer cases) | @DR3@ |
+| DR-4 varactor gate to n-well | wells at vtune, sources and drains on vb1 = 0.20 V, gates 0.63 to 1.35 V: accumulation, no body effect | row device_stress (every terminal pair of every kit device of the macro, varactors included); block bench var_stress: 1.48 V at ff_hot and 1.50 V at ss_cold process, 1.98 V | @DR4@ |
+| DR-5 KVCO ratio | three gate segments on fixed taps 0.63, 0.95, 1.35 V (vss-referenced) | row kvco_ratio (trim bench) at every corner; block bench var_cv: 1.73 / 1.61 / 2.17 at tt / ss_cold / ff_hot, worst 2.45 with the taps 50 mV off | @DR5@ |
+| DR-6 band trim sign and order | readings keyed by (band, vtune); f_low, f_high each band's min and max; the band search reads only the bands it needs | tests/test_trim.py and tests/test_band_search.py: shuffled and reversed readings, both KVCO signs, missing, duplicate, garbled and incomplete readings | closed by the tests (pass) |
+| DR-7 enable overstress and varactor kick | tail current ramps with vgb; ct bleed; taps precharged then filtered; decoupling on the DAC gates, z, the bit lines and the bank's gate rail | row device_stress over runs from enable at bands 0, 8, 15 and 0.3, 1.5 V (biastrim at 1.98 V, 420 ns each, past the taps' precharge) | @DR7@ |
+| DR-8 detector offset drift | the bias trim fits reading = g A4 r(code) - b over codes 2 to 6, so b drops out; g(T) from the detector's block bench | biastrim's det_err_pct (after the fit) and det_err_raw_pct (nominal offset) at each corner; amp_error_mismatch (12 samples, tt) | @DR8@ |
+| R-1 varactor biases hung from vdd | taps vb_i = I_L R_i from vss, I_L from a self-biased loop holding lr3 at Vgs of a sense device near its zero-temperature-coefficient point; 160 kohm / 10 pF filters with a precharge bypass | pushing bench (row supply_pushing, project's own, +-10 MHz/V) at every corner, before and after; tail_ladder block bench (taps against vdd and temperature) | pushing before: -75.5 / -54.3 / -36.8 MHz/V at tt / ss_cold / ff_hot; after (taps 0.35 to 1.25 V): -4.9 / -23.8 / -6.8; @R1@ |
+| R-2 transformer halves uncoupled | all four halves coupled: k_w 0.4 within a winding, 0.68 same side, 0.30 opposite sides; L_diff 4.000 nH, Q 10.0, open-circuit ratio 0.70 (AC check of spice/titlo_xfmr.sp); the common mode 0.43 nH, resonance near 5.6 GHz | top, startup and stress rerun (CI run); convergence record | closed: the whole circuit's step error became second order (docs/records.md); top at tt moved 2455.8 to 2435.8 MHz before re-centring |
+| R-3 varactor device | kept pfet_01v8 with the n-well resistance per instance in the schematic (kit rnwell model, about 97 ohm at tt, 115 at ss_cold, from sheet 1700 ohm/sq and a tap beside every finger); the kit's cap_var_lvt rejected | block bench var_cv at tt and ss_cold, the three variants (table below) | closed for the schematic; the drawn varactor is to come |
+| R-4 CI time | band search (band_next) instead of all 16 bands; stepped transients at tt-measured settling; noise burst instead of trrandom; no bench above 30 minutes; records as make targets | .ci/run prints its time | @R4@ |
+| R-5 FM noise of the varactor biases | taps filtered (160 kohm / 10 pF, corner about 0.1 MHz); bias resistors' noise on the tank 1.1 to 1.5 pA/rtHz against the tank's 12 (var_noise block bench) | the model's FM terms (next piece of work) | open: the model is not built |
+| R-6 mismatch and detector thin | README gives mean and sigma of the CI samples | amp_error_mismatch (12 samples), make montecarlo | @R6@ |
+| R-7 transient step error | frequencies from a 10 ps / 5 ps pair extrapolated to a zero step (top), or a 10 ps reading corrected by k from such a pair in the same bench (trim) | make convergence (docs/records.md) | closed: error about 0.1 MHz after extrapolation, against 4.1 MHz at 10 ps alone |
+
+R-3, block bench var_cv, per side, 0.25 V swing, the taps of the old circuit (hand runs with
+signoff's corner header):
+
+| variant | corner | C at 0.3 / 0.9 / 1.5 V (fF) | Q at 0.3 / 0.9 / 1.5 V | KVCO ratio |
+|---|---|---|---|---|
+| pfet_01v8, as it was | tt | 575 / 465 / 351 | 104 / 83 / 64 | 1.37 |
+| pfet_01v8, as it was | ss_cold | 605 / 476 / 356 | 100 / 80 / 63 | 1.57 |
+| with the n-well resistance | tt | 575 / 465 / 351 | 32 / 33 / 42 | 1.37 |
+| with the n-well resistance | ss_cold | 604 / 475 / 356 | 27 / 28 / 40 | 1.57 |
+| cap_var_lvt of equal C | tt | 571 / 459 / 298 | 16 / 14 / 20 | 2.22 |
+| cap_var_lvt of equal C | ss_cold | 514 / 386 / 260 | 17 / 12 / 34 | 5.20 |
+
+The well resistance lowers Q but leaves C and the KVCO ratio as they were; the kit's varactor
+holds neither its Q nor its ratio at ss_cold. The new cell (three segments, sources and drains on
+vb1) with the well resistance in: C 816 / 571 / 356 fF, Q 29.7 / 27.1 / 21.0 at tt.
