@@ -363,11 +363,11 @@ def test_amp_ratio_is_the_law_and_checks_its_input():
 
 
 def test_soft_law_readings_give_the_known_code_with_the_law_and_miss_without_it():
-    # The whole circuit's law at tt (base 8.5): A4 = 282.5 mV single-ended, so code 5 gives
+    # A soft law (base 8.5, the whole circuit's at tt with the smaller tail current): A4 = 282.5 mV single-ended, so code 5 gives
     # 282.5 * 13.5 / 12.5 = 305.1 mV (1.7% from 300) and code 4 282.5 (5.8%): the answer is 5.
     text = soft_law_text(282.5, 0.711, 23.8, range(2, 7), 8.5)
     for order in reorderings(text):
-        result = trim.bias_trim(parse_bias_readings(order), 0.711, 300.0)
+        result = trim.bias_trim(parse_bias_readings(order), 0.711, 300.0, law_base=8.5)
         assert result.code == 5
         assert result.amplitude_mv[5] == pytest.approx(305.1, abs=2.0)   # 1 mV quantisation
     # Read with the tail current's law, the same part looks 11% larger and is trimmed to code 3
@@ -379,6 +379,17 @@ def test_soft_law_readings_give_the_known_code_with_the_law_and_miss_without_it(
 
 def test_soft_law_offset_still_drops_out():
     codes = [c.code for c in (trim.bias_trim(parse_bias_readings(
-        soft_law_text(282.5, 0.711, b, range(2, 7), 8.5)), 0.711, 300.0) for b in (0, 25, 60, 90))]
+        soft_law_text(282.5, 0.711, b, range(2, 7), 8.5)), 0.711, 300.0, law_base=8.5)
+        for b in (0, 25, 60, 90))]
     assert codes == [5, 5, 5, 5]
+
+
+def test_product_law_on_the_whole_circuits_readings_at_tt():
+    # The trim bench's detector readings at codes 2 to 6, tt (CI run of the commit with MTD W 3.5):
+    # the amplitudes there were 0.5187, 0.5657, 0.6125, 0.6585, 0.7043 V, so code 4 (2.1% from
+    # 0.60 V) is right and code 5 (9.8%) is not. The product's law picks 4; the earlier 8.5 picked 5.
+    text = "2 159\n3 175\n4 191\n5 207\n6 224\n"
+    assert trim.bias_trim(parse_bias_readings(text), trim.detector_gain(27), 300.0).code == 4
+    assert trim.bias_trim(parse_bias_readings(text), trim.detector_gain(27), 300.0,
+                          law_base=8.5).code == 5
 

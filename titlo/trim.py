@@ -10,7 +10,7 @@ and b an offset that drifts with temperature (DR-8). A least-squares line
 det = s * r + k over the codes read gives s = g * A4; b drops out. A(code) =
 s * r(code) / g, and the code whose A is nearest the target amplitude is chosen.
 The amplitude ratios are not quite the tail current's (10 + code) / 14: the pair
-switches softly at this amplitude, and about 1.5 DAC units of tail current give no
+switches softly at this amplitude, and about one DAC unit of tail current gives no
 fundamental, so r(code) = (AMP_LAW_BASE + code) / (AMP_LAW_BASE + 4), characterised on
 the whole circuit like the detector's gain.
 
@@ -49,9 +49,10 @@ DAC_CODE_TARGET = 4
 MIN_BIAS_CODES = 3
 
 # The core's amplitude over the DAC code, A(code) = A4 (AMP_LAW_BASE + code) / (AMP_LAW_BASE + 4):
-# the amplitudes that the biastrim and trim benches print at codes 2 to 6 fit this law with a base
-# of 8.4 to 8.6 at tt (1.8 and 1.98 V), where the tail current's own law has 10 (failure note 41).
-AMP_LAW_BASE = 8.5
+# the amplitudes that the trim bench reads at codes 2 to 6 at tt fit this law with a base of 9.19
+# (0.5187 to 0.7043 V; CI run of the commit with MTD W 3.5), where the tail current's own law has 10
+# (failure note 41; 8.4 to 8.6 with the smaller tail current before it).
+AMP_LAW_BASE = 9.2
 
 # The detector's nominal gain (reading per volt of single-ended tank amplitude), from the block
 # bench of titlo_det (benches/blocks/det_step.sp) at tt: 0.711 at 27 C, falling 3.7e-4 per kelvin

@@ -8,20 +8,23 @@ magnetically coupled to the tank and biased through that winding's centre tap, w
 resistor, so the gate swing is not clipped and no resistor adds noise.
 
 Every block is transistors on the kit (sky130A: nfet_01v8, nfet_01v8_lvt, pfet_01v8,
-res_high_po, cap_mim_m3_1); the transformer is a lumped model (Q 10 a winding at 2.44 GHz,
-k 0.7, turns ratio 1) outside the drawn core. Supply 1.62 to 1.98 V, -40 to 85 C.
+res_high_po, cap_mim_m3_1); the transformer is a lumped model of a symmetric centre-tapped
+transformer (all four halves coupled; Q 10 a winding at 2.44 GHz, whole-winding k 0.7, turns ratio
+1) outside the drawn core. Supply 1.62 to 1.98 V, -40 to 85 C. Drawn so far: titlo_pair and
+titlo_bank (layout/titlo.tcl), each DRC and LVS clean in its own analog configuration; the
+varactor, tail and the assembled core are not drawn yet, so the locked rows run on the schematic.
 
 ```
  vdd - titlo_feed -+- ct (primary centre tap, 1.9 pF)     en, b3..b0, t2..t0 (kit inverters)
                    |
         +----------+----------+ primary 2 + 2 nH           +---------------------------+
- tank_p |      titlo_xfmr      | tank_n -+- titlo_var (vtune, vb1..vb4: 4 segments)     |
+ tank_p |      titlo_xfmr      | tank_n -+- titlo_var (vtune, vb1..vb4: 3 gate segments)|
         |  k 0.7, N = 1        |         +- titlo_bank (b3..b0: 15 MIM units)           |
   g_n  -+      secondary       +- g_p    +- MIM - titlo_buf -> lo_p, lo_n (mixer load)  |
         +----------+----------+          +- MIM - titlo_det -> det_p, det_n (tester)    |
                   vgb (replica, 1.9 pF)                                                 |
  titlo_pair: M1 d = tank_p, g = g_n; M2 d = tank_n, g = g_p; sources on s               |
- titlo_tail: Vgs/R reference + start-up, 3-bit tail DAC, vgb replica, vb1..vb4 ladder,  |
+ titlo_tail: Vgs/R reference + start-up, 3-bit tail DAC, vgb replica, vb1..vb4 from vss, |
              vbuf, nb, enable  <----------------------------------------------------------+
 ```
 
@@ -61,14 +64,16 @@ after the fit, and the trimmed codes are printed by biastrim and trim beside the
 
 ## Deviations from the specification's block list
 
-- **Varactor mode.** The specification names inversion-mode pfet_01v8 varactors. The cell is that
-  structure (pfet_01v8, sources, drains and n-wells at vtune, gates MIM-coupled to the tank and
-  biased through kit poly from vb1..vb4), but inversion needs gate biases below vss (|Vtp| is
-  about 0.9 to 1.0 V; second review of the plan, case 1, confirmed in the block bench), and with
-  every bias at or above vss the C-V is not monotonic over the KVCO window. Its gates are therefore
-  biased above the well, so the segments work in accumulation, KVCO is positive, and the KVCO
-  ratio is in reach (block bench 1.4 to 1.6). This needs the specification owner's agreement; it
-  is written in docs/failures.md (note 7) and docs/design_review.rst.
+- **Varactor mode.** The specification names inversion-mode pfet_01v8 varactors. The cell is
+  pfet_01v8 (three gate segments MIM-coupled to the tank and poly-biased from vb2..vb4 = 0.63,
+  0.95, 1.35 V; n-wells at vtune; sources and drains on vb1 = 0.20 V), but it works in accumulation,
+  gates above the well: inversion over the 0.42 to 1.38 V window needs gate biases below vss
+  (second review of the plan, case 1). KVCO is positive. The kit's own accumulation varactor was
+  compared and rejected (design review R-3, docs/review.md). Listed in signoff/pending
+  (varactor_inversion_mode); it needs the specification owner's agreement.
+- **Varactor n-well resistance.** The schematic carries the kit's rnwell model per varactor
+  instance (about 97 ohm at tt), the path that the layout's well tap beside every finger leaves;
+  capacitance-only extraction would not see it.
 - **Reference.** The Vgs/R reference uses a level-shifted diode for its pfet mirror (pfet |Vtp|
   is 1.1 to 1.3 V, and the plain stack does not fit 1.62 V).
 
@@ -83,13 +88,20 @@ after the fit, and the trimmed codes are printed by biastrim and trim beside the
 ## Use
 
 ```
-make          # netlists (xschem, into build/sch), then the whole circuit at tt
-make test     # the test command: Python tests, then `signoff run` on every configuration
-make gen      # retype the generated schematics (varactor, bank) from cells/gen/
+make              # netlists (xschem, into build/sch), then the whole circuit at tt
+make test         # the test command: Python tests, the layout, then `signoff run` on every
+                  # configuration in signoff/ (titlo.toml, titlo_pair.toml, titlo_bank.toml)
+make layout       # draw the drawn cells (layout/titlo.tcl, Magic) into build/layout
+make gen          # retype the generated files (varactor, bank, the benches' noise burst)
+make convergence  # records, not CI (docs/records.md): the transient step at 10, 5, 2.5 ps
+make crossings    # each block's shortest bench at the crossings of the ranges
+make sweeps       # every band at both tuning ends and tuning curves, at each corner
 ```
 
-CI (`.ci/run`) installs what it uses, runs `make test`, prints `signoff/pending` and fails on
-SIGNOFF FAIL or ERROR.
+CI (`.ci/run`) installs what it uses, runs `make test`, prints `signoff/pending` and its own
+elapsed and CPU time, and fails on SIGNOFF FAIL or ERROR.
+
+@CICOST@
 
 ## Layout of the sources
 
@@ -100,9 +112,13 @@ SIGNOFF FAIL or ERROR.
 | spice/titlo_core.sp, titlo_top.sp | the levels above the leaves (hand-written, with estimated wire loads) |
 | benches/top.sp, startup.sp, biasup.sp | plain decks; benches/fixture.sp and codes.sp hold the shared sources and loads |
 | benches/biastrim.py, trim.py | command benches: the production trim stepped inside one transient, stress, tuning sweeps |
-| benches/blocks/ | block benches of the varactor, bank, buffer and detector (characterisation for the model) |
+| benches/blocks/ | block benches of the varactor, bank, tail ladder, pair, buffer and detector |
+| benches/pushing.sp | supply pushing (the project's own row supply_pushing) |
+| benches/noise_burst.sp | the seeded tank-noise waveform (generated by benches/gen/noise_burst.py) |
+| benches/records/, records/titlo.records.toml | benches and configuration of the records too long for CI (make convergence, crossings, sweeps) |
+| layout/titlo.tcl | the one Magic script: titlo_pair and titlo_bank so far (layout/render_png.py renders the PNGs in docs/) |
 | titlo/trim.py | the production-trim procedure (bias, then band) on tester readings |
 | titlo/measure.py, bench.py, tester.py, stress.py | measurements and the command benches' plumbing |
 | tests/ | pytest; cases the project writes in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | titlo.toml (cells, benches, faults), titlo.limits.toml (equal copy of the locked limits), pending |
-| docs/review.md, docs/failures.md, docs/design_review.rst | review table, design failures, second-review cases |
+| signoff/ | titlo.toml (cells, benches, faults), titlo.limits.toml (equal copy of the locked limits), titlo_pair.toml and titlo_bank.toml (the drawn cells, kind analog), pending |
+| docs/review.md, docs/failures.md, docs/design_review.rst, docs/records.md | review table, design failures, second-review cases, records too long for CI |

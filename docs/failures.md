@@ -155,8 +155,16 @@ circuit, hand-run ngspice with the kit's corner models, or `signoff sim`) or in 
     assumed the amplitude proportional to the tail current, (10 + code) / 14, but the pair
     switches softly at this amplitude and about 1.5 DAC units give no fundamental: the
     amplitudes at codes 2 to 6 (0.4745 to 0.6563 V) fit (8.4 + code) at tt, so the fit read the
-    part 11% large and picked code 3. Fix: the trim's amplitude law has a characterised base of
-    8.5 (titlo.trim.AMP_LAW_BASE); the detector's offset still drops out of the fit.
+    part 11% large and picked code 3. Fix: the trim's amplitude law has a characterised base
+    (titlo.trim.AMP_LAW_BASE); the detector's offset still drops out of the fit. With 14% more
+    tail current (MTD W 3.5, note 52) the base moved to 9.19 at tt, and the 8.5 of the first fix
+    trimmed tt to code 5 (8.6% high, trim bench) and three of the twelve mismatch samples over 10%
+    (10.8, 11.9, 10.8%; CI run): re-characterised at 9.2.
+52. **Code 4 gave 0.517 V at tt and the trim ran to code 7** once the varactor's n-well
+    resistance and the larger bank lowered the tank's Q (top bench, CI run; ss_cold 0.377 V,
+    ff_hot 0.774 V). Fix: MTD W 4 to 3.5, 14% more tail current: code 4 gives 0.612 V at tt.
+    The amplitude now spreads 0.45 to 0.90 V over the corners at code 4, about a factor 2, more
+    than the DAC's span in amplitude (about 1.7).
 
 The varactor (block benches in benches/blocks, hand runs with signoff's corner header):
 

@@ -42,3 +42,17 @@ method did not restore the square law (10 / 5 ps: 2434.2 / 2447.3 MHz; Gear 2411
 So the first-order error came with the uncoupled halves; it is gone with R-2's transformer.
 
 Runs: commit 296ee5d (before R-2) and the commit that coupled the halves, tt, schematic.
+
+The record was made before the new varactor, bank and taps were merged; it has not been repeated
+on the circuit of the results table (`make convergence` does, about 7 minutes a corner on one core).
+
+## The crossings: `make crossings`
+
+Not run yet. The target runs each block's shortest bench (top, var_cv, bank_cv, buf_swing,
+det_step, tail_ladder) at ss -40 C 1.98 V, ss 85 C 1.62 V, ff -40 C 1.98 V, ff 85 C 1.62 V and
+tt with the passives high and low (the records configuration's corners). Listed in
+signoff/pending (crossings) until it is run and written down here.
+
+## Sweeps: `make sweeps`
+
+Not run yet (listed in signoff/pending as records_sweeps).
