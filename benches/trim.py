@@ -4,8 +4,7 @@ the tuning sweep of the trimmed band, all on the transistors.
 Run by signoff once per corner (command bench; the cells come in $SIGNOFF_NETLIST). The tester's
 readings are stepped inside one transient for each round (titlo.tester). The band trim reads only
 the bands its search needs (titlo.trim.band_next), as a synthesizer's band calibration does: band 8
-first (at 10 ps and 5 ps, which also gives the counter's step correction, R-7), then the predicted
-band and its neighbours. When the band moves away from 8, the bias is trimmed again at the chosen
+first, then the predicted band and its neighbours. When the band moves away from 8, the bias is trimmed again at the chosen
 band, and if its code changes the chosen band's neighbourhood is read again at the new code (a band
 move changes the tank's Rp, hence the amplitude: second review of the plan, case 3). Prints, as
 "name = number":
@@ -18,8 +17,7 @@ move changes the tank's Rp, hence the amplitude: second review of the plan, case
   amp_err_pct             core amplitude at the trimmed codes, 0.9 V, against 0.60 V, %
   idd_ma                  supply current at the trimmed codes, 0.9 V (from the transient)
   fine_range_mhz, band_step_mhz, bias_code, band_code, band_margin_mhz, kvco_mean_mhz_v,
-  bands_read, step_correction_ppm (the 10 ps step's correction at 2440 MHz)   the figures
-                          and codes behind them
+  bands_read             the figures and codes behind them
   band_trim_refused       1 when the production trim refuses the part (no band covers the band);
                           the rows are then measured at the best band read and show the miss
 Exits non-zero on any failed simulation, measurement or trim.
@@ -30,6 +28,12 @@ import math
 from titlo import bench, measure, tester, trim
 
 START_BAND = trim.BAND_START
+ALL_CODES = tuple(range(len(trim.DAC_UNITS)))   # every bias code: no run is needed after the trim
+# The counter's readings are the 10 ps transient's, uncorrected (k = 0): they read about 0.17%
+# (4 MHz) low (design review R-7, docs/records.md), under a tenth of the band-edge margins (70 to
+# 100 MHz at the three corners, CI run), and the pair of 10 ps and 5 ps runs that measured k made
+# the bench at ss_cold run past its 30 minutes under CI's load.
+K_STEP = 0.0
 
 
 def main():
@@ -37,22 +41,19 @@ def main():
     sigma, i_n = bench.noise_sigma(ctx)
     print(f"tank_noise_pa_rthz = {i_n * 1e12:.4g}")
 
-    bias_result, _, _ = tester.bias_trim(ctx, sigma, band=START_BAND)
+    bias_result, _, _ = tester.bias_trim(ctx, sigma, band=START_BAND, codes=ALL_CODES)
     bias = bias_result.code
-    k, first, first_steps = tester.step_correction(ctx, sigma, START_BAND, bias)
-    print(f"step_correction_ppm = {k * 2440.0 ** 2 * 1e6:.0f}")   # at 2440 MHz
-    band_result, readings, steps, refusal = tester.band_search(ctx, sigma, bias, k, first)
-    steps = first_steps + steps
+    band_result, readings, steps, refusal = tester.band_search(ctx, sigma, bias, K_STEP)
     band = band_result.code
     passes = 1
     if band != START_BAND:
-        second, _, _ = tester.bias_trim(ctx, sigma, band=band, codes=tester.codes_around(bias))
+        second, _, _ = tester.bias_trim(ctx, sigma, band=band, codes=ALL_CODES)
         passes = 2
         if second.code != bias:
             bias = second.code
             near = [b for b in (band - 1, band, band + 1) if 0 <= b < trim.N_BANDS]
-            again, again_steps = tester.band_round(ctx, sigma, near, bias, k, f"band_t{bias}_near")
-            band_result, readings, more, refusal = tester.band_search(ctx, sigma, bias, k, again)
+            again, again_steps = tester.band_round(ctx, sigma, near, bias, K_STEP, f"band_t{bias}_near")
+            band_result, readings, more, refusal = tester.band_search(ctx, sigma, bias, K_STEP, again)
             steps = again_steps + more
             band = band_result.code
     print(f"bias_code = {bias}")
@@ -68,7 +69,7 @@ def main():
         print(f"band trim refused the part: {refusal}")
 
     own = tester.tune_steps(ctx, sigma, band, bias)
-    f = [measure.corrected(s.freq_mhz, k) for s in own]
+    f = [measure.corrected(s.freq_mhz, K_STEP) for s in own]
     vt = [s.vtune for s in own]
     # The band's edges: its settled counter readings at 0.3 and 1.5 V (each from its own run) and
     # every point of the sweep (whose points lag a little behind their 0.12 V steps).

@@ -7,9 +7,9 @@ Readings go to the production-trim procedure (titlo.trim) as quantised tester te
 
 Frequencies and the transient step (design review R-7): the whole circuit's frequency at a 10 ps
 step reads low by about 0.17%, an error that falls as the square of the step (10, 5 and 2.5 ps at
-tt: docs/records.md), so a counter reading is taken as the 10 ps transient's frequency f times
-(1 + k f^2), with k measured in the same bench at band 8 from a pair of runs at 10 ps and 5 ps
-(measure.step_correction).
+tt: docs/records.md). step_correction measures k of the correction f (1 + k f^2) from a pair of
+runs at 10 ps and 5 ps (the sweeps record uses it); the trim bench reads at 10 ps uncorrected,
+since 0.17% is under a tenth of its band-edge margins.
 """
 
 import math
@@ -65,11 +65,21 @@ def _run(ctx, sigma, plans, window):
     return steps
 
 
+def _halves(values):
+    """values split into a lower and an upper half (the lower the longer), each rising."""
+    values = sorted(values)
+    half = (len(values) + 1) // 2
+    return [v for v in (values[:half], values[half:]) if v]
+
+
 def bias_steps(ctx, sigma, band, vtune=0.9, codes=BIAS_CODES):
-    """The given bias codes, rising, at one band and tuning voltage: one transient."""
-    codes = sorted(codes)
-    schedule, t_stop = _schedule(codes, T_FIRST, T_BIAS, lambda c: (band, c, vtune))
-    return _run(ctx, sigma, [(f"bias_b{band}_c{codes[0]}{codes[-1]}", schedule, t_stop)], W_DET)
+    """The given bias codes, rising, at one band and tuning voltage: two transients side by side
+    (the lower codes and the upper), so that the wall time is about half a single run's."""
+    plans = []
+    for group in _halves(codes):
+        schedule, t_stop = _schedule(group, T_FIRST, T_BIAS, lambda c: (band, c, vtune))
+        plans.append((f"bias_b{band}_c{group[0]}{group[-1]}", schedule, t_stop))
+    return _run(ctx, sigma, plans, W_DET)
 
 
 def settled_step(ctx, sigma, band, bias, vtune=0.9, tag=None):
@@ -156,9 +166,13 @@ def band_search(ctx, sigma, bias, k, first_readings=None):
 
 
 def tune_steps(ctx, sigma, band, bias, points=TUNE_POINTS):
-    """The tuning sweep of one band (points rising): one transient."""
-    schedule, t_stop = _schedule(points, T_FIRST, T_TUNE, lambda v: (band, bias, v))
-    return _run(ctx, sigma, [(f"tune_b{band}_t{bias}", schedule, t_stop)], W_FREQ)
+    """The tuning sweep of one band (points rising): two transients side by side, the lower
+    points and the upper."""
+    plans = []
+    for group in _halves(points):
+        schedule, t_stop = _schedule(group, T_FIRST, T_TUNE, lambda v: (band, bias, v))
+        plans.append((f"tune_b{band}_t{bias}_{round(group[0] * 100):03d}", schedule, t_stop))
+    return _run(ctx, sigma, plans, W_FREQ)
 
 
 def amp_error_pct(amp_v, target_v=2 * TARGET_SE_MV / 1000):

@@ -30,37 +30,41 @@ varactor, tail and the assembled core are not drawn yet, so the locked rows run 
 
 ## Results
 
-Every figure below names the run that made it; all are **schematic** (nothing is drawn yet:
-estimated wire loads, no extraction). "signoff sim, tt" is `signoff sim signoff/titlo.toml BENCH
---corner tt`; the other corners and the mismatch samples are made by CI's `signoff run`, whose
-table is `build/signoff/titlo/spec/table.md`. What is not met or not built yet stands in
-`signoff/pending`, which CI prints.
+Every figure is **schematic** (the pair and the bank are drawn and checked in their own
+configurations, but the locked rows still run on the schematic with estimated wire loads) and
+comes from one run of `.ci/run` on a clean clone of commit 8c6daab ("CI run" below; its table is
+`build/signoff/titlo/spec/table.md`), unless it names another run. In that run the trim bench at
+ss_cold and ff_hot ran past its 30 minutes, so its rows there have no value (failure note 53):
+the trim bench has since been made cheaper (no 5 ps calibration run; bias codes and the sweep in
+two transients side by side), and its figures at those corners are the band search's, printed
+before the time-out. What is not met or not built stands in `signoff/pending`, which CI prints.
 
-| row | limit | figure (worst over the runs) | run | state |
-|---|---|---|---|---|
-| main_fosc_tt: frequency, band 8, bias 4, 0.9 V | 2400 to 2483.5 MHz | 2444.79 MHz at tt | top, CI signoff run | met |
-| main_lo_swing: LO swing into the mixer load, mid codes | >= 400 mVpp | 511.9 mVpp at ss_cold (511.9 to 659.9) | top, CI signoff run | met |
-| startup_time: from enable at bias code 0 | <= 1000 ns | 191.8 ns at ss_cold (77.4 to 191.8) | startup, CI signoff run | met |
-| bias_startup: 100 us supply ramp | >= 5 uA | 10.65 uA at ss_cold (10.65 to 12.94) | biasup, CI signoff run | met |
-| amp_error_mismatch: after bias trim, 12 samples | <= 10% | 6.88% (0.006 to 6.88) on the circuit before failure note 36; 8.51% in the CI run before notes 31 to 35 | biastrim, signoff sim, tt, 12 samples | met |
-| device_stress: at 1.98 V, from enable | <= 2.0 V | 2.012 V at ss_cold (2.011 tt, 2.010 ff_hot): a bank switch, gate at vdd, node 30 mV below vss | biastrim, signoff sim at each corner, 1.98 V, this circuit | missed, pending |
-| tune_low_edge: lowest frequency, trimmed band | <= 2400 MHz | 2383.5 (tt), 2358.6 (ss_cold), **2408.3 (ff_hot)** | trim, signoff sim at each corner | missed at ff_hot, pending |
-| tune_high_edge: highest frequency, trimmed band | >= 2483.5 MHz | 2505.4 (tt), 2503.7 (ss_cold), 2493.7 (ff_hot) | trim, signoff sim at each corner | met |
-| kvco_ratio, 0.42 to 1.38 V | <= 3 | 1.35 (tt), 1.40 (ss_cold), 1.47 (ff_hot) | trim, signoff sim at each corner | met |
-| lo_swing_min, trimmed band and neighbours | >= 400 mVpp | 544.2 (tt), 550.4 (ss_cold), 619.5 (ff_hot) | trim, signoff sim at each corner | met |
-| lo_swing_flatness | <= 3 dB | 0.06 (tt), 0.06 (ss_cold), 0.18 (ff_hot) | trim, signoff sim at each corner | met |
-| amp_error at the trimmed codes | <= 10% | 5.14 (tt), 1.35 (ss_cold), 0.87 (ff_hot) | trim, signoff sim at each corner | met |
-| supply_current, trimmed codes, tt | <= 8 mA | 2.106 mA | trim, signoff sim, tt | met |
-| model_frequency, phase_noise (stretch) | 0.5%, -110 dBc/Hz | not built | model | pending |
-| logic rows | 0 failures, slack >= 0 | not built | logic_sim, logic_flow | pending |
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| main_fosc_tt (top, band 8, bias 4, 0.9 V) | 2400 to 2483.5 MHz | 2443.6 | (2296.2) | (2604.9) | met |
+| main_lo_swing (top) | >= 400 mVpp | 569.1 | 526.1 | 657.2 | met |
+| startup_time (from enable, bias code 0) | <= 1000 ns | 84.2 | 120.4 | 55.1 | met |
+| bias_startup (100 us supply ramp) | >= 5 uA | 11.97 | 10.65 | 12.93 | met |
+| amp_error_mismatch (12 samples, tt) | <= 10% | worst 8.75, mean 3.08, sigma 2.21 | | | met |
+| device_stress (1.98 V, from enable) | <= 2.0 V | 1.9956 | **2.0175** | 1.9970 | missed at ss_cold, pending |
+| tune_low_edge (trimmed band) | <= 2400 MHz | 2313.2 | band 3, margin 97.5 MHz (search) | band 15, margin 69.5 MHz (search) | met at tt; no value at ss_cold, ff_hot in the CI run |
+| tune_high_edge | >= 2483.5 MHz | 2582.3 | as above | as above | as above |
+| kvco_ratio (0.42 to 1.38 V) | <= 3 | 1.351 | | | met at tt |
+| lo_swing_min (trimmed band and neighbours) | >= 400 mVpp | 557.0 | | | met at tt |
+| lo_swing_flatness | <= 3 dB | 0.214 | | | met at tt |
+| amp_error (trimmed codes) | <= 10% | 1.04 | | | met at tt |
+| supply_current (trimmed codes, tt) | <= 8 mA | 2.548 | | | met |
+| supply_pushing (the project's own row, band 8, 0.9 V, vdd +-3%) | +-10 MHz/V | -2.55 | 3.94 | 0.14 | met |
+| model_frequency, phase_noise (stretch) | 0.5%, -110 dBc/Hz | not built | | | pending |
+| logic rows | 0 failures, slack >= 0 | not built | | | pending |
+| titlo_pair: pair_gm (drawn pair, extracted) | >= 16.6 mS | 15.42 | 17.37 | 13.90 | missed, pending |
+| titlo_bank: bank_q15 (drawn bank, extracted) | >= 30 | 51.4 | 43.8 | 60.2 | met |
 
-"CI signoff run" is the `signoff run` of one `.ci/run` on a clean clone, made before the fixes in
-docs/failures.md, notes 30 to 35 (the tail's and bank's enable and decoupling details, the trim
-bench's run folder); "signoff sim at each corner" is `signoff sim` of that one bench on a clean
-clone after them (the trim runs before notes 31 to 35, which touch only enable transients and
-bit-line decoupling). CI's table is `build/signoff/titlo/spec/table.md`. The planted fault (the secondary's ends swapped) was caught
-by the same run. The amplitude of the core at every bias code, the detector's error before and
-after the fit, and the trimmed codes are printed by biastrim and trim beside their rows.
+Figures in brackets are printed but judged only at tt. The trim at tt picked bias code 4 and
+band 8 (margin 87 MHz, fine range 269 MHz, band step 25.0 MHz, mean KVCO about 224 MHz/V). The
+mismatch samples' mean and sigma are over the 12 figures of the CI run (0.36 to 8.75%). The
+before-and-after figures of R-1 (pushing) and R-3 (the varactor) are in docs/review.md; the
+transient step's record (R-7) in docs/records.md.
 
 ## Deviations from the specification's block list
 
@@ -101,7 +105,16 @@ make sweeps       # every band at both tuning ends and tuning curves, at each co
 CI (`.ci/run`) installs what it uses, runs `make test`, prints `signoff/pending` and its own
 elapsed and CPU time, and fails on SIGNOFF FAIL or ERROR.
 
-@CICOST@
+### CI cost (R-4)
+
+The CI run of commit 8c6daab (8 cores) spent its time mostly in the trim bench (about 22 minutes
+wall at tt; it ran past 30 minutes at ss_cold and ff_hot with the 5 ps calibration run and a
+second trim pass) and the 15 biastrim runs. Whole-circuit transient per run, in 10 ps
+equivalents (a 5 ps run counts twice): top 1.38 us (3 corners and 3 with the planted fault);
+startup 0.42 us (3); pushing 0.65 us (3); biastrim 0.84 us, plus 2.5 us of stress runs at
+1.98 V (12 samples at tt, 3 corners at 1.98 V); trim about 4 to 6 us (3). The trim bench now reads
+at 10 ps only and runs its bias codes and its sweep as two transients side by side; the whole of
+CI after that change has not been timed yet.
 
 ## Layout of the sources
 

@@ -198,3 +198,9 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     at 2 f0, 21 mV at 16.4 GHz). Fix: the bench adds those tones.
 51. Bench slips: `>` and `<` in an ngspice `let` redirect output (use gt, lt); a `save` list also
     limits what `op` keeps; a `let const.name` vector must already exist in the const plot.
+53. **The trim bench ran past its 30 minutes at ss_cold and ff_hot** (CI run of commit 8c6daab, 8
+    cores under full load: about 3 ns of transient a second a run): the 5 ps calibration run
+    (6 minutes alone), a fallback run for a bias code outside those read, a second trim pass and a
+    1.4 us sweep in one transient. Fix: no calibration run (the 10 ps readings' 0.17% is under a
+    tenth of the band-edge margins), every bias code read in two transients side by side, the
+    sweep likewise.
