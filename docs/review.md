@@ -9,20 +9,20 @@ in docs/records.md, the second review's cases in docs/design_review.rst.
 
 | finding | what the design does | answered by | state |
 |---|---|---|---|
-| DR-1 buffer and detector DC-coupled to a low ct | MIM-coupled inputs; gates biased from vbuf = 0.79 V + Vgs of an lvt slice of the follower, through poly R; the detector's reference follower on the same vbuf | top bench main_lo_swing and trim bench lo_swing_min, lo_swing_flatness at every corner | @DR1@ |
-| DR-2 pair headroom with the source riding up | ct from an nfet_01v8_lvt follower (drop 0.57 / 0.64 / 0.71 V at ff_hot / tt / ss_cold, feed alone at 2.2 mA); target 0.60 V peak differential | biastrim's amplitude at every code read, at each corner; trim's amp_error at ss_cold | @DR2@ |
-| DR-3 DAC range, step and centre | tail current I_unit (10 + code), code 4 at target: steps 7 to 10%, span 1.7x; the core's amplitude follows (8.5 + code), which the trim now uses (failure note 41) | biastrim's amplitude table; rows amp_error, amp_error_mismatch; tests/test_trim.py (the amplitude law's known-answer cases) | @DR3@ |
-| DR-4 varactor gate to n-well | wells at vtune, sources and drains on vb1 = 0.20 V, gates 0.63 to 1.35 V: accumulation, no body effect | row device_stress (every terminal pair of every kit device of the macro, varactors included); block bench var_stress: 1.48 V at ff_hot and 1.50 V at ss_cold process, 1.98 V | @DR4@ |
-| DR-5 KVCO ratio | three gate segments on fixed taps 0.63, 0.95, 1.35 V (vss-referenced) | row kvco_ratio (trim bench) at every corner; block bench var_cv: 1.73 / 1.61 / 2.17 at tt / ss_cold / ff_hot, worst 2.45 with the taps 50 mV off | @DR5@ |
+| DR-1 buffer and detector DC-coupled to a low ct | MIM-coupled inputs; gates biased from vbuf = 0.79 V + Vgs of an lvt slice of the follower, through poly R; the detector's reference follower on the same vbuf | top bench main_lo_swing and trim bench lo_swing_min, lo_swing_flatness at every corner | main_lo_swing 569.1 / 526.1 / 657.2 mVpp at tt / ss_cold / ff_hot; lo_swing_min 557.0 mVpp and flatness 0.21 dB at tt (CI run); the trim bench at the other two corners had no value in that run |
+| DR-2 pair headroom with the source riding up | ct from an nfet_01v8_lvt follower (drop 0.57 / 0.64 / 0.71 V at ff_hot / tt / ss_cold, feed alone at 2.2 mA); target 0.60 V peak differential | biastrim's amplitude at every code read, at each corner; trim's amp_error at ss_cold | code 4 gives 0.612 V at tt, 0.453 V at ss_cold, 0.900 V at ff_hot (top bench, CI run): a factor 2, wider than the DAC span (failure note 52); trim at ss_cold chose code 7 (band search, CI run); open at ss_cold until the trim bench gives its amp_error there |
+| DR-3 DAC range, step and centre | tail current I_unit (10 + code), code 4 at target: steps 7 to 10%, span 1.7x; the core's amplitude follows (8.5 + code), which the trim now uses (failure note 41) | biastrim's amplitude table; rows amp_error, amp_error_mismatch; tests/test_trim.py (the amplitude law's known-answer cases) | run: tt trims to code 4, amp_error 1.04%; the amplitude spread over the corners exceeds the 3-bit span (note 52): open |
+| DR-4 varactor gate to n-well | wells at vtune, sources and drains on vb1 = 0.20 V, gates 0.63 to 1.35 V: accumulation, no body effect | row device_stress (every terminal pair of every kit device of the macro, varactors included); block bench var_stress: 1.48 V at ff_hot and 1.50 V at ss_cold process, 1.98 V | device_stress met at tt and ff_hot (1.9956, 1.9970 V); the ss_cold miss (2.0175 V) is at the detector, not the varactor: run |
+| DR-5 KVCO ratio | three gate segments on fixed taps 0.63, 0.95, 1.35 V (vss-referenced) | row kvco_ratio (trim bench) at every corner; block bench var_cv: 1.73 / 1.61 / 2.17 at tt / ss_cold / ff_hot, worst 2.45 with the taps 50 mV off | kvco_ratio 1.351 at tt (CI run); ss_cold and ff_hot: no value in the CI run (trim time-out) |
 | DR-6 band trim sign and order | readings keyed by (band, vtune); f_low, f_high each band's min and max; the band search reads only the bands it needs | tests/test_trim.py and tests/test_band_search.py: shuffled and reversed readings, both KVCO signs, missing, duplicate, garbled and incomplete readings | closed by the tests (pass) |
-| DR-7 enable overstress and varactor kick | tail current ramps with vgb; ct bleed; taps precharged then filtered; decoupling on the DAC gates, z, the bit lines and the bank's gate rail | row device_stress over runs from enable at bands 0, 8, 15 and 0.3, 1.5 V (biastrim at 1.98 V, 420 ns each, past the taps' precharge) | @DR7@ |
-| DR-8 detector offset drift | the bias trim fits reading = g A4 r(code) - b over codes 2 to 6, so b drops out; g(T) from the detector's block bench | biastrim's det_err_pct (after the fit) and det_err_raw_pct (nominal offset) at each corner; amp_error_mismatch (12 samples, tt) | @DR8@ |
-| R-1 varactor biases hung from vdd | taps vb_i = I_L R_i from vss, I_L from a self-biased loop holding lr3 at Vgs of a sense device near its zero-temperature-coefficient point; 160 kohm / 10 pF filters with a precharge bypass | pushing bench (row supply_pushing, project's own, +-10 MHz/V) at every corner, before and after; tail_ladder block bench (taps against vdd and temperature) | pushing before: -75.5 / -54.3 / -36.8 MHz/V at tt / ss_cold / ff_hot; after (taps 0.35 to 1.25 V): -4.9 / -23.8 / -6.8; @R1@ |
+| DR-7 enable overstress and varactor kick | tail current ramps with vgb; ct bleed; taps precharged then filtered; decoupling on the DAC gates, z, the bit lines and the bank's gate rail | row device_stress over runs from enable at bands 0, 8, 15 and 0.3, 1.5 V (biastrim at 1.98 V, 420 ns each, past the taps' precharge) | 1.9956 / 2.0175 / 1.9970 V at tt / ss_cold / ff_hot (CI run): the bank's and tail's misses mended; the detector's input bias resistor at ss_cold pending |
+| DR-8 detector offset drift | the bias trim fits reading = g A4 r(code) - b over codes 2 to 6, so b drops out; g(T) from the detector's block bench | biastrim's det_err_pct (after the fit) and det_err_raw_pct (nominal offset) at each corner; amp_error_mismatch (12 samples, tt) | amp_error_mismatch worst 8.75%, mean 3.08%, sigma 2.21% over 12 samples (CI run); det_err_pct printed at every corner |
+| R-1 varactor biases hung from vdd | taps vb_i = I_L R_i from vss, I_L from a self-biased loop holding lr3 at Vgs of a sense device near its zero-temperature-coefficient point; 160 kohm / 10 pF filters with a precharge bypass | pushing bench (row supply_pushing, project's own, +-10 MHz/V) at every corner, before and after; tail_ladder block bench (taps against vdd and temperature) | pushing before: -75.5 / -54.3 / -36.8 MHz/V at tt / ss_cold / ff_hot; after (taps 0.35 to 1.25 V): -4.9 / -23.8 / -6.8; the taps then moved to 0.20 / 0.63 / 0.95 / 1.35 V for the new varactor: -2.55 / 3.94 / 0.14 MHz/V (CI run): met; taps settle in 0.21 to 0.35 us, not the plan's 0.1 us (pending) |
 | R-2 transformer halves uncoupled | all four halves coupled: k_w 0.4 within a winding, 0.68 same side, 0.30 opposite sides; L_diff 4.000 nH, Q 10.0, open-circuit ratio 0.70 (AC check of spice/titlo_xfmr.sp); the common mode 0.43 nH, resonance near 5.6 GHz | top, startup and stress rerun (CI run); convergence record | closed: the whole circuit's step error became second order (docs/records.md); top at tt moved 2455.8 to 2435.8 MHz before re-centring |
 | R-3 varactor device | kept pfet_01v8 with the n-well resistance per instance in the schematic (kit rnwell model, about 97 ohm at tt, 115 at ss_cold, from sheet 1700 ohm/sq and a tap beside every finger); the kit's cap_var_lvt rejected | block bench var_cv at tt and ss_cold, the three variants (table below) | closed for the schematic; the drawn varactor is to come |
-| R-4 CI time | band search (band_next) instead of all 16 bands; stepped transients at tt-measured settling; noise burst instead of trrandom; no bench above 30 minutes; records as make targets | .ci/run prints its time | @R4@ |
+| R-4 CI time | band search (band_next) instead of all 16 bands; stepped transients at tt-measured settling; noise burst instead of trrandom; no bench above 30 minutes; records as make targets | .ci/run prints its time | the CI run of 8c6daab: trim at ss_cold and ff_hot ran past 30 minutes (failure note 53); the trim bench was then made cheaper; the whole of CI not timed since: open |
 | R-5 FM noise of the varactor biases | taps filtered (160 kohm / 10 pF, corner about 0.1 MHz); bias resistors' noise on the tank 1.1 to 1.5 pA/rtHz against the tank's 12 (var_noise block bench) | the model's FM terms (next piece of work) | open: the model is not built |
-| R-6 mismatch and detector thin | README gives mean and sigma of the CI samples | amp_error_mismatch (12 samples), make montecarlo | @R6@ |
+| R-6 mismatch and detector thin | README gives mean and sigma of the CI samples | amp_error_mismatch (12 samples), make montecarlo | mean 3.08%, sigma 2.21% in the README; make montecarlo not built (pending) |
 | R-7 transient step error | frequencies from a 10 ps / 5 ps pair extrapolated to a zero step (top), or a 10 ps reading corrected by k from such a pair in the same bench (trim) | make convergence (docs/records.md) | closed: error about 0.1 MHz after extrapolation, against 4.1 MHz at 10 ps alone |
 
 R-3, block bench var_cv, per side, 0.25 V swing, the taps of the old circuit (hand runs with
