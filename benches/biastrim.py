@@ -1,7 +1,7 @@
 """Bench biastrim: the bias trim at band 8, then the stress of runs from enable at the trimmed code.
 
 Run by signoff once per corner and mismatch sample (command bench; the cells come in
-$SIGNOFF_NETLIST). The detector is read at bias codes 2 to 6 (rising, one transient); when the
+$SIGNOFF_NETLIST). The detector is read at bias codes 2, 4 and 6 (rising, one transient); when the
 trim picks a code outside them, the core is run from enable at that code for its amplitude.
 Prints, as "name = number":
   amp_err_pct        core amplitude at the trimmed bias code (band 8, 0.9 V) against 0.60 V peak
@@ -15,8 +15,8 @@ Prints, as "name = number":
   det_err_raw_pct    the same with the nominal offset instead of the fit (before; DR-8)
   amp_err_untrimmed_pct  code 4's amplitude against the target (before trim)
   vmax_v             only at 1.98 V (the row device_stress): the largest voltage across any two
-                     terminals of any device of the macro, over runs from enable at bands 0, 8, 15
-                     and vtune 0.3, 1.5 V (DR-7)
+                     terminals of any device of the macro, over two runs from enable (DR-7): band 0
+                     at 1.5 V switched to band 15, and band 15 at 0.3 V switched to band 0
 Exits non-zero on any failed simulation or measurement.
 """
 
@@ -25,9 +25,17 @@ from titlo import bench, stress, tester, trim
 
 DET_OFFSET_NOMINAL_MV = 22.5   # the detector's offset b at tt, 27 C (block bench det_step.sp)
 STRESS_VDD = 1.98              # the supply at which the specification bounds device voltages
-STRESS_RUNS = [(band, vt) for band in (0, 8, 15) for vt in (0.3, 1.5)]
-STRESS_T_STOP = 420e-9         # enable at 20 ns; start-up, and the taps' precharge ending at 0.25
-                               # to 0.35 us after enable (tail_ladder block bench), are over
+# Two runs from enable at the trimmed bias code, each at one end of the tuning range: the highest
+# band edge (band 0 at 1.5 V: the least tank capacitance, the largest Rp and swing) switching to
+# band 15, and band 15 at 0.3 V switching to band 0: every bank bit turns on in one and off in the
+# other, and the four extreme (band, vtune) pairs are each held in a settled state.
+STRESS_SWITCH = tester.T_FIRST     # start-up and the taps' precharge are over by then
+STRESS_AFTER = 120e-9              # the amplitude settles in tens of ns after a band switch
+STRESS_RUNS = {
+    "stress_b0_to_b15_v15": [(0.0, 0, 1.5), (STRESS_SWITCH, 15, 1.5)],
+    "stress_b15_to_b0_v3": [(0.0, 15, 0.3), (STRESS_SWITCH, 0, 0.3)],
+}
+STRESS_T_STOP = STRESS_SWITCH + STRESS_AFTER
 
 
 def main():
@@ -35,7 +43,8 @@ def main():
     sigma, i_n = bench.noise_sigma(ctx)
     print(f"tank_noise_pa_rthz = {i_n * 1e12:.4g}")
 
-    result, at_code, steps = tester.bias_trim(ctx, sigma, band=8)
+    result, at_code, steps = tester.bias_trim(ctx, sigma, band=8, codes=tester.MISMATCH_CODES,
+                                              split=False)
     by_code = {s.bias: s for s in steps}
     for code in sorted(by_code):
         print(f"amp_code{code}_v = {by_code[code].amp_v:.4f}")

@@ -2,17 +2,20 @@
 the tuning sweep of the trimmed band, all on the transistors.
 
 Run by signoff once per corner (command bench; the cells come in $SIGNOFF_NETLIST). The tester's
-readings are stepped inside one transient for each round (titlo.tester). The band trim reads only
-the bands its search needs (titlo.trim.band_next), as a synthesizer's band calibration does: band 8
-first, then the predicted band and its neighbours. When the band moves away from 8, the bias is trimmed again at the chosen
-band, and if its code changes the chosen band's neighbourhood is read again at the new code (a band
-move changes the tank's Rp, hence the amplitude: second review of the plan, case 3). Prints, as
-"name = number":
+readings are stepped inside one transient for each round (titlo.tester). The bias trim first reads
+codes 0, 2, 5 and 7 at band 8 (the DAC's span: the corners trim from 0 to 7). The band trim reads
+only the bands its search needs (titlo.trim.band_next), as a synthesizer's band calibration does:
+band 8 and its neighbours first, then the predicted band and its neighbours. When the band moves
+away from 8, the bias is trimmed again at the chosen band from the three codes around the first
+trim's, and if its code changes the chosen band's neighbourhood is read again at the new code (a
+band move changes the tank's Rp, hence the amplitude: second review of the plan, case 3). Prints,
+as "name = number":
   f_low_mhz, f_high_mhz   lowest and highest frequency of the trimmed band over 0.3 to 1.5 V
-                          (its band-search readings at the ends and its tuning sweep)
+                          (its band-search readings at the ends and its tuning sweep, 0.42 to 1.38 V)
   kvco_ratio              largest local KVCO over the smallest, 0.42 to 1.38 V, trimmed band
-  lo_swing_min_mvpp       least LO swing over tuning in the trimmed band (0.3 to 1.5 V, 11 points)
-                          and its two neighbours (at 0.3 and 1.5 V, from the band search)
+  lo_swing_min_mvpp       least LO swing over tuning in the trimmed band (the sweep's 9 points, 0.42
+                          to 1.38 V, and its ends) and its two neighbours (at 0.3 and 1.5 V; ends
+                          and neighbours from the band search at the trimmed codes)
   lo_swing_var_db         20 log10(max / min) of that LO swing
   amp_err_pct             core amplitude at the trimmed codes, 0.9 V, against 0.60 V, %
   idd_ma                  supply current at the trimmed codes, 0.9 V (from the transient)
@@ -28,7 +31,6 @@ import math
 from titlo import bench, measure, tester, trim
 
 START_BAND = trim.BAND_START
-ALL_CODES = tuple(range(len(trim.DAC_UNITS)))   # every bias code: no run is needed after the trim
 # The counter's readings are the 10 ps transient's, uncorrected (k = 0): they read about 0.17%
 # (4 MHz) low (design review R-7, docs/records.md), under a tenth of the band-edge margins (70 to
 # 100 MHz at the three corners, CI run), and the pair of 10 ps and 5 ps runs that measured k made
@@ -41,13 +43,21 @@ def main():
     sigma, i_n = bench.noise_sigma(ctx)
     print(f"tank_noise_pa_rthz = {i_n * 1e12:.4g}")
 
-    bias_result, _, _ = tester.bias_trim(ctx, sigma, band=START_BAND, codes=ALL_CODES)
+    # Bias: the DAC's whole span read at band 8 (the corners trim from code 0 to 7); the chosen
+    # code's amplitude is measured later, in the tuning sweep at 0.9 V.
+    bias_result, _, _ = tester.bias_trim(ctx, sigma, band=START_BAND, codes=tester.SPAN_CODES,
+                                         amplitude=False)
     bias = bias_result.code
     band_result, readings, steps, refusal = tester.band_search(ctx, sigma, bias, K_STEP)
     band = band_result.code
     passes = 1
     if band != START_BAND:
-        second, _, _ = tester.bias_trim(ctx, sigma, band=band, codes=ALL_CODES)
+        # Again at the chosen band (a band move changes the tank's Rp), from the three codes
+        # around the first trim's.
+        near_codes = tuple(c for c in (bias - 1, bias, bias + 1) if 0 <= c < len(trim.DAC_UNITS))
+        if len(near_codes) < trim.MIN_BIAS_CODES:
+            near_codes = tester.codes_around(bias, trim.MIN_BIAS_CODES)
+        second, _, _ = tester.bias_trim(ctx, sigma, band=band, codes=near_codes, amplitude=False)
         passes = 2
         if second.code != bias:
             bias = second.code
@@ -68,7 +78,7 @@ def main():
     if refusal is not None:
         print(f"band trim refused the part: {refusal}")
 
-    own = tester.tune_steps(ctx, sigma, band, bias)
+    own = tester.tune_steps(ctx, sigma, band, bias, points=tester.KVCO_POINTS)
     f = [measure.corrected(s.freq_mhz, K_STEP) for s in own]
     vt = [s.vtune for s in own]
     # The band's edges: its settled counter readings at 0.3 and 1.5 V (each from its own run) and
@@ -82,7 +92,8 @@ def main():
         print(f"f_v{round(s.vtune * 100):03d}_mhz = {fs:.1f}")
     print(f"kvco_ratio = {measure.kvco_ratio(vt, [x * 1e6 for x in f]):.3f}")
     print(f"kvco_mean_mhz_v = {(f[-1] - f[0]) / (vt[-1] - vt[0]):.1f}")
-    neighbours = [s for s in steps if s.bias == bias and s.band in (band - 1, band + 1)]
+    # The trimmed band's ends and its neighbours', at the trimmed bias code, from the band search.
+    neighbours = [s for s in steps if s.bias == bias and s.band in (band - 1, band, band + 1)]
     swings = [s.lo_mvpp for s in own + neighbours]
     print(f"lo_swing_points = {len(swings)}")
     lo_min, lo_max = measure.worst_min(swings), measure.worst_max(swings)

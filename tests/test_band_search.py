@@ -61,21 +61,20 @@ def test_search_finds_the_band_that_reading_every_band_finds(f8, step, kvco):
     full = band_margins(all_readings(read))
     for seed in (None, 1, 2):
         readings, rounds = search(read, seed)
-        assert rounds[0] == [BAND_START]
+        assert rounds[0] == [BAND_START - 1, BAND_START, BAND_START + 1]
         got = band_margins(readings)
         assert got.code == full.code
         assert got.margin_mhz == full.margin_mhz
         assert len({b for b, _ in readings}) <= 7      # a search, not a sweep
 
 
-def test_search_on_a_typical_part_reads_two_rounds_of_four_bands():
+def test_search_on_a_typical_part_reads_one_round_of_three_bands():
     readings, rounds = search(part(2445, -22, 120))
-    assert rounds[0] == [8]
-    assert sum(len(r) for r in rounds) <= 5
+    assert rounds == [[7, 8, 9]]
     assert band_trim(readings).code == 8
 
 
-def test_search_predicts_from_band_8_with_the_nominal_step():
+def test_search_predicts_from_the_first_round_with_the_step_measured():
     # band 8 centred at 2441.75 + 3 * 22 MHz: three codes up (more capacitance, lower frequency).
     read = part(2441.75 + 66, -22, 120)
     readings, rounds = search(read)

@@ -159,18 +159,20 @@ def macro_devices(ctx):
 
 
 def worst_over_runs(ctx, sigma, bias, runs, t_stop):
-    """Largest terminal-pair voltage over runs from enable at (band, vtune) in runs."""
+    """Largest terminal-pair voltage over runs from enable at the bias code given.
+
+    runs: {name: [(time, band, vtune), ...]}, each run's codes stepped inside it from enable (a
+    band switch after the start is a stress event of its own: the bank's bits switching)."""
     net_pairs = sorted(pairs(macro_devices(ctx)).items())
     keys = [k for k, _ in net_pairs]
     nets = sorted({n for k in keys for n in k if n != "0"})
     jobs = []
-    for band, vt in runs:
+    for name, steps in sorted(runs.items()):
         control = ["save " + " ".join(f"v({n})" for n in nets),
                    f"alter gnz gain = {sigma:.6g}",
                    f"tran {bench.MAX_STEP} {t_stop:.6g} 0 {bench.MAX_STEP}"] + control_lines(keys)
-        name = f"stress_b{band}_v{round(vt * 10)}"
-        jobs.append((name, bench.deck(ctx, name, bench.code_sources([(0.0, band, bias, vt)], ctx.vdd),
-                                      control)))
+        schedule = [(t, band, bias, vt) for t, band, vt in steps]
+        jobs.append((name, bench.deck(ctx, name, bench.code_sources(schedule, ctx.vdd), control)))
     logs = bench.run_all(ctx, jobs)
     return worst_pair(net_pairs, {name: parse_maxima(log, len(keys)) for name, log in logs.items()})
 

@@ -30,7 +30,15 @@ W_DET = 20e-9           # window measured at the end of a bias step
 W_FREQ = 20e-9          # window measured at the end of a band or tuning step
 
 BIAS_CODES = (2, 3, 4, 5, 6)   # read rising, around the code that is on target at tt
+MISMATCH_CODES = (2, 4, 6)     # three codes for the trim's fit, centred on tt's code 4: a mismatch
+                               # sample moves the amplitude by a few %, a code by about 7.5%. Codes
+                               # 3, 4, 5 gave the fit too short a lever against the 1 mV readings
+                               # (4.9% detector error at tt, 1.98 V; biastrim run)
 TUNE_POINTS = tuple(round(0.3 + 0.12 * i, 2) for i in range(11))   # 0.30, 0.42, ... 1.50 V
+KVCO_POINTS = TUNE_POINTS[1:-1]   # 0.42 ... 1.38 V: the KVCO row's span (the ends come from the
+                                  # band search's settled readings)
+SPAN_CODES = (0, 2, 5, 7)         # a first bias trim over the DAC's whole span (the corners trim to
+                                  # 0 at ff_hot and 7 at ss_cold): two codes a transient
 TARGET_SE_MV = 300      # the detector's target: 0.60 V peak differential is 0.30 V single-ended
 MAX_SEARCH_ROUNDS = 6   # band-search transients at most (a typical part needs two)
 
@@ -72,11 +80,12 @@ def _halves(values):
     return [v for v in (values[:half], values[half:]) if v]
 
 
-def bias_steps(ctx, sigma, band, vtune=0.9, codes=BIAS_CODES):
-    """The given bias codes, rising, at one band and tuning voltage: two transients side by side
-    (the lower codes and the upper), so that the wall time is about half a single run's."""
+def bias_steps(ctx, sigma, band, vtune=0.9, codes=BIAS_CODES, split=True):
+    """The given bias codes, rising, at one band and tuning voltage: with split, two transients
+    side by side (the lower codes and the upper), so that the wall time is about half a single
+    run's; else one transient (the least simulation: one start-up for every code)."""
     plans = []
-    for group in _halves(codes):
+    for group in (_halves(codes) if split else [sorted(codes)]):
         schedule, t_stop = _schedule(group, T_FIRST, T_BIAS, lambda c: (band, c, vtune))
         plans.append((f"bias_b{band}_c{group[0]}{group[-1]}", schedule, t_stop))
     return _run(ctx, sigma, plans, W_DET)
@@ -88,19 +97,22 @@ def settled_step(ctx, sigma, band, bias, vtune=0.9, tag=None):
     return _run(ctx, sigma, [(tag or f"at_b{band}_t{bias}", schedule, T_FIRST)], W_DET)[0]
 
 
-def bias_trim(ctx, sigma, band, codes=BIAS_CODES):
-    """Read the detector at the codes given (band given, 0.9 V) and trim.
+def bias_trim(ctx, sigma, band, codes=BIAS_CODES, split=True, amplitude=True):
+    """Read the detector at the codes given (band given, 0.9 V; split as in bias_steps) and trim.
 
     Returns (result, step at the chosen code, steps read). When the chosen code was not read, the
-    core is run from enable at it for its amplitude."""
-    steps = bias_steps(ctx, sigma, band, codes=codes)
+    core is run from enable at it for its amplitude, if amplitude (else that step is None)."""
+    steps = bias_steps(ctx, sigma, band, codes=codes, split=split)
     text = trim.format_bias_readings({s.bias: s.det_mv for s in steps})
     with open(os.path.join(ctx.folder, f"bias_readings_b{band}.txt"), "w", encoding="utf-8") as f:
         f.write(text)
     result = trim.bias_trim(trim.parse_bias_readings(text), gain=trim.detector_gain(ctx.temp),
                             target_mv=TARGET_SE_MV)
     chosen = [s for s in steps if s.bias == result.code]
-    at_code = chosen[0] if chosen else settled_step(ctx, sigma, band, result.code)
+    if chosen:
+        at_code = chosen[0]
+    else:
+        at_code = settled_step(ctx, sigma, band, result.code) if amplitude else None
     return result, at_code, steps
 
 

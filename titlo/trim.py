@@ -328,13 +328,14 @@ def band_step_mhz(result):
 def band_next(readings):
     """The bands that the band search reads next, given the readings so far; [] when done.
 
-    Nothing read: BAND_START. Done once the best band read has both neighbours read (or is
+    Nothing read: BAND_START and its two neighbours (a typical part ends there, and the step
+    between bands is measured from the first round on). Done once the best band read has both neighbours read (or is
     at an end of the code range). Otherwise the band predicted from the best band read (its
     centre brought to BAND_F_MID_MHZ at the step measured, or the nominal one) and its two
     neighbours, those not read yet; if all three were read, the best band's unread
     neighbours. Every band returned is to be read at both 0.3 and 1.5 V."""
     if not readings:
-        return [BAND_START]
+        return [BAND_START - 1, BAND_START, BAND_START + 1]
     result = band_margins(readings)
     best = result.code
     read = set(result.margins_mhz)

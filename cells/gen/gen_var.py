@@ -58,17 +58,20 @@ for tap, n in SEGS:
         o.append('C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=R%d W=0.35 L=%g model=res_high_po spiceprefix=X mult=1}' % (x0 + 250, y0, r, RL[n]))
         lab(x0 + 250, y0 - 30, tap); lab(x0 + 250, y0 + 30, g); lab(x0 + 230, y0, 'vtune', right=False)
         text('w 0.35 l %g: 16.5 um x 9/n, the same R(Cc+Cv) in\nevery segment: 1 mV settling after enable\nunder 100 ns at ss_cold (var_settle); shorter\ncosts Q at Cv,min, longer costs FM noise' % RL[n], x0 + 190, y0 + 50)
-        for d in range(n):
-            m += 1
-            x, y = x0 + 450 + 90 * d, y0
-            o.append('C {sky130_fd_pr/pfet_01v8.sym} %d %d 0 0 {name=M%d W=%g L=%g nf=%d mult=1\n%s\nmodel=pfet_01v8 spiceprefix=X}' % (x, y, m, W, L, NF, PF))
-            lab(x + 20, y - 30, 'vb1'); lab(x + 20, y + 30, 'vb1'); lab(x + 20, y, 'w%d' % m); lab(x - 20, y, g, right=False)
-            o.append('C {devices/res.sym} %d %d 0 0 {name=RW%d value="rnwell l=%g w=%g" m=1}' % (x + 40, y + 170, m, RWL, W))
-            lab(x + 40, y + 140, 'w%d' % m); lab(x + 40, y + 200, 'vtune')
-        text('%d x (W 8 = 2 fingers of 4 um, L 0.5), repeated instances, not nf=%d: the model\'s body network\n'
-             'is per instance; L 0.5: Cmax/Cmin about 2.3 with the MIM. RW: the n-well path that the layout\n'
-             'draws (an n+ tap butted beside each outer source: %g um = 0.29 under the source + L/3 to the\n'
-             'gate centroid, 8 um wide) in the kit\'s n-well sheet model rnwell: about 97 Ohm at tt (1700 Ohm/sq),\n'
-             '115 at ss_cold. Estimated, not drawn as a resistor: the layout\'s LVS treats it as the well.' % (n, 2 * n, RWL), x0 + 430, y0 + 260)
-    x0 += 600 + 90 * n
+        m += 1
+        x, y = x0 + 450, y0
+        o.append('C {sky130_fd_pr/pfet_01v8.sym} %d %d 0 0 {name=M%d W=%g L=%g nf=%d mult=%d\n%s\nmodel=pfet_01v8 spiceprefix=X}' % (x, y, m, W, L, NF, n, PF))
+        lab(x + 20, y - 30, 'vb1'); lab(x + 20, y + 30, 'vb1'); lab(x + 20, y, 'w%d' % m); lab(x - 20, y, g, right=False)
+        o.append('C {devices/res.sym} %d %d 0 0 {name=RW%d value="rnwell l=%g w=%g" m=1}' % (x + 40, y + 170, m, RWL, W * n))
+        lab(x + 40, y + 140, 'w%d' % m); lab(x + 40, y + 200, 'vtune')
+        text('mult=%d: %d identical instances (W 8 = 2 fingers of 4 um, L 0.5) in parallel, not nf=%d: the\n'
+             'model\'s body network is per instance, and the kit scales mismatch by 1/sqrt(W L mult). One\n'
+             'instance with mult simulates about 1.5x faster than %d separate ones and gives the same\n'
+             'frequency and amplitude (2443.39 and 2443.39 MHz, 0.6137 and 0.6136 V, whole circuit at tt).\n'
+             'L 0.5: Cmax/Cmin about 2.3 with the MIM. RW: the n-well path that the layout draws for each\n'
+             'instance (an n+ tap butted beside each outer source: %g um = 0.29 under the source + L/3 to the\n'
+             'gate centroid, 8 um wide), %d in parallel (w %g), in the kit\'s n-well sheet model rnwell: about\n'
+             '97 Ohm an instance at tt (1700 Ohm/sq), 115 at ss_cold. Estimated, not drawn as a resistor:\n'
+             'the layout\'s LVS treats it as the well.' % (n, n, 2 * n, n, RWL, n, W * n), x0 + 430, y0 + 260)
+    x0 += 1200
 open(sys.argv[1], 'w').write('\n'.join(o) + '\n')
