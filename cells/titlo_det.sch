@@ -7,6 +7,9 @@ E {}
 T {titlo_det: peak detector for the tester. Two MIM-coupled nfet_01v8_lvt peak followers (one a tank side)
 share the hold node det_p, so whichever side is high charges it; a reference follower of the same device,
 biased from the same vbuf through the same R and C, gives det_n. det_p - det_n = g A - b (A single-ended).
+Each follower gate sits on a capacitive divider (CC over CD, 4 : 1 in equal MIM units), so the gate
+swings 0.76 of the tank side, not 0.95: at 1.98 V, ss_cold, band 0, bias code 7 it peaks at 1.944 V
+against vss (2.045 V with a 7x7 um CC alone; failure note 54).
 Sinks 50 uA each from the nb mirror (0.1 mA total), switched in their drains by en.} -400 -900 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -700 0 0 {name=p1 lab=in_p}
 C {devices/iopin.sym} -400 -670 0 0 {name=p2 lab=in_n}
@@ -17,25 +20,44 @@ C {devices/iopin.sym} -400 -550 0 0 {name=p6 lab=nb}
 C {devices/iopin.sym} -400 -520 0 0 {name=p7 lab=en}
 C {devices/iopin.sym} -400 -490 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 -460 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=CCP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=CCP model=cap_mim_m3_1 W=3 L=3 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -430 0 1 {name=l1 lab=gp}
 C {devices/lab_pin.sym} 0 -370 0 1 {name=l2 lab=in_p}
-T {CCP 7x7 um, about 104 fF: 10x or more the follower gate node, so the tank sees under 10 fF;
+T {CCP 4 units of 3x3 um, about 80 fF: with CDP (1 unit) and the gate's own 5.5 fF (MFP, RBP's end)
+the node keeps about the total it had with one 7x7 um CC (105 against 108 fF), so R x C, and the
+follower's share of the node that sets the gain's spread over corners, stay as they were; the tank sees
+19 fF and 161 kohm (5.4 fF, 110 kohm with the 7x7 CC), 14 fF more on about 2 pF a side
+(top bench at tt 8 MHz lower, a third of a band step);
 bottom plate (c1) on the low-impedance tank side} 40 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -400 0 0 {name=CCN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -400 0 0 {name=CCN model=cap_mim_m3_1 W=3 L=3 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -430 0 1 {name=l3 lab=gn}
 C {devices/lab_pin.sym} 800 -370 0 1 {name=l4 lab=in_n}
 T {CCN: as CCP} 840 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -400 0 0 {name=CCR model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -400 0 0 {name=CCR model=cap_mim_m3_1 W=3 L=3 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -430 0 1 {name=l5 lab=gr}
 C {devices/lab_pin.sym} 1600 -370 0 1 {name=l6 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -600 0 0 {name=CDP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -630 0 1 {name=l48 lab=gp}
+C {devices/lab_pin.sym} 0 -570 0 1 {name=l49 lab=vss}
+T {CDP 1 unit of 3x3 um, about 20 fF, gp to vss: the divider's lower leg. Gate swing / tank swing =
+CC / (CC + CD + 5.5 fF) = 0.76 (0.95 without it); CC to CD is a count of equal units, so it holds at
+every MIM corner and edge bias; no DC path, so vbuf carries no current. g 0.711 -> 0.542 at tt;
+a smaller node (2x2 um units, 10.7 fF to the tank) spread g 3.4% off its T law, 1.0% here; bottom plate (c1) on vss} 40 -630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -600 0 0 {name=CDN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -630 0 1 {name=l50 lab=gn}
+C {devices/lab_pin.sym} 800 -570 0 1 {name=l51 lab=vss}
+T {CDN: as CDP} 840 -630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -600 0 0 {name=CDR model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -630 0 1 {name=l52 lab=gr}
+C {devices/lab_pin.sym} 1600 -570 0 1 {name=l53 lab=vss}
+T {CDR: as CDP, so gr's R-C is the followers'} 1640 -630 0 0 0.2 0.2 {}
 T {CCR: copy of CCP to vss, so the reference gate sees vbuf through the same R-C as the peak followers} 1640 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=RBP W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -430 0 1 {name=l7 lab=vbuf}
 C {devices/lab_pin.sym} 400 -370 0 1 {name=l8 lab=gp}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l9 lab=vss}
-T {RBP 0.35x100 um, about 93 kohm: 150x the reactance of CCP at 2.44 GHz (loss about 0.5%),
-R x C about 10 ns, well inside the 300 ns trim step} 440 -430 0 0 0.2 0.2 {}
+T {RBP 0.35x100 um, about 93 kohm: 150x the reactance of the gate node (about 104 fF) at 2.44 GHz
+(loss about 0.5%), R x C about 10 ns, well inside the 300 ns trim step; no DC current from vbuf} 440 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=RBN W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -430 0 1 {name=l10 lab=vbuf}
 C {devices/lab_pin.sym} 1200 -370 0 1 {name=l11 lab=gn}

@@ -204,3 +204,21 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     1.4 us sweep in one transient. Fix: no calibration run (the 10 ps readings' 0.17% is under a
     tenth of the band-edge margins), every bias code read in two transients side by side, the
     sweep likewise.
+54. **device_stress 2.0175 V at ss_cold across the detector's input bias resistor** (CI run of
+    commit 8c6daab; gp 2.045 V in a scratch run of the whole circuit at 1.98 V, band 0, bias code
+    7, 1.5 V): the 7x7 um CC coupled 0.95 of the tank swing (0.49 V) onto gp, which sits at vbuf
+    (1.56 V there), so gp peaked above 2 V against vss, MFP's body and RBP's. Fix: a capacitive
+    divider on each follower gate, CC as 4 units of 3x3 um and 1 unit from the gate to vss (gr
+    too): the gate swings 0.76 of the tank and the node keeps its total C, so R x C and the
+    follower's share of the node stay as before. Same run: gp and gn 1.944 V, gr 1.559 V. A MIM of
+    a fifth of CC under the 7x7 CC cut the swing by a sixth, not a fifth (0.95 to 0.79 in det_step;
+    gp 1.958 V in the whole circuit, 2 mV inside the 1.96 V aimed at) and put 21 fF on each tank
+    side; 2x2 um units put 10.7 fF but left g up to 3.4% off its temperature law at the crossing
+    corners (det_step hand runs; 1.0% with 3x3 units, 0.9% before). The gain fell from 0.711 to
+    0.542 (tt) and the offset from 22.5 to 14.3 mV: titlo.trim's detector constants and biastrim's
+    nominal offset re-characterised (det_step at tt, ss_cold, ff_hot). A tank side now sees
+    19.4 fF and 161 kohm (5.4 fF, 110 kohm before): the top bench at tt reads 2435.5 MHz (2443.6 in
+    the CI run), a third of a band step that the band trim takes up, and 569.9 mVpp (569.1). A lower
+    DC bias for the gates was not taken: with no DC current from vbuf it needs a divider from vdd,
+    which draws current and follows vdd instead of the followers' Vgs (as vbuf does), so det_p and
+    det_n would lose the sinks' headroom at 1.62 V.
