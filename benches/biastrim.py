@@ -23,7 +23,9 @@ Exits non-zero on any failed simulation or measurement.
 
 from titlo import bench, stress, tester, trim
 
-DET_OFFSET_NOMINAL_MV = 22.5   # the detector's offset b at tt, 27 C (block bench det_step.sp)
+DET_OFFSET_NOMINAL_MV = 14.3   # the detector's offset b at tt, 27 C (block bench det_step.sp through
+                               # records/titlo.records.toml, with the gates' 4 : 1 divider: 14.27 mV;
+                               # 22.5 with the 7x7 um CC alone)
 STRESS_VDD = 1.98              # the supply at which the specification bounds device voltages
 STRESS_RUNS = [(band, vt) for band in (0, 8, 15) for vt in (0.3, 1.5)]
 STRESS_T_STOP = 420e-9         # enable at 20 ns; start-up, and the taps' precharge ending at 0.25

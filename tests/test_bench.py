@@ -109,8 +109,9 @@ def test_parse_maxima_in_order_and_fails_on_a_missing_one():
 
 
 def test_detector_gain_law():
-    assert trim.detector_gain(27) == pytest.approx(0.711)
-    assert trim.detector_gain(85) == pytest.approx(0.711 * (1 - 3.7e-4 * 58))
+    # det_step at tt, ss_cold, ff_hot with the gates' capacitive divider (failure note 54)
+    assert trim.detector_gain(27) == pytest.approx(0.542)
+    assert trim.detector_gain(85) == pytest.approx(0.542 * (1 - 5.1e-4 * 58))
     assert trim.detector_gain(-40) > trim.detector_gain(27) > trim.detector_gain(85)
     for bad in (float("nan"), 500, "27"):
         with pytest.raises(trim.TrimError):

@@ -388,8 +388,11 @@ def test_product_law_on_the_whole_circuits_readings_at_tt():
     # The trim bench's detector readings at codes 2 to 6, tt (CI run of the commit with MTD W 3.5):
     # the amplitudes there were 0.5187, 0.5657, 0.6125, 0.6585, 0.7043 V, so code 4 (2.1% from
     # 0.60 V) is right and code 5 (9.8%) is not. The product's law picks 4; the earlier 8.5 picked 5.
+    # The readings came from the detector with the 7x7 um CC alone, whose gain at 27 C was 0.711
+    # (before failure note 54's divider), so they are read with that gain, not today's.
     text = "2 159\n3 175\n4 191\n5 207\n6 224\n"
-    assert trim.bias_trim(parse_bias_readings(text), trim.detector_gain(27), 300.0).code == 4
-    assert trim.bias_trim(parse_bias_readings(text), trim.detector_gain(27), 300.0,
+    gain_of_these_readings = 0.711
+    assert trim.bias_trim(parse_bias_readings(text), gain_of_these_readings, 300.0).code == 4
+    assert trim.bias_trim(parse_bias_readings(text), gain_of_these_readings, 300.0,
                           law_base=8.5).code == 5
 

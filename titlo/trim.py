@@ -55,11 +55,16 @@ MIN_BIAS_CODES = 3
 AMP_LAW_BASE = 9.2
 
 # The detector's nominal gain (reading per volt of single-ended tank amplitude), from the block
-# bench of titlo_det (benches/blocks/det_step.sp) at tt: 0.711 at 27 C, falling 3.7e-4 per kelvin
-# (0.728 at -40 C, 0.695 at 85 C). The tester knows the test temperature, so the trim uses g(T);
-# the offset b is not used at all (it drops out of the fit).
-DETECTOR_GAIN_27C = 0.711
-DETECTOR_GAIN_TC_PER_K = -3.7e-4
+# bench of titlo_det (benches/blocks/det_step.sp; `signoff sim records/titlo.records.toml det_step`
+# on the detector with the 4 : 1 capacitive divider on its gates, failure note 54): 0.5421 at tt
+# (27 C), 0.5585 at ss_cold (-40 C), 0.5236 at ff_hot (85 C). The slope is the least-squares one of
+# a line through the tt point over the other two, -5.10e-4 of g(27 C) per kelvin (the line gives
+# 0.5606 and 0.5261 there, 0.4% and 0.5% above the readings); the corners carry their process and
+# MIM corners with their temperatures. With the 7x7 um CC alone it was 0.711 and -3.7e-4. The
+# tester knows the test temperature, so the trim uses g(T); the offset b is not used at all (it
+# drops out of the fit).
+DETECTOR_GAIN_27C = 0.542
+DETECTOR_GAIN_TC_PER_K = -5.1e-4
 
 N_BANDS = 16
 BAND_START = 8               # the search's first band: mid code
