@@ -23,7 +23,9 @@ Exits non-zero on any failed simulation or measurement.
 
 from titlo import bench, stress, tester, trim
 
-DET_OFFSET_NOMINAL_MV = 22.5   # the detector's offset b at tt, 27 C (block bench det_step.sp)
+DET_OFFSET_NOMINAL_MV = 14.3   # the detector's offset b at tt, 27 C (block bench det_step.sp through
+                               # records/titlo.records.toml, with the gates' 4 : 1 divider: 14.27 mV;
+                               # 22.5 with the 7x7 um CC alone)
 STRESS_VDD = 1.98              # the supply at which the specification bounds device voltages
 # Two runs from enable at the trimmed bias code, each at one end of the tuning range: the highest
 # band edge (band 0 at 1.5 V: the least tank capacitance, the largest Rp and swing) switching to
