@@ -222,3 +222,25 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     DC bias for the gates was not taken: with no DC current from vbuf it needs a divider from vdd,
     which draws current and follows vdd instead of the followers' Vgs (as vbuf does), so det_p and
     det_n would lose the sinks' headroom at 1.62 V.
+
+## Third round: CI time again, and the detector's gates
+
+55. **The trim bench at ff_hot ran past its 30 minutes with nothing else running** (`signoff sim
+    signoff/titlo.toml trim --corner ff_hot` on the commit of the CI run that failed, 8 idle cores):
+    ff_hot trims to bias code 0 and band 14, so it needed three band rounds and a second trim pass,
+    every transient starting with 400 ns of settling, at about 120 ns of transient a minute (ff_hot's
+    swing cuts the step more often than tt's). The CI run failed on it. Fixes: the varactor groups
+    as one instance each (note 56); the first bias trim reads codes 0, 2, 5 and 7 only (the DAC's
+    span), the second the three codes around the first result; the band search starts with band 8
+    and both neighbours, so that a typical part ends after one round and a corner part after two;
+    the sweep covers 0.42 to 1.38 V (the band's ends come from the search's settled readings).
+56. **The varactor's 108 pfets as separate instances set the simulation's speed**: the whole
+    circuit simulated about 125 ns of transient a minute at tt. The segments' instances are
+    identical and in parallel (each with its own n-well resistance to vtune), so one instance a
+    segment and side with mult = n, and one n-well resistance n times as wide, is the same circuit
+    (the kit scales mismatch by 1/sqrt(W L mult)): 2443.39 against 2443.39 MHz and 0.6136 against
+    0.6137 V at tt (300 ns hand runs of the whole circuit), 1.5 times faster.
+57. **Three adjacent bias codes gave the bias trim's fit too short a lever**: codes 3, 4, 5 at tt,
+    1.98 V read 186, 202 and 219 mV, and with 1 mV readings the fit's slope, hence the amplitude
+    estimate, was 4.9% off (biastrim at tt, 1.98 V): it chose code 4, 7.3% high, where code 3 was
+    0.8% off. Fix: codes 2, 4 and 6 (twice the lever) for the mismatch samples.
