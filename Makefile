@@ -1,6 +1,8 @@
 # Titlo: build the netlists, run the main job, run the tests and the sign-off.
 #   make         netlists, then the whole circuit at tt (frequency, LO swing, supply current)
 #   make test    Python tests, then `signoff run` on every configuration in signoff/
+#   make logic   the control register's benches: its Icarus bench (logic_sim), then the stock
+#                OpenROAD flow and its timing at slow and fast corners (logic_flow)
 #   make gen     retype the generated files (varactor, bank, the benches' noise burst) from their
 #                scripts
 #   records too long for CI, written down in docs/records.md with their runs:
@@ -18,14 +20,14 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RECORDS  := records/titlo.records.toml
 
-.PHONY: all deps netlists main test pytest signoff gen clean convergence crossings sweeps layout
+.PHONY: all deps netlists main test pytest signoff logic gen clean convergence crossings sweeps layout
 
 all: deps netlists main
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet numpy pytest matplotlib
-	@for t in xschem ngspice magic signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@for t in xschem ngspice magic signoff iverilog vvp; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -n "$(PDK_ROOT)" && test -f "$(XSCHEMRC)" || { echo "PDK_ROOT does not hold sky130A's xschemrc"; exit 1; }
 
 netlists: $(NETLISTS)
@@ -56,6 +58,12 @@ pytest:
 
 signoff: netlists layout
 	@rc=0; for c in $(SIGNOFF_CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+# The control register (rtl/titlo_ctrl.sv): the self-checking bench in Icarus, then the flow
+# (benches/logic_flow.sh, about 1.5 minutes). Neither needs the netlists.
+logic:
+	signoff sim signoff/titlo.toml logic_sim
+	signoff sim signoff/titlo.toml logic_flow
 
 gen:
 	$(PYTHON) cells/gen/gen_var.py cells/titlo_var.sch
