@@ -222,3 +222,21 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     DC bias for the gates was not taken: with no DC current from vbuf it needs a divider from vdd,
     which draws current and follows vdd instead of the followers' Vgs (as vbuf does), so det_p and
     det_n would lose the sinks' headroom at 1.62 V.
+
+## Control logic (titlo_ctrl)
+
+55. **Recovery slack -15.3 ns at the output register, and the flow gave up** (RSZ-0062 after 27
+    inserted buffers, in the flow's repair log of its first run). rst_n was constrained as an input timed
+    by sclk, arriving 40 ns after an sclk edge, while sle's edge comes 25 ns after sclk's: the
+    release was timed against the wrong edge. Fix: rst_n constrained as what it is, an
+    asynchronous input that the tester releases with both clocks idle and half a period before
+    their next edge: a 10 ns bound from the pin (set_max_delay -ignore_clock_latency) and no
+    removal check. Worst setup slack then 7.27 ns at ss -40 C, 1.60 V.
+56. **Seven hold buffers in the shift chain** (40 cells): the tester's 0.25 ns of jitter was set as
+    uncertainty on hold too, where one edge is compared with itself and jitter drops out. Fix: hold
+    uncertainty 0.05 ns (the flow's parasitics against the final extraction), setup 0.25 ns: 33
+    cells, hold slack 0.167 ns at ff -40 C, 1.95 V.
+57. **The bench passed a register that sampled sdi on the falling sclk edge** (0 failures, 0
+    unknown outputs): it held sdi for the whole bit, so both edges saw the same value. Fix: sdi valid
+    only 10 ns either side of the rising sclk edge and X elsewhere: that register now gives 56257
+    unknown output bits (tests/test_logic_bench.py keeps it as a wrong register).
