@@ -112,12 +112,14 @@ def deck(ctx, title, sources, control, enable=True):
 
 
 def _spiceinit(ctx):
-    """The run folder's .spiceinit, written once and atomically: two ngspice runs start at once in
-    one folder, and one that read a half-written file lost its source path."""
+    """The run folder's .spiceinit, written once and atomically (two ngspice runs start at once in
+    one folder, and one that read a half-written file lost its source path): signoff's start-up
+    lines, without which the kit circuit simulates differently (failure note 39)."""
     path = os.path.join(ctx.folder, ".spiceinit")
     tmp = path + ".tmp"
     with open(tmp, "w", encoding="utf-8") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                "set ngbehavior=hsa\n"
                 f"setcs sourcepath = ( $sourcepath '{ctx.root}' )\n")
     os.replace(tmp, path)
 
@@ -187,9 +189,11 @@ def noise_sigma(ctx, band=8, bias=4, vtune=0.9):
     return i_n / math.sqrt(2 * NOISE_STEP), i_n
 
 
-def transient(ctx, name, schedule, t_stop, sigma, out, step=MAX_STEP):
+def transient(ctx, name, schedule, t_stop, sigma, out, step=MAX_STEP, from_enable=True):
     """A stepped transient from enable; writes the tank, detector and LO differences and the
-    supply current to out (ngspice wrdata, single scale) and returns the deck text."""
+    supply current to out (ngspice wrdata, single scale) and returns the deck text. With
+    from_enable False, enable is high from the operating point on (venop), so the run starts with
+    every bias settled and the oscillation grows from the noise burst."""
     control = ["save v(xdut.tank_p) v(xdut.tank_n) v(det_p) v(det_n) v(lo_p) v(lo_n) i(vsup)",
                f"alter gnz gain = {sigma:.6g}",
                f"tran {step} {t_stop:.6g} 0 {step}",
@@ -199,7 +203,9 @@ def transient(ctx, name, schedule, t_stop, sigma, out, step=MAX_STEP):
                "let isup = -i(vsup)",
                "set wr_singlescale", "set wr_vecnames",
                f"wrdata {out} d ddet dlo isup"]
-    return deck(ctx, name, code_sources(schedule, ctx.vdd), control)
+    if not from_enable:
+        control.insert(0, f"alter venop dc = {-ctx.vdd:.6g}")
+    return deck(ctx, name, code_sources(schedule, ctx.vdd), control, enable=from_enable)
 
 
 @dataclass

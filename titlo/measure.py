@@ -302,6 +302,24 @@ def worst_max(values):
     return float(np.max(_values(values)))
 
 
+# ---------------------------------------------------------------- describing functions
+
+def fundamental(t, v, f, rel_tol=1e-3):
+    """Complex amplitude X of v's component at f, v ~ Re(X exp(j 2 pi f t)) + other harmonics + DC:
+    X = (2 / T) * integral of v exp(-j 2 pi f t) dt over the samples (trapezoidal), T their span,
+    which must hold a whole number of periods (within rel_tol of one period), so that DC and the
+    other harmonics drop out."""
+    t, v = _signal(t, v)
+    if not (math.isfinite(f) and f > 0):
+        raise MeasureError(f"frequency {f} must be a positive number")
+    span = t[-1] - t[0]
+    periods = span * f
+    if periods < 1 - rel_tol or abs(periods - round(periods)) > rel_tol:
+        raise MeasureError(f"the samples span {periods:.4f} periods, not a whole number")
+    y = v * np.exp(-2j * np.pi * f * t)
+    return complex(2 * np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)) / span)
+
+
 # ---------------------------------------------------------------- the transient step (R-7)
 
 def extrapolated(f_coarse, f_fine):

@@ -55,7 +55,8 @@ before the time-out. What is not met or not built stands in `signoff/pending`, w
 | amp_error (trimmed codes) | <= 10% | 1.04 | | | met at tt |
 | supply_current (trimmed codes, tt) | <= 8 mA | 2.548 | | | met |
 | supply_pushing (the project's own row, band 8, 0.9 V, vdd +-3%) | +-10 MHz/V | -2.55 | 3.94 | 0.14 | met |
-| model_frequency, phase_noise (stretch) | 0.5%, -110 dBc/Hz | not built | | | pending |
+| model_frequency (the model against the transistors at 0.4, 0.9, 1.4 V in the band the trim picks on the model; model bench) | <= 0.5% | 0.076 | 0.073 | 0.069 | met (model bench runs, below) |
+| phase_noise (stretch; a model estimate from .noise, 1 MHz, trimmed band, 0.9 V) | <= -110 dBc/Hz | -114.25 | (-113.53) | (-113.07) | met at tt (model bench runs) |
 | logic rows | 0 failures, slack >= 0 | not built | | | pending |
 | titlo_pair: pair_gm (drawn pair, extracted) | >= 16.6 mS | 15.42 | 17.37 | 13.90 | missed, pending |
 | titlo_bank: bank_q15 (drawn bank, extracted) | >= 30 | 51.4 | 43.8 | 60.2 | met |
@@ -65,6 +66,25 @@ band 8 (margin 87 MHz, fine range 269 MHz, band step 25.0 MHz, mean KVCO about 2
 mismatch samples' mean and sigma are over the 12 figures of the CI run (0.36 to 8.75%). The
 before-and-after figures of R-1 (pushing) and R-3 (the varactor) are in docs/review.md; the
 transient step's record (R-7) in docs/records.md.
+
+The model rows come from `signoff sim signoff/titlo.toml model --corner C` runs of the commit that
+built the model bench (not from the CI run above). The model (titlo/model.py) takes every parameter
+from block simulations that the bench makes at the corner; the trim on its frequencies
+picked band 8 at tt, 2 at ss_cold and 14 at ff_hot. Model against transistors (10 ps readings
+corrected by k from the convergence record), MHz:
+
+| corner | 0.4 V model / transistors | 0.9 V | 1.4 V | worst error |
+|---|---|---|---|---|
+| tt, band 8 | 2323.70 / 2325.46 | 2434.28 / 2436.05 | 2556.90 / 2558.10 | 0.076% |
+| ss_cold, band 2 | 2318.70 / 2320.18 | 2440.19 / 2441.97 | 2577.99 / 2578.83 | 0.073% |
+| ff_hot, band 14 | 2355.90 / 2357.38 | 2459.01 / 2460.70 | 2558.24 / 2558.97 | 0.069% |
+
+The model reads 0.03 to 0.08% low everywhere; its amplitude, (2 / pi) I_tail Rp_eff, reads 3 to 8%
+below the transistors'. Phase noise at 1 MHz at tt (a model estimate): Leeson's term -115.93 dBc/Hz
+(F 7.26 dB from .noise on the pair and tail averaged over the cycle, 10.17 dB at the balanced point
+alone; Ps 0.292 mW; Q_L 9.36), the FM terms of the taps, gate resistors and supply together
+-119.20 dBc/Hz (the largest, vb3's tap and its gate resistors, -124.8 and -124.2), sum
+-114.25 dBc/Hz.
 
 ## Deviations from the specification's block list
 
@@ -114,7 +134,11 @@ equivalents (a 5 ps run counts twice): top 1.38 us (3 corners and 3 with the pla
 startup 0.42 us (3); pushing 0.65 us (3); biastrim 0.84 us, plus 2.5 us of stress runs at
 1.98 V (12 samples at tt, 3 corners at 1.98 V); trim about 4 to 6 us (3). The trim bench now reads
 at 10 ps only and runs its bias codes and its sweep as two transients side by side; the whole of
-CI after that change has not been timed yet.
+CI after that change has not been timed yet. The model bench adds 0.9 us a corner (three 300 ns runs
+at 10 ps) and its block decks (about 50 s of small decks): 3.6 to 3.9 minutes wall and 5.6 to 6.0
+minutes of CPU a corner on an 8-core machine with other runs beside it (signoff sim runs), about
+18 CPU minutes for the three corners, and as much again for its planted fault, which runs the bench
+in a patched copy.
 
 ## Layout of the sources
 
@@ -131,6 +155,8 @@ CI after that change has not been timed yet.
 | benches/records/, records/titlo.records.toml | benches and configuration of the records too long for CI (make convergence, crossings, sweeps) |
 | layout/titlo.tcl | the one Magic script: titlo_pair and titlo_bank so far (layout/render_png.py renders the PNGs in docs/) |
 | titlo/trim.py | the production-trim procedure (bias, then band) on tester readings |
+| titlo/model.py | the model: frequency (the transformer loop's phase condition), KVCO, amplitude, Leeson's phase noise and the FM terms, one function an equation |
+| benches/model.py, benches/model/ | the model bench (command bench model, rows model_frequency and phase_noise) and its block decks |
 | titlo/measure.py, bench.py, tester.py, stress.py | measurements and the command benches' plumbing |
 | tests/ | pytest; cases the project writes in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | titlo.toml (cells, benches, faults), titlo.limits.toml (equal copy of the locked limits), titlo_pair.toml and titlo_bank.toml (the drawn cells, kind analog), pending |

@@ -222,3 +222,41 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     DC bias for the gates was not taken: with no DC current from vbuf it needs a divider from vdd,
     which draws current and follows vdd instead of the followers' Vgs (as vbuf does), so det_p and
     det_n would lose the sinks' headroom at 1.62 V.
+
+## The model (titlo/model.py, benches/model.py)
+
+55. **The first model read 0.54% low**, over half the row model_frequency's 0.5%: 2422.4 MHz at
+    tt, band 8, 0.9 V against the transistors' 2435.5 MHz (top bench, extrapolated to a zero
+    step). It took the pair's current as following the drains' voltage, so the winding's series
+    resistance pulled the frequency down by about 1 / (2 Q^2). Cause: the gates hang on the
+    secondary, whose voltage follows the primary winding's current (jwM i_L) and leads the drains
+    by about R / (wL), 0.09 rad; with the pair's current following the gates, the winding's R no
+    longer pulls the frequency. Fix: the frequency is the loop's phase condition,
+    Im[(1 / Z_in + Y1) / T] = 0 with T = v2 / v1 (titlo.model.oscillation_frequency): 2434.0 MHz
+    on the same block figures (scratch run); the bench's error at 0.9 V is now -0.076%.
+56. **Tuning steps inside one transient read up to 0.7% low for microseconds** (band 8, tt,
+    bias 4: 0.3, 0.4, 0.6, 0.9, 1.2, 1.4, 1.5 V in one run, 100 ns a step, 10 ps): 2417.5 MHz at
+    0.9 V and 2534.5 MHz at 1.4 V, against 2430.7 and 2551.5 MHz in runs from enable at those
+    voltages, and the amplitude 1.4% low. Cause: each vtune step moves the varactor's gates through
+    their MOS capacitance; the charge goes through the bias resistors into the taps' 10 pF filters
+    and leaves through their 160 kohm (1.6 us), so the taps stand off for microseconds (note 40
+    saw the first 70 ns of it); a synthesizer loop would see the same slow tail in the tuning
+    response. Fix in the model bench: one run from enable for each of 0.4, 0.9 and 1.4 V
+    (3 x 333 ns, the 1.0 us cap); read at 333 ns, a run sits 0.5 MHz (0.02%) above its reading at
+    400 ns. Not fixed: the trim bench's sweep (0.12 V steps, 100 ns each) reads kvco_ratio through
+    the same lag (signoff/pending, trim_sweep_lag).
+57. Noise-deck slip: `noise ... lin 1 f f` leaves its spectrum plot current (there is no summary
+    plot to step back to with `setplot previous`), and its one-point vectors cannot be indexed
+    (`onoise_spectrum[0]`: "indexing a scalar"); the vector itself is the figure. Fixed in the
+    model bench's noise decks.
+58. **Runs from enable had not settled in the 333 ns a run that the model bench's cost cap allows**
+    (three runs, 1.0 us of 10 ps transient a corner): at ss_cold, 0.9 V, band 2, a run from
+    enable read 2438.46 MHz over 313 to 333 ns, 2436.17 MHz at 393 ns and 2435.65 MHz at 600 ns,
+    0.115% and then 0.05% off the steady state (at tt 0.02%). Cause: the enable step kicks vtune
+    through the varactor's gates while the taps rise through their precharge (vtune 7.7 mV high at
+    333 ns at ss_cold, relaxing with about 40 ns), and the precharge leaves the taps at the joined
+    strings' value, 1 to 3 mV off the ladder's, to relax through the filters over 1.6 us. Fix: the
+    model bench runs each tuning voltage from the enabled operating point (enable high through the
+    operating point), where the taps and vtune start at their DC: the frequency settles within
+    0.04 MHz by 280 ns, 20 ns after the fixture's noise burst ends (2436.97 MHz at ss_cold, 2431.08
+    MHz at tt, 10 ps).

@@ -43,8 +43,31 @@ So the first-order error came with the uncoupled halves; it is gone with R-2's t
 
 Runs: commit 296ee5d (before R-2) and the commit that coupled the halves, tt, schematic.
 
-The record was made before the new varactor, bank and taps were merged; it has not been repeated
-on the circuit of the results table (`make convergence` does, about 7 minutes a corner on one core).
+### On the circuit of commit fa8c1a9
+
+`make convergence` on the circuit of the results table (the new varactor, bank and taps, the
+detector's divider), commit fa8c1a9, schematic: the same deck, measured over 200 cycles from 360 ns.
+
+| step | tt | ff_hot |
+|---|---|---|
+| 10 ps | 2430.7 MHz | 2590.7 MHz |
+| 5 ps | 2434.3 MHz | 2595.3 MHz |
+| 2.5 ps | 2435.2 MHz | 2596.4 MHz |
+| apparent order of the error in the step | 2.008 | 1.997 |
+| f(5) + (f(5) - f(10)) / 3 | 2435.5 MHz | 2596.8 MHz |
+| f(2.5) + (f(2.5) - f(5)) / 3 | 2435.5 MHz | 2596.8 MHz |
+| 2 f(5) - f(10) (first order) | 2437.9 MHz | 2599.9 MHz |
+| 10 ps reading's error against the extrapolation | -0.197% | -0.236% |
+
+The error is second order in the step at both corners, and the two extrapolations agree to
+0.05 MHz. The correction f (1 + k f^2) of a 10 ps reading (f in MHz), by measure.step_correction
+over both corners' 10 and 5 ps figures: k = 3.45e-10 (tt alone 3.34e-10, ff_hot alone 3.53e-10;
+the trapezoidal rule's (2 pi h)^2 / 12 for h = 10 ps is 3.29e-10). Corrected, the 10 ps readings
+land at 2435.65 and 2596.69 MHz, within 0.15 MHz (0.006%) of the extrapolations. The model bench
+(benches/model.py, row model_frequency) corrects its 10 ps readings with this k.
+
+Runs: `make convergence` (signoff sim records/titlo.records.toml convergence at tt, then ff_hot),
+25 minutes for the two corners, one after the other on one core, while other runs shared the machine.
 
 ## The crossings: `make crossings`
 
