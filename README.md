@@ -70,8 +70,9 @@ transient step's record (R-7) in docs/records.md.
 The model rows come from `signoff sim signoff/titlo.toml model --corner C` runs of the commit that
 built the model bench (not from the CI run above). The model (titlo/model.py) takes every parameter
 from block simulations that the bench makes at the corner; the trim on its frequencies
-picked band 8 at tt, 2 at ss_cold and 14 at ff_hot. Model against transistors (10 ps readings
-corrected by k from the convergence record), MHz:
+picked band 8 at tt, 2 at ss_cold and 14 at ff_hot. Model against transistors (one run a tuning
+voltage from the enabled operating point, not from enable, whose taps settle too slowly for the
+bench's 1.0 us cap: failure note 58; 10 ps readings corrected by k from the convergence record), MHz:
 
 | corner | 0.4 V model / transistors | 0.9 V | 1.4 V | worst error |
 |---|---|---|---|---|
