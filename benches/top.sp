@@ -2,11 +2,14 @@ Titlo top: the whole macro from enable, band 8, bias 4, vtune 0.9 V
 * Figures: fosc_mhz (oscillation frequency), lo_swing_mvpp (LO differential swing into the mixer
 * load), amp_diff_v (core peak differential amplitude), idd_ma (supply current, from the
 * transient), ct_v, vtail_v, vbuf_v, vgb_v, vb1_v, vb4_v (DC points), tank_noise_pa_rthz (the
-* injected noise's density), fosc_10ps_mhz and fosc_5ps_mhz.
+* injected noise's density), fosc_10ps_mhz (the uncorrected reading).
 * The transient step (design review R-7): the whole circuit's frequency reads low by about 0.17% at
-* a 10 ps step, and the error falls as the square of the step (10, 5, 2.5 ps at tt: docs/records.md),
-* so the run is made at 10 ps and at 5 ps and fosc_mhz is the extrapolation to a zero step,
-* f(5 ps) + (f(5 ps) - f(10 ps)) / 3; the other figures come from the 5 ps run.
+* a 10 ps step, an error that falls as the square of the step. The convergence record (make
+* convergence: 10, 5 and 2.5 ps at tt and ff_hot on this circuit, docs/records.md) gives the
+* correction f (1 + k f^2), k = 3.45e-10 per MHz^2 (f in MHz), which brings the 10 ps reading within
+* 0.006% of the zero-step extrapolation at both corners; fosc_mhz is the corrected reading. A 5 ps
+* twin run in this deck, which measured it in each run before, cost twice the 10 ps run at every
+* corner (CI's budget, R-4).
 .param psr0=1 tsr=1n pen=1 ten=20n pb3=1 pb2=0 pb1=0 pb0=0 pt2=1 pt1=0 pt0=0 pvt=0.9
 .include benches/fixture.sp
 .include benches/codes.sp
@@ -36,19 +39,12 @@ alter gnz gain = $sigv
 save v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vsup) v(xdut.xcore.ct) v(xdut.xcore.s) v(xdut.vbuf) v(xdut.xcore.vgb) v(xdut.xcore.vb1) v(xdut.xcore.vb4)
 tran 10p 460n 0 10p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
-meas tran ta when d=0 rise=1 td=360n
-meas tran tb when d=0 rise=201 td=360n
-let f10 = 200 / (tb - ta) / 1e6
-set f10v = "$&f10"
-echo "fosc_10ps_mhz = $&f10"
-tran 5p 460n 0 5p
-let d = v(xdut.tank_p) - v(xdut.tank_n)
 let dlo = v(lo_p) - v(lo_n)
 meas tran ta when d=0 rise=1 td=360n
 meas tran tb when d=0 rise=201 td=360n
-let f5 = 200 / (tb - ta) / 1e6
-echo "fosc_5ps_mhz = $&f5"
-let fosc = f5 + (f5 - $f10v) / 3
+let f10 = 200 / (tb - ta) / 1e6
+echo "fosc_10ps_mhz = $&f10"
+let fosc = f10 * (1 + 3.45e-10 * f10 * f10)
 echo "fosc_mhz = $&fosc"
 meas tran lmax max dlo from=360n to=460n
 meas tran lmin min dlo from=360n to=460n

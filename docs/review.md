@@ -23,7 +23,7 @@ in docs/records.md, the second review's cases in docs/design_review.rst.
 | R-4 CI time | band search (band_next) instead of all 16 bands; stepped transients at tt-measured settling; noise burst instead of trrandom; no bench above 30 minutes; records as make targets | .ci/run prints its time | the CI run of 8c6daab: trim at ss_cold and ff_hot ran past 30 minutes (failure note 53); the trim bench was then made cheaper; the whole of CI not timed since: open |
 | R-5 FM noise of the varactor biases | taps filtered (160 kohm / 10 pF, corner about 0.1 MHz); bias resistors' noise on the tank 1.1 to 1.5 pA/rtHz against the tank's 12 (var_noise block bench) | the model bench's FM terms beside Leeson's (benches/model.py): for each tap and vdd, and each segment's gate resistors, (df/dv) v_n at 1 MHz from .noise on the tail with the varactor on its taps, df/dv from the model | run (model bench, three corners): at tt the taps give 5.1 to 11.2 nV/rtHz and the gate resistors 10 to 14 nV/rtHz of their own at 1 MHz, with df/dv of -59.8, -88.0, -59.0 MHz/V on vb2..vb4: FM terms -124.2 to -131.1 dBc/Hz each, -119.2 together, against Leeson's -115.9; total -114.25 dBc/Hz at tt, -113.53 at ss_cold, -113.07 at ff_hot (stretch row -110): closed by the model bench runs |
 | R-6 mismatch and detector thin | README gives mean and sigma of the CI samples | amp_error_mismatch (12 samples), make montecarlo | mean 3.08%, sigma 2.21% in the README; make montecarlo not built (pending) |
-| R-7 transient step error | frequencies from a 10 ps / 5 ps pair extrapolated to a zero step (top), or a 10 ps reading corrected by k from such a pair in the same bench (trim), or by k from the convergence record (model bench) | make convergence (docs/records.md), repeated on the circuit of commit fa8c1a9 at tt and ff_hot | closed: error about 0.1 MHz after extrapolation, against 4.1 MHz at 10 ps alone; on fa8c1a9 the 10 ps readings are 0.197% (tt) and 0.236% (ff_hot) low, second order, and k = 3.45e-10 corrects them to within 0.15 MHz (0.006%), the model bench's correction |
+| R-7 transient step error | 10 ps readings corrected by k from the convergence record (top and model benches); the trim bench reads at 10 ps uncorrected, 0.2% against band-edge margins of 60 to 100 MHz | make convergence (docs/records.md), repeated on the circuit of commit fa8c1a9 at tt and ff_hot | closed: error about 0.1 MHz after extrapolation, against 4.1 MHz at 10 ps alone; on fa8c1a9 the 10 ps readings are 0.197% (tt) and 0.236% (ff_hot) low, second order, and k = 3.45e-10 corrects them to within 0.15 MHz (0.006%), the model bench's correction |
 
 R-3, block bench var_cv, per side, 0.25 V swing, the taps of the old circuit (hand runs with
 signoff's corner header):
