@@ -32,47 +32,49 @@ varactor, tail and the assembled core are not drawn yet, so the locked rows run 
 
 Every figure is **schematic** (the pair and the bank are drawn and checked in their own
 configurations, but the locked rows still run on the schematic with estimated wire loads) and
-comes from one run of `.ci/run` on a clean clone of commit 8c6daab ("CI run" below; its table is
-`build/signoff/titlo/spec/table.md`), unless it names another run. In that run the trim bench at
-ss_cold and ff_hot ran past its 30 minutes, so its rows there have no value (failure note 53):
-the trim bench has since been made cheaper (no 5 ps calibration run; bias codes and the sweep in
-two transients side by side), and its figures at those corners are the band search's, printed
-before the time-out. What is not met or not built stands in `signoff/pending`, which CI prints.
+comes from one run of `.ci/run` on a clean clone of commit 08e740d ("CI run" below; exit 0,
+SIGNOFF OPEN; its table is `build/signoff/titlo/spec/table.md`), unless it names another run. What
+is not met or not built stands in `signoff/pending`, which CI prints. docs/datasheet.md
+(generated from that run by docs/gen/datasheet.py) adds the trim's codes, the detector and
+amplitude errors before and after trim, and the tuning curves.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| main_fosc_tt (top, band 8, bias 4, 0.9 V) | 2400 to 2483.5 MHz | 2443.6 | (2296.2) | (2604.9) | met |
-| main_lo_swing (top) | >= 400 mVpp | 569.1 | 526.1 | 657.2 | met |
-| startup_time (from enable, bias code 0) | <= 1000 ns | 84.2 | 120.4 | 55.1 | met |
+| main_fosc_tt (top, band 8, bias 4, 0.9 V; 10 ps corrected by the convergence record's k) | 2400 to 2483.5 MHz | 2435.69 | (2289.08) | (2596.67) | met |
+| main_lo_swing (top) | >= 400 mVpp | 570.3 | 526.7 | 659.2 | met |
+| startup_time (from enable, bias code 0) | <= 1000 ns | 84.6 | 120.9 | 55.2 | met |
 | bias_startup (100 us supply ramp) | >= 5 uA | 11.97 | 10.65 | 12.93 | met |
-| amp_error_mismatch (12 samples, tt) | <= 10% | worst 8.75, mean 3.08, sigma 2.21 | | | met |
-| device_stress (1.98 V, from enable) | <= 2.0 V | 1.9956 | **2.0175** | 1.9970 | missed at ss_cold, pending |
-| tune_low_edge (trimmed band) | <= 2400 MHz | 2313.2 | band 3, margin 97.5 MHz (search) | band 15, margin 69.5 MHz (search) | met at tt; no value at ss_cold, ff_hot in the CI run |
-| tune_high_edge | >= 2483.5 MHz | 2582.3 | as above | as above | as above |
-| kvco_ratio (0.42 to 1.38 V) | <= 3 | 1.351 | | | met at tt |
-| lo_swing_min (trimmed band and neighbours) | >= 400 mVpp | 557.0 | | | met at tt |
-| lo_swing_flatness | <= 3 dB | 0.214 | | | met at tt |
-| amp_error (trimmed codes) | <= 10% | 1.04 | | | met at tt |
+| amp_error_mismatch (12 samples, tt) | <= 10% | worst 5.45, mean 2.54 | | | met |
+| device_stress (1.98 V, from enable) | <= 2.0 V | 1.9956 | **2.0341** (buffer input gn) | 1.9970 | missed at ss_cold, pending |
+| tune_low_edge (trimmed band) | <= 2400 MHz | 2301.0 | 2308.6 | 2331.8 | met |
+| tune_high_edge | >= 2483.5 MHz | 2565.5 | 2597.0 | 2562.9 | met |
+| kvco_ratio (0.42 to 1.38 V) | <= 3 | 1.595 | 2.015 | 2.197 | met (read on the stepped sweep: trim_sweep_lag, pending) |
+| lo_swing_min (trimmed band and neighbours) | >= 400 mVpp | 558.2 | 558.5 | 619.2 | met |
+| lo_swing_flatness | <= 3 dB | 0.203 | 0.069 | 0.199 | met |
+| amp_error (trimmed codes) | <= 10% | 0.61 | 1.87 | 0.47 | met |
 | supply_current (trimmed codes, tt) | <= 8 mA | 2.548 | | | met |
-| supply_pushing (the project's own row, band 8, 0.9 V, vdd +-3%) | +-10 MHz/V | -2.55 | 3.94 | 0.14 | met |
-| model_frequency (the model against the transistors at 0.4, 0.9, 1.4 V in the band the trim picks on the model; model bench) | <= 0.5% | 0.076 | 0.073 | 0.069 | met (model bench runs, below) |
-| phase_noise (stretch; a model estimate from .noise, 1 MHz, trimmed band, 0.9 V) | <= -110 dBc/Hz | -114.25 | (-113.53) | (-113.07) | met at tt (model bench runs) |
-| logic_bench (titlo_ctrl, Icarus bench) | 0 failures | 0 | | | met (signoff sim, not yet a CI run) |
-| logic_reset (unknown outputs from reset on) | 0 | 0 | | | met (signoff sim) |
-| logic_setup_slack (routed, ss -40 C 1.60 V and ff -40 C 1.95 V, 5% derate) | >= 0 ns | 7.266 (ss) | | | met (signoff sim) |
-| logic_hold_slack (as above) | >= 0 ns | 0.167 (ff) | | | met (signoff sim) |
-| logic_route (detailed router) | 0 violations | 0 | | | met (signoff sim) |
+| supply_pushing (the project's own row, band 8, 0.9 V, vdd +-3%) | +-10 MHz/V | -2.58 | 3.74 | 0.00 | met |
+| model_frequency (the model against the transistors at 0.4, 0.9, 1.4 V in the band the trim picks on the model; model bench) | <= 0.5% | 0.0757 | 0.0731 | 0.0688 | met |
+| phase_noise (stretch; a model estimate from .noise, 1 MHz, trimmed band, 0.9 V) | <= -110 dBc/Hz | -114.25 | | | met at tt |
+| logic_bench (titlo_ctrl, Icarus bench) | 0 failures | 0 | | | met |
+| logic_reset (unknown outputs from reset on) | 0 | 0 | | | met |
+| logic_setup_slack (routed, ss -40 C 1.60 V and ff -40 C 1.95 V, 5% derate) | >= 0 ns | 7.266 (ss) | | | met |
+| logic_hold_slack (as above) | >= 0 ns | 0.167 (ff) | | | met |
+| logic_route (detailed router) | 0 violations | 0 | | | met |
 | titlo_pair: pair_gm (drawn pair, extracted) | >= 16.6 mS | 15.42 | 17.37 | 13.90 | missed, pending |
 | titlo_bank: bank_q15 (drawn bank, extracted) | >= 30 | 51.4 | 43.8 | 60.2 | met |
 
-Figures in brackets are printed but judged only at tt. The trim at tt picked bias code 4 and
-band 8 (margin 87 MHz, fine range 269 MHz, band step 25.0 MHz, mean KVCO about 224 MHz/V). The
-mismatch samples' mean and sigma are over the 12 figures of the CI run (0.36 to 8.75%). The
-before-and-after figures of R-1 (pushing) and R-3 (the varactor) are in docs/review.md; the
-transient step's record (R-7) in docs/records.md.
+The three planted faults (secondary_swapped, bank_bits_swapped, logic_falling_sle) were caught in
+the CI run.
 
-The model rows come from `signoff sim signoff/titlo.toml model --corner C` runs of the commit that
-built the model bench (not from the CI run above). The model (titlo/model.py) takes every parameter
+Figures in brackets are printed but judged only at tt. The trim picked bias code 4 and band 8
+at tt (margin 81.5 MHz, fine range 264.5 MHz, mean KVCO 226.6 MHz/V), 6 and 2 at ss_cold (91.0 MHz),
+1 and 14 at ff_hot (68.0 MHz). The mismatch samples' worst and mean are over the 12 figures of
+the CI run (0.21 to 5.45%). The before-and-after figures of R-1 (pushing) and R-3 (the varactor)
+are in docs/review.md; the transient step's record (R-7) in docs/records.md.
+
+The model table below comes from `signoff sim signoff/titlo.toml model --corner C` runs of the
+commit that built the model bench; the CI run read the same worst errors. The model (titlo/model.py) takes every parameter
 from block simulations that the bench makes at the corner; the trim on its frequencies
 picked band 8 at tt, 2 at ss_cold and 14 at ff_hot. Model against transistors (one run a tuning
 voltage from the enabled operating point, not from enable, whose taps settle too slowly for the
@@ -136,22 +138,23 @@ elapsed and CPU time, and fails on SIGNOFF FAIL or ERROR.
 
 ### CI cost (R-4)
 
-The CI run of commit 8c6daab (8 cores) spent its time mostly in the trim bench (about 22 minutes
-wall at tt; it ran past 30 minutes at ss_cold and ff_hot with the 5 ps calibration run and a
-second trim pass) and the 15 biastrim runs. Whole-circuit transient per run, in 10 ps
-equivalents (a 5 ps run counts twice): top 1.38 us (3 corners and 3 with the planted fault);
-startup 0.42 us (3); pushing 0.65 us (3); biastrim 0.84 us, plus 2.5 us of stress runs at
-1.98 V (12 samples at tt, 3 corners at 1.98 V); trim about 4 to 6 us (3). The trim bench now reads
-at 10 ps only and runs its bias codes and its sweep as two transients side by side; the whole of
-CI after that change has not been timed yet. The control register's benches are small beside it:
-logic_sim under a second; logic_flow (the stock flow to its final report, then two OpenSTA
-sessions) 83 s wall and 84 s CPU under `signoff sim` on 8 cores, and 73 to 76 s wall with 180
-to 186 s CPU when run by hand, where the flow's tools use several threads.
-The model bench adds 0.9 us a corner (three 300 ns runs
-at 10 ps) and its block decks (about 50 s of small decks): 3.6 to 3.9 minutes wall and 5.6 to 6.0
-minutes of CPU a corner on an 8-core machine with other runs beside it (signoff sim runs), about
-18 CPU minutes for the three corners, and as much again for its planted fault, which runs the bench
-in a patched copy.
+The CI run of commit 08e740d on a clean clone (8 cores) took 35.6 minutes and 225.6 CPU-minutes
+(its own `== CI time` line: 2136.7 s elapsed, 13536.7 s user): over the 30 minutes and the about
+200 CPU-minutes that CI is budgeted, and not yet with the extracted core. Its spec group took
+1606 s, its planted faults 463 s (the model bench again at three corners, the top bench at tt, the
+logic bench). Whole-circuit transient per run, in 10 ps equivalents: top 0.46 us (3 corners and
+1 with the planted fault); startup 0.42 us (3); pushing 0.65 us (3); biastrim 0.62 us (codes 2, 4,
+6 in one transient) for each of 12 mismatch samples at tt, plus two 0.52 us stress runs at 1.98 V
+(3 corners); trim 3.6 us at tt and 6.6 us at ss_cold and ff_hot (a second trim pass and two more
+band rounds there); model 0.9 us (3, and 3 with its planted fault). Since the
+run before it: the varactor's instances grouped with mult (1.5 times faster, failure note 56),
+the stress in two stepped runs instead of six, the trim reading the DAC's span and band 8 with its
+neighbours first, and the top bench without its 5 ps twin. What remains most: every transient
+from enable spends 360 ns waiting for the varactor taps (tap_settling in signoff/pending;
+failure note 65: a ladder that settles in under 100 ns, not yet taken); the bank's 92 separate devices (grouped per bit, a scratch run was 1.33 times
+faster, but the drawn bank's LVS then needs each bit's x nodes joined). The control register's
+benches are small beside it: logic_sim under a second; logic_flow (the stock flow to its final
+report, then two OpenSTA sessions) 83 s wall and 84 s CPU under `signoff sim`.
 
 ## Layout of the sources
 

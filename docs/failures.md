@@ -300,3 +300,18 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     operating point), where the taps and vtune start at their DC: the frequency settles within
     0.04 MHz by 280 ns, 20 ns after the fixture's noise burst ends (2436.97 MHz at ss_cold, 2431.08
     MHz at tt, 10 ps).
+
+## The varactor taps' settling (tap_settling in signoff/pending)
+
+65. **A tap ladder that settled in 67 to 94 ns was not taken** (tail_ladder block bench at tt,
+    ss_cold and ff_hot; the taps within 1 mV of today's values): a faster ladder loop (MLD doubled,
+    MLB a regular nfet with a third of the degeneration, CLY behind a resistor) and a precharge
+    through the nine-copy ladder, held to the replica by a servo and ending about 90 ns after
+    enable. Two faults stopped it: the mirror pfets MLR and MLT saw 2.014 V at the enable edge
+    (tail and varactor from enable at 1.98 V, ff_hot, 85 C, 0.05 ns step; 2.001 V for today's
+    circuit in the same check); and in the whole circuit at tt the precharge ended before the
+    oscillation started, whose swing then moved vb4 28 mV low through the varactor's gates, to
+    relax over the filters' 1.6 us, 4 MHz of frequency (scratch runs). The same work found a second,
+    high operating state of the ladder loop at 1.62 V, 85 C, in today's circuit too, which a
+    32 um resistor under MLY removes. To come: a precharge that outlasts the start-up, and a slower
+    enable edge on the mirror.
