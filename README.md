@@ -180,4 +180,5 @@ report, then two OpenSTA sessions) 83 s wall and 84 s CPU under `signoff sim`.
 | titlo/measure.py, bench.py, tester.py, stress.py | measurements and the command benches' plumbing |
 | tests/ | pytest; cases the project writes in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | titlo.toml (cells, benches, faults), titlo.limits.toml (equal copy of the locked limits), titlo_pair.toml and titlo_bank.toml (the drawn cells, kind analog), pending |
+| docs/datasheet.md, docs/datasheet_tuning.png | the datasheet, generated from a CI run's folder by docs/gen/datasheet.py (`python3 docs/gen/datasheet.py build/signoff/titlo "RUN"`) |
 | docs/review.md, docs/failures.md, docs/design_review.rst, docs/records.md | review table, design failures, second-review cases, records too long for CI |
