@@ -40,7 +40,6 @@ Prints, as "name = number" (frequencies MHz, C fF, V, mA):
 Exits non-zero on any failed simulation, measurement, model or trim.
 """
 
-import concurrent.futures
 import dataclasses
 import math
 import os
@@ -407,20 +406,9 @@ def _vn(log, node):
 # ---------------------------------------------------------------- running
 
 def run_jobs(ctx, jobs):
-    """Run (name, deck text) jobs, at most bench.MAX_PARALLEL at once; logs by name, and the wall
-    seconds of each."""
+    """Run (name, deck text) jobs through bench.run_all; logs by name, and the wall seconds of each."""
     times = {}
-
-    def one(name, text):
-        t0 = time.time()
-        log = bench.run(ctx, name, text)
-        times[name] = time.time() - t0
-        return log
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=bench.MAX_PARALLEL) as pool:
-        futures = {name: pool.submit(one, name, text) for name, text in jobs}
-        logs = {name: f.result() for name, f in futures.items()}
-    return logs, times
+    return bench.run_all(ctx, jobs, times), times
 
 
 def figures(log, names):

@@ -14,6 +14,7 @@ import math
 import os
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 
 from titlo import measure
@@ -145,10 +146,18 @@ def run(ctx, name, text):
     return out
 
 
-def run_all(ctx, jobs):
-    """Run (name, text) decks, at most MAX_PARALLEL at once; return their logs by name."""
+def run_all(ctx, jobs, times=None):
+    """Run (name, text) decks, at most MAX_PARALLEL at once; return their logs by name. A dict
+    given as times receives each run's wall seconds by name."""
+    def one(name, text):
+        t0 = time.time()
+        log = run(ctx, name, text)
+        if times is not None:
+            times[name] = time.time() - t0
+        return log
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
-        futures = {name: pool.submit(run, ctx, name, text) for name, text in jobs}
+        futures = {name: pool.submit(one, name, text) for name, text in jobs}
         return {name: f.result() for name, f in futures.items()}
 
 
