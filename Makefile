@@ -66,15 +66,18 @@ test: deps netlists layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn cells' configurations (a few minutes each, mostly one core) run beside the whole
-# circuit's, whose last minutes leave cores idle; each one's output is printed whole after it.
+# The drawn cells' configurations (a few minutes each, mostly one core) start when the whole
+# circuit's run reaches its planted faults (signoff makes build/signoff/titlo/faults then), whose
+# three runs leave most cores idle; each one's output is printed whole after it.
 BLOCK_CONFIGS := $(filter-out signoff/titlo.toml,$(SIGNOFF_CONFIGS))
 signoff: netlists layout
-	@mkdir -p build/signoff-logs; rc=0; pids=""; \
+	@mkdir -p build/signoff-logs; rm -rf build/signoff/titlo/faults; rc=0; pids=""; \
+	signoff run signoff/titlo.toml & main=$$!; \
+	while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/titlo/faults ]; do sleep 5; done; \
 	for c in $(BLOCK_CONFIGS); do \
 	  n=$$(basename $$c .toml); ( signoff run $$c >build/signoff-logs/$$n.log 2>&1 ) & pids="$$pids $$!:$$n"; \
 	done; \
-	signoff run signoff/titlo.toml || rc=1; \
+	wait $$main || rc=1; \
 	for p in $$pids; do \
 	  wait $${p%%:*} || rc=1; echo "== signoff run of $${p#*:}"; cat build/signoff-logs/$${p#*:}.log; \
 	done; exit $$rc

@@ -41,6 +41,11 @@ STRESS_T_STOP = STRESS_SWITCH + STRESS_AFTER
 
 
 def main():
+    # Fifteen of these runs (twelve mismatch samples, three stress corners), each a chain of at
+    # most three transients, share the machine with the trim bench, whose chain of five rounds is
+    # the sign-off's longest: this bench's ngspice runs yield the cores to it (niceness 10), which
+    # changes no figure, only the order in which the cores serve the runs.
+    bench.NICE = 10
     ctx = bench.context()
     sigma, i_n = bench.noise_sigma(ctx)
     print(f"tank_noise_pa_rthz = {i_n * 1e12:.4g}")

@@ -409,10 +409,10 @@ def _vn(log, node):
 
 # ---------------------------------------------------------------- running
 
-def run_jobs(ctx, jobs):
+def run_jobs(ctx, jobs, parallel=bench.MAX_PARALLEL):
     """Run (name, deck text) jobs through bench.run_all; logs by name, and the wall seconds of each."""
     times = {}
-    return bench.run_all(ctx, jobs, times), times
+    return bench.run_all(ctx, jobs, times, parallel), times
 
 
 def figures(log, names):
@@ -528,7 +528,10 @@ def main():
              ("loads_lo", loads_df(ctx, (mid.a,), n_mid, tag="lo")),
              ("loads_hi", loads_df(ctx, (mid.a,), n_mid, kvdd=1 + VDD_STEP, tag="hi")),
              ("bank_hi", bank_deck(ctx, dc["ct_hi"], [band], kvdd=1 + VDD_STEP, tag="bank_hi"))]
-    logs3, t3 = run_jobs(ctx, jobs)
+    # The three whole-circuit runs side by side (the short noise and block decks after them): one
+    # round of transients rather than two, the bench's wall time when it runs alone (the planted
+    # fault that moves a model figure is judged on this bench at tt).
+    logs3, t3 = run_jobs(ctx, jobs, parallel=len(ROW_VTUNE))
     times.update(t3)
 
     # The row: model against transistors.

@@ -50,6 +50,8 @@ alter venop dc = 0
 alter gnz gain = $sigv
 alter @vsup[pwl] = [ 0 $vlos 510n $vlos 540n $vhis ]
 save xdut.tank_p xdut.tank_n xdut.xcore.vb1 xdut.xcore.vb4 xdut.xcore.ct vsup
+* KLU for the transient (the .noise above refuses it): the same figures, less time (titlo/bench.py).
+option klu
 tran 10p 650n 0 10p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran tl0 when d=0 rise=1 td=450n

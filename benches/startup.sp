@@ -27,6 +27,8 @@ echo "tank_noise_pa_rthz = $&inpa"
 * The run from enable (ten = 20 ns).
 alter venop dc = 0
 alter gnz gain = $sigv
+* KLU for the transient (the .noise above refuses it): the same figures, less time (titlo/bench.py).
+option klu
 tran 10p 420n 0 10p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran dmax max d from=320n to=420n

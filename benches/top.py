@@ -100,6 +100,7 @@ def main():
         " v(xdut.vbuf) v(xdut.xcore.vgb) v(xdut.xcore.vb1) v(xdut.xcore.vb4)"
         " v(en) v(b3) v(b2) v(b1) v(b0) v(t2) v(t1) v(t0)",
         f"alter gnz gain = {sigma:.6g}",
+        bench.KLU,
         f"tran {bench.MAX_STEP} {T_STOP:.6g} 0 {bench.MAX_STEP}",
         "let d = v(xdut.tank_p) - v(xdut.tank_n)",
         "let dlo = v(lo_p) - v(lo_n)",

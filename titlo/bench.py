@@ -25,7 +25,19 @@ NOISE_STEP = 50e-12     # step of the fixture's trrandom noise source (benches/f
 MAX_PARALLEL = 2        # ngspice processes of one bench at once
 MAX_STEP = "10p"        # transient step limit: frequencies read about 0.17% low here (R-7) ...
 HALF_STEP = "5p"        # ... and a quarter of that here: the pair gives the correction
+# Every whole-circuit transient runs on KLU, ngspice's sparse direct solver ("option klu" before
+# its tran; ngspice's noise analysis refuses KLU, so the .noise runs keep the default solver): the
+# same figures to every printed digit as the default solver, for about 17% less time (a bias
+# transient at tt, 430 ns: 97 s against 117 s, run side by side: docs/records.md, run cost).
+KLU = "option klu"
+DET_STEP = "20p"        # step limit of the bias trim's detector readings, which read no frequency:
+                        # against 10 ps the detector moves 0.01 to 0.76 mV at tt, 0.1 to 0.18 mV at
+                        # ss_cold and 0.7 to 2.0 mV (0.5 to 0.8%) at ff_hot, the core amplitude
+                        # -0.3 to +0.8%, codes 0, 2, 5, 7 at band 8 (docs/records.md, run cost),
+                        # for 40% less time
 F_NOISE = 2.44e9        # frequency at which the tank's noise density is taken
+NICE = 0                # scheduling niceness of this bench's ngspice runs (a bench whose runs may
+                        # wait for others' sets it: see benches/biastrim.py)
 
 CORE_NODES = ("xdut.tank_p", "xdut.tank_n")
 
@@ -135,7 +147,10 @@ def run(ctx, name, text):
     with open(deck_path, "w", encoding="utf-8") as f:
         f.write(text)
     with open(log_path, "w", encoding="utf-8") as log:
-        rc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=ctx.folder, stdout=log,
+        cmd = ["ngspice", "-b", name + ".sp"]
+        if NICE:
+            cmd = ["nice", "-n", str(NICE)] + cmd
+        rc = subprocess.run(cmd, cwd=ctx.folder, stdout=log,
                             stderr=subprocess.STDOUT, check=False).returncode
     with open(log_path, encoding="utf-8", errors="replace") as f:
         out = f.read()
@@ -146,8 +161,8 @@ def run(ctx, name, text):
     return out
 
 
-def run_all(ctx, jobs, times=None):
-    """Run (name, text) decks, at most MAX_PARALLEL at once; return their logs by name. A dict
+def run_all(ctx, jobs, times=None, parallel=MAX_PARALLEL):
+    """Run (name, text) decks, at most `parallel` at once; return their logs by name. A dict
     given as times receives each run's wall seconds by name."""
     def one(name, text):
         t0 = time.time()
@@ -156,7 +171,7 @@ def run_all(ctx, jobs, times=None):
             times[name] = time.time() - t0
         return log
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
         futures = {name: pool.submit(one, name, text) for name, text in jobs}
         return {name: f.result() for name, f in futures.items()}
 
@@ -205,6 +220,7 @@ def transient(ctx, name, schedule, t_stop, sigma, out, step=MAX_STEP, from_enabl
     every bias settled and the oscillation grows from the noise burst."""
     control = ["save v(xdut.tank_p) v(xdut.tank_n) v(det_p) v(det_n) v(lo_p) v(lo_n) i(vsup)",
                f"alter gnz gain = {sigma:.6g}",
+               KLU,
                f"tran {step} {t_stop:.6g} 0 {step}",
                "let d = v(xdut.tank_p) - v(xdut.tank_n)",
                "let ddet = v(det_p) - v(det_n)",

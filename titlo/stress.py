@@ -170,6 +170,7 @@ def worst_over_runs(ctx, sigma, bias, runs, t_stop):
     for name, steps in sorted(runs.items()):
         control = ["save " + " ".join(f"v({n})" for n in nets),
                    f"alter gnz gain = {sigma:.6g}",
+                   bench.KLU,
                    f"tran {bench.MAX_STEP} {t_stop:.6g} 0 {bench.MAX_STEP}"] + control_lines(keys)
         schedule = [(t, band, bias, vt) for t, band, vt in steps]
         jobs.append((name, bench.deck(ctx, name, bench.code_sources(schedule, ctx.vdd), control)))

@@ -88,18 +88,20 @@ def _halves(values):
 def bias_steps(ctx, sigma, band, vtune=0.9, codes=BIAS_CODES, split=True):
     """The given bias codes, rising, at one band and tuning voltage: with split, two transients
     side by side (the lower codes and the upper), so that the wall time is about half a single
-    run's; else one transient (the least simulation: one start-up for every code)."""
+    run's; else one transient (the least simulation: one start-up for every code). Detector
+    readings read no frequency: their step is bench.DET_STEP."""
     plans = []
     for group in (_halves(codes) if split else [sorted(codes)]):
         schedule, t_stop = _schedule(group, T_FIRST_BIAS, T_BIAS, lambda c: (band, c, vtune))
-        plans.append((f"bias_b{band}_c{group[0]}{group[-1]}", schedule, t_stop))
+        plans.append((f"bias_b{band}_c{group[0]}{group[-1]}", schedule, t_stop, bench.DET_STEP))
     return _run(ctx, sigma, plans, W_DET)
 
 
 def settled_step(ctx, sigma, band, bias, vtune=0.9, tag=None):
     """One code set from enable, measured at its end (the amplitude at a code not read)."""
     schedule = [(0.0, band, bias, vtune)]
-    return _run(ctx, sigma, [(tag or f"at_b{band}_t{bias}", schedule, T_FIRST_BIAS)], W_DET)[0]
+    return _run(ctx, sigma, [(tag or f"at_b{band}_t{bias}", schedule, T_FIRST_BIAS, bench.DET_STEP)],
+                W_DET)[0]
 
 
 def bias_trim(ctx, sigma, band, codes=BIAS_CODES, split=True, amplitude=True):

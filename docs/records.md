@@ -130,3 +130,34 @@ Findings (listed in signoff/pending under crossings until mended):
 ## Sweeps: `make sweeps`
 
 Not run yet (listed in signoff/pending as records_sweeps).
+
+## Run cost: the solver and the detector readings' step
+
+Hand runs of decks that the trim bench wrote in the CI run of commit 6c93ee8 (its folders
+build/signoff/titlo/spec/trim/CORNER), on this machine, one ngspice thread each:
+- **KLU against the default solver** (`option klu` before the tran): bias_b8_c57 at tt (codes 5
+  and 7, 430 ns at 10 ps), the two solvers run side by side: 117 s and 97 s. The detector (160.2986
+  and 184.2675 mV), the core amplitude (0.65294 and 0.74329 V), the LO swing and the supply current
+  read the same to every printed digit. ngspice's .noise refuses KLU, so only transients use it.
+- **The bias trim's detector readings at 20 ps against 10 ps** (bias_b8_c02 and bias_b8_c57 at
+  each corner, codes 0, 2, 5, 7 at band 8; the 10 ps figures are the CI run's own files, the
+  20 ps runs were made with KLU, three at a time: 57 to 79 s each):
+
+| corner | code | detector 10 ps / 20 ps (mV) | core amplitude 10 ps / 20 ps (V) |
+|---|---|---|---|
+| tt | 0 | 98.549 / 98.809 | 0.4159 / 0.4173 (+0.33%) |
+| tt | 2 | 122.343 / 122.704 | 0.5129 / 0.5146 (+0.34%) |
+| tt | 5 | 160.299 / 160.285 | 0.6528 / 0.6538 (+0.15%) |
+| tt | 7 | 184.268 / 183.511 | 0.7432 / 0.7412 (-0.27%) |
+| ss_cold | 0 | 72.185 / 72.310 | 0.3030 / 0.3036 (+0.20%) |
+| ss_cold | 2 | 86.115 / 86.291 | 0.3685 / 0.3692 (+0.17%) |
+| ss_cold | 5 | 115.401 / 115.500 | 0.4779 / 0.4783 (+0.08%) |
+| ss_cold | 7 | 127.542 / 127.652 | 0.5315 / 0.5315 (-0.01%) |
+| ff_hot | 0 | 150.179 / 150.911 | 0.6315 / 0.6350 (+0.55%) |
+| ff_hot | 2 | 185.065 / 186.210 | 0.7642 / 0.7692 (+0.65%) |
+| ff_hot | 5 | 239.035 / 240.471 | 0.9572 / 0.9645 (+0.76%) |
+| ff_hot | 7 | 274.444 / 276.461 | 1.0833 / 1.0922 (+0.82%) |
+
+  The detector and the amplitude move by at most 0.8% (ff_hot), mostly in the same direction;
+  the amplitude rows' limits are 10%. The bias readings (tester.bias_steps, settled_step) therefore run at 20 ps
+  (bench.DET_STEP); every frequency and every stress run stays at 10 ps.
