@@ -119,6 +119,18 @@ Findings (listed in signoff/pending under crossings until mended):
   prints ranges only, so the point is not named; it looks like the loop's second, high state that
   failure note 65 found at 1.62 V, 85 C (not confirmed by a run). Taps off by that much would move
   the varactor's bias and the band plan.
+  **Checked on commit b3ef128** (`signoff sim records/titlo.records.toml tail_ladder --corner
+  tt_rc_low`, then two scratch transients of its deck at 27 C to 3 us): the high readings are the
+  points read 130 to 180 ns after the bench's supply steps (27 C at 1.8 V; 85 C at 1.8 and 1.98 V),
+  and the loop is not bistable: after the 20 ns step from 1.62 to 1.8 V the replica tap lr3 reads
+  1.152 V at 60 ns, 1.135 V at 160 ns and 0.995 V at 360 ns, against 0.991 V in a run held at 1.8 V
+  from the start (lp 0.492 V, ly 0.871 V at the end of both). The cause is the loop's headroom at
+  1.62 V: there lp sits at 0.259 V (MLD's |Vgs| about 1.36 V with the passives low), so MLB, whose
+  drain is lp, is out of saturation and its gate ly stands at 1.367 V; the supply step must then
+  slew ly down 0.5 V on CLY (1.9 pF, the loop's dominant pole) before the loop regains its gain.
+  The held taps vb1..vb4 follow the ladder through their 1.6 us filters, so such a step moves them
+  by a fraction of that. Not mended (the ladder's nfet needs more headroom at 1.62 V: MLD's |Vgs|
+  is set by the kit pfet's threshold).
 - ss 85 C 1.62 V: the untrimmed whole circuit's LO swing is 389.8 mVpp at bias code 4, under the
   main_lo_swing row's 400 mVpp (judged at the locked corners only); the bias trim raises the code
   there, which this record did not run.
