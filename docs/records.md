@@ -134,6 +134,13 @@ Findings (listed in signoff/pending under crossings until mended):
 - ss 85 C 1.62 V: the untrimmed whole circuit's LO swing is 389.8 mVpp at bias code 4, under the
   main_lo_swing row's 400 mVpp (judged at the locked corners only); the bias trim raises the code
   there, which this record did not run.
+  **The trim there, run on commit b3ef128** (`signoff sim records/titlo.records.toml trim --corner
+  ss_hot_lv`, CI's trim bench): bias code 5 (trimmed again at band 3), band 3 with 95 MHz of
+  margin, 2305.1 to 2586.9 MHz, KVCO ratio 1.718, LO swing at least 402.9 mVpp (met, 2.9 mVpp
+  over), flatness 1.173 dB, 2.257 mA; amp_error 10.536%, over the 10% of the locked row. Two
+  causes: the DAC's top code gives only 0.527 V at band 8 there (amp_code7_v; the target is 0.60 V),
+  and the detector's readings, converted with its gain at 85 C, led the trim to code 5 rather than
+  the top code. Not mended.
 - tt with the passives high: the taps settle to 5 mV in 406 ns, later than the 360 to 400 ns after
   which the benches measure at the locked corners.
 - main_fosc_tt prints as missed at the crossings: it is the untrimmed frequency, judged at the
