@@ -631,6 +631,422 @@ proc titlo::var {} {
     select clear
 }
 
+# titlo_tail: every device of cells/titlo_tail.sch in hand-placed rows, each row between two bands of
+# straight m2 tracks, one a net: the gates and the resistors' lower heads run down to the band below,
+# sources, drains, taps and upper heads up to the band above (an m1 stripe and a via1 each). Nets
+# that leave a band climb m3 spines, one a net, in a column at the cell's left edge (via2 where a
+# track crosses its own spine; via3 where a MIM's m4 line does). The MIMs lie over the rows on one
+# m3 plane at vss: their top plates reach the spines on m4 lines in channels under each MIM row.
+# Rows from the bottom: long resistors (bars of at most 40 um in series, joined by m1 straps), short
+# resistors (the two ladders RP and RT and the nine-copy precharge string RQ, side by side), the
+# lvt nfet switches, the lvt pfet switches, the ladder's pfet mirror (L 1), the pfet mirror of MP2
+# (L 0.5), the small pfets, the small nfets; above the MIMs, the tail DAC. Its rows are interleaved,
+# with dummies at the ends: the DAC units and their reference MTD common-centroid about MTD, the
+# pfet current sources (copies of MP2, W 8 a finger) about MP2, MLR and MLT (the two equal ladder
+# feeds) alternating about MLD.
+# Ports, all on the top edge: s on the DAC's drain track (m2, the top of the cell), the rest on the
+# tops of their m3 spines at the left edge, in the order of the port list below (vgb, vb1..vb4,
+# vbuf, nb, en, t2, t1, t0, vdd), vss at the column's right (the MIM plane's edge).
+namespace eval titlo {
+    variable tk {}          ;# tracks: {net y width x_min x_max}
+    variable tm {}          ;# MIM top-plate lines (m4): {net y x_max}
+}
+
+# Resistor bar length for n bars in series: LVS adds the bars' lengths (within 1% of the schematic's
+# L). Each bar brings the model's two end contacts (about 0.96 kOhm a bar at tt, 27 C): n - 1 more
+# than the schematic's resistor, 1.6% of RZ, 1.8% of RF, 2.2% of RD, 1.9% of RD2.
+proc titlo::tbar {l n} {
+    return [expr {round(1000.0 * $l / $n) / 1000.0}]
+}
+
+# One MOS from the kit's generator: bounding box's left at xl, diffusion's bottom at yb (the
+# generator's box starts 0.44 um under an nfet's diffusion and at a pfet's n-well, 0.5 um under it
+# and 0.18 um beside it). Returns the first S/D contact's x, the finger pitch and the right edge.
+proc titlo::tmos {kind inst xl yb w l nf} {
+    set p [expr {$l < 0.26 ? ($nf == 1 ? 0.44 : 0.55) : $l + 0.29}]
+    set m [expr {[string match pfet* $kind] ? 0.325 : 0.145}]
+    set y [expr {$yb - ([string match pfet* $kind] ? 0.5 : 0.44)}]
+    box values [format %.3fum $xl] [format %.3fum $y] [format %.3fum $xl] [format %.3fum $y]
+    set a [list w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 100]
+    if {$l < 0.26} { lappend a min_effl 0.26 min_allc 0 }
+    magic::gencell sky130::sky130_fd_pr__$kind $inst {*}$a
+    return [list [expr {$xl + $m}] $p [expr {$xl + 2 * $m + $nf * $p}]]
+}
+
+# A terminal: an m1 stripe from y0 to its net's track at yt, a via1 there, and the track's extent.
+proc titlo::tterm {x y0 net band} {
+    variable tk
+    set yt [dict get $band $net]
+    titlo::rr m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$yt + ($yt > $y0 ? 0.2 : -0.2)}]
+    titlo::rect via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
+    lappend tk [list $net $yt $x]
+}
+
+# A well tap in a row: 0.5 um of n+ (pfet rows, on vdd) or p+ (on vss), contacted along its height
+# ht from the diffusions' bottom yb, an m1 stripe up to its track; x is its left clearance.
+proc titlo::ttap {x yb ht pw up} {
+    set xt [expr {$x + 0.65}]
+    if {$pw} {
+        titlo::ntap $xt $yb [expr {$yb + $ht}]
+        titlo::tterm $xt [expr {$yb + 0.2}] vdd $up
+        return
+    }
+    titlo::rect psd [expr {$xt - 0.25}] $yb [expr {$xt + 0.25}] [expr {$yb + $ht}]
+    titlo::rect li [expr {$xt - 0.085}] [expr {$yb + 0.04}] [expr {$xt + 0.085}] [expr {$yb + $ht - 0.04}]
+    titlo::rect psc [expr {$xt - 0.085}] [expr {$yb + 0.12}] [expr {$xt + 0.085}] [expr {$yb + $ht - 0.12}]
+    titlo::rect mcon [expr {$xt - 0.085}] [expr {$yb + 0.12}] [expr {$xt + 0.085}] [expr {$yb + $ht - 0.12}]
+    titlo::rect m1 [expr {$xt - 0.13}] [expr {$yb + 0.06}] [expr {$xt + 0.13}] [expr {$yb + $ht - 0.06}]
+    titlo::tterm $xt [expr {$yb + 0.2}] vss $up
+}
+
+# One row from y0 up: the band below (nets in `lower`, the first nearest the devices), the items left
+# to right from x0, the band above (`upper`, the first nearest the devices). Items:
+#   {m KIND INST W L NF GATE SOURCE DRAIN}   W a finger; contacts alternate source, drain, source...
+#   {tap}                                    a well tap (n+ on vdd in a pfet row, p+ on vss otherwise)
+#   {r INST L NX par A B}                    NX bars, every lower head on A, every upper head on B
+#   {r INST L NX ser A B}                    NX bars in series from A (a lower head) to B
+# Returns the row's top.
+proc titlo::trow {y0 x0 items lower upper {pw 0}} {
+    set lo [dict create]
+    set n [llength $lower]
+    for {set i 0} {$i < $n} {incr i} {
+        dict set lo [lindex $lower $i] [expr {$y0 + 0.5 + ($n - 1 - $i) * 0.8}]
+    }
+    set yb [expr {$y0 + 0.5 + $n * 0.8 + 1.2}]
+    # heights, for the upper band
+    set h 1.0
+    foreach it $items {
+        switch [lindex $it 0] {
+            m { set h [expr {max($h, [lindex $it 3] + 0.5)}] }
+            r { set h [expr {max($h, [lindex $it 2] + 4.16)}] }
+        }
+    }
+    set up [dict create]
+    set i 0
+    foreach net $upper {
+        dict set up $net [expr {$yb + $h + 1.0 + $i * 0.8}]
+        incr i
+    }
+    set ytop [expr {$yb + $h + 1.0 + [llength $upper] * 0.8}]
+    set x $x0
+    set xlt $x0
+    set wmax 0
+    foreach it $items {
+        switch [lindex $it 0] {
+            m {
+                lassign $it - kind inst w l nf g s d
+                set pf [string match pfet* $kind]
+                set wmax [expr {max($wmax, $w)}]
+                # a well tap wherever the device would end more than 13 um from the last one
+                # (latch-up: every diffusion within 15 um of a tap, LU.2 and LU.3)
+                set p [expr {$l < 0.26 ? ($nf == 1 ? 0.44 : 0.55) : $l + 0.29}]
+                if {$x + $nf * $p + 0.65 - $xlt > 13.0} {
+                    titlo::ttap $x $yb [expr {max(1.0, $wmax)}] $pw $up
+                    set xlt [expr {$x + 0.65}]
+                    set x [expr {$x + 1.3}]
+                }
+                lassign [titlo::tmos $kind $inst $x $yb $w $l $nf] xc p xr
+                for {set k 0} {$k <= $nf} {incr k} {
+                    titlo::tterm [expr {$xc + $k * $p}] [expr {$yb + 0.1}] [expr {$k % 2 ? $d : $s}] $up
+                }
+                # gate heads joined on m1 under the diffusion, one stub down to the gate's track
+                set yg [expr {$yb - ($pf ? 0.435 : 0.39)}]
+                titlo::rect m1 [expr {$xc + 0.5 * $p - 0.145}] $yg [expr {$xc + ($nf - 0.5) * $p + 0.145}] [expr {$yg + 0.23}]
+                titlo::tterm [expr {$xc + (int($nf / 2) + 0.5) * $p}] [expr {$yg + 0.1}] $g $lo
+                set x [expr {$xr + ($pf ? 0.3 : 0.5)}]
+            }
+            tap {
+                titlo::ttap $x $yb [expr {max(1.0, $wmax)}] $pw $up
+                set xlt [expr {$x + 0.65}]
+                set x [expr {$x + 1.3}]
+            }
+            r {
+                lassign $it - inst l nx mode a b
+                box values [format %.3fum $x] [format %.3fum $yb] [format %.3fum $x] [format %.3fum $yb]
+                magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $inst w 0.35 l $l nx $nx snake 0 guard 0
+                set ylo [expr {$yb + 1.08}]
+                set yhi [expr {$yb + $l + 3.08}]
+                for {set k 0} {$k < $nx} {incr k} {
+                    set xk [expr {$x + 0.175 + $k * 0.83}]
+                    if {$mode eq "par"} {
+                        titlo::tterm $xk $ylo $a $lo
+                        titlo::tterm $xk $yhi $b $up
+                        continue
+                    }
+                    if {$k == 0} { titlo::tterm $xk $ylo $a $lo }
+                    if {$k < $nx - 1} {
+                        set ys [expr {$k % 2 ? $ylo : $yhi}]
+                        titlo::rect m1 [expr {$xk - 0.125}] [expr {$ys - 0.3}] [expr {$xk + 0.955}] [expr {$ys + 0.3}]
+                    } elseif {$nx % 2} {
+                        titlo::tterm $xk $yhi $b $up
+                    } else {
+                        titlo::tterm $xk $ylo $b $lo
+                    }
+                }
+                set x [expr {$x + 0.35 + ($nx - 1) * 0.83 + 1.5}]
+            }
+        }
+    }
+    if {$pw} {
+        titlo::rect nwell [expr {$x0 - 0.3}] [expr {$yb - 0.6}] [expr {$x + 0.3}] [expr {$yb + $wmax + 0.4}]
+    }
+    return $ytop
+}
+
+# One MIM from the kit's generator, bounding box's lower left at (x, y): capm 0.2 um in from it, the
+# bottom plate brought up to an m4 strip at its right edge (vss). A stub (m4) from its top plate
+# down to its line at yl in the channel below; the line runs to the net's spine.
+proc titlo::tmim {inst net x y w l yl} {
+    variable tm
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $w l $l
+    if {$yl ne ""} {
+        titlo::rect m4 [expr {$x + 0.8}] [expr {$yl - 0.25}] [expr {$x + 1.3}] [expr {$y + 1.5}]
+        lappend tm [list $net $yl [expr {$x + 1.3}]]
+    }
+    return [expr {$x + $w + 1.86}]
+}
+
+proc titlo::tail {} {
+    variable tk
+    variable tm
+    set tk {}
+    set tm {}
+    cellname create titlo_tail
+    load titlo_tail
+    tech unlock *
+    snap internal
+
+    # Port order (the schematic's), and the spine column: one m3 spine a net, 0.4 um wide at 0.8 um
+    # (vdd and vss 1.0 um), ports first, vss last beside the MIM plane.
+    set ports {s vgb vb1 vb2 vb3 vb4 vbuf nb en t2 t1 t0 vdd vss}
+    set inner {enb tb0 tb1 tb2 x y z zg rzb w ng g0 g1 g2 rv vx lp lpf ly lsb lw lum lun lrl
+        lr1 lr2 lr3 lr4 la1 la2 la3 la4 lf1 lf2 lf3 lf4 pre preb pf pfb ld da db ld2 e1 e2}
+    set order [concat [lrange $ports 1 end-1] $inner vss]
+    set sx [dict create]
+    set xs 1.0
+    foreach net $order {
+        set w [expr {$net in {vdd vss} ? 1.0 : 0.4}]
+        dict set sx $net [list [expr {$xs + $w / 2.0}] $w]
+        set xs [expr {$xs + $w + 0.4}]
+    }
+    set x0 [expr {$xs + 2.0}]   ;# rows and MIMs start here
+
+    set y 0.0
+    # Long resistors: bars of at most 60 um, in series (m1 straps) where longer. RR 60 um (I_ref,
+    # one bar, so that its contacts are the schematic's), RZ 100 (2 bars), RV 4.6, RVX 13.4, RB 5
+    # (one bar each), RD 600 (15: the precharge delay), RD2 50 (2), the tap filters RF 160 (4 each).
+    set b4 [titlo::tbar 160 4]
+    set y [titlo::trow $y $x0 [list \
+        [list r rr 60 1 par x vss] \
+        [list r rz [titlo::tbar 100 2] 2 ser rzb vss] \
+        [list r rd [titlo::tbar 600 15] 15 ser en ld] \
+        [list r rd2 [titlo::tbar 50 2] 2 ser ld2 preb] \
+        [list r rf1 $b4 4 ser la1 vb1] [list r rf2 $b4 4 ser la2 vb2] \
+        [list r rf3 $b4 4 ser la3 vb3] [list r rf4 $b4 4 ser la4 vb4] \
+        [list r rv 4.6 1 par vss rv] [list r rvx 13.4 1 par vss vx] [list r rb 5 1 par vss lsb] \
+        ] {x vss rzb en ld2 preb la1 vb1 la2 vb2 la3 vb3 la4 vb4} {ld vss rv vx lsb}]
+    # The ladder's strings, side by side: the replica RP, the tap ladder RT and the nine-copy
+    # precharge string RQ (nine bars a resistor), each from vss up: vb_i = lr3 x R(1..i)/R(1..3).
+    set rs {}
+    foreach {s nets} {p {vss lr1 lr2 lr3 lr4} t {vss la1 la2 la3 la4} q {vss lf1 lf2 lf3 lf4}} {
+        foreach i {1 2 3 4} l {1.05 3.36 2.25 3.06} {
+            lappend rs [list r r${s}$i $l [expr {$s eq "q" ? 9 : 1}] par [lindex $nets [expr {$i - 1}]] [lindex $nets $i]]
+        }
+    }
+    set y [titlo::trow [expr {$y + 0.4}] $x0 $rs {vss lr1 lr2 lr3 la1 la2 la3 lf1 lf2 lf3} \
+        {lr1 lr2 lr3 lr4 la1 la2 la3 la4 lf1 lf2 lf3 lf4}]
+    # lvt nfets: vbuf's diode MVB, the loop's MLB, the filter shorts MBN and the precharge joins MQN.
+    set it [list {tap} {m nfet_01v8_lvt mvb 5 0.15 1 vbuf vx vbuf} {m nfet_01v8_lvt mlb 4 0.5 1 ly lsb lp}]
+    foreach i {1 2 3 4} {
+        lappend it [list m nfet_01v8_lvt mbn$i 5 0.15 4 pre vb$i la$i] [list m nfet_01v8_lvt mqn$i 5 0.15 2 pf la$i lf$i]
+    }
+    lappend it {tap}
+    set y [titlo::trow [expr {$y + 0.4}] $x0 $it {vbuf ly pre pf} \
+        {vss vbuf vx lsb lp la1 la2 la3 la4 vb1 vb2 vb3 vb4 lf1 lf2 lf3 lf4}]
+    # lvt pfets: the filter shorts MBP and the precharge joins MQP, beside their nfets' order.
+    set it [list {tap}]
+    foreach i {1 2 3 4} {
+        lappend it [list m pfet_01v8_lvt mbp$i 5 0.35 8 preb vb$i la$i] [list m pfet_01v8_lvt mqp$i 5 0.35 4 pfb la$i lf$i]
+    }
+    lappend it {tap}
+    set y [titlo::trow [expr {$y + 1.0}] $x0 $it {preb pfb} \
+        {vdd la1 la2 la3 la4 vb1 vb2 vb3 vb4 lf1 lf2 lf3 lf4} 1]
+    # Ladder mirror (L 1, W 10 a finger, gate lp): MLR and MLT alternate about MLD and MLY, one
+    # dummy at each end; then MLF, nine MLT units (36 fingers, gate lpf), in four devices of 9 between taps.
+    set it [list {tap} {m pfet_01v8 mldl 10 1 1 vdd vdd vdd}]
+    foreach n {r t r t} { lappend it [list m pfet_01v8 ml${n}a[llength $it] 10 1 1 lp vdd [expr {$n eq "r" ? "lr4" : "la4"}]] }
+    lappend it {m pfet_01v8 mld 10 1 1 lp vdd lp} {m pfet_01v8 mly 5 1 1 lp vdd ly}
+    foreach n {t r t r} { lappend it [list m pfet_01v8 ml${n}b[llength $it] 10 1 1 lp vdd [expr {$n eq "r" ? "lr4" : "la4"}]] }
+    lappend it {m pfet_01v8 mldr 10 1 1 vdd vdd vdd} {tap}
+    foreach k {0 1 2 3} { lappend it [list m pfet_01v8 mlf$k 10 1 9 lpf vdd lf4] }
+    lappend it {tap}
+    set y [titlo::trow [expr {$y + 1.0}] $x0 $it {lp lpf vdd} {vdd lp lr4 la4 ly lf4} 1]
+    # MP2's copies (W 8 a finger, L 0.5, gate zg): MPB 4, MPV 3, MPT 2, MP1 and MP2 1 each, centred
+    # on MP2; MPN (W 6) beside them; a dummy at each end.
+    set it [list {tap} {m pfet_01v8 mpdl 8 0.5 1 vdd vdd vdd}]
+    foreach n {vbuf vgb ng vbuf y z vgb vbuf ng vgb vbuf} {
+        lappend it [list m pfet_01v8 mp[llength $it] 8 0.5 1 zg vdd $n]
+    }
+    lappend it {m pfet_01v8 mpn 6 0.5 1 zg vdd nb} {m pfet_01v8 mpdr 8 0.5 1 vdd vdd vdd} {tap}
+    set y [titlo::trow [expr {$y + 1.0}] $x0 $it {zg vdd} {vdd z y ng vgb vbuf nb} 1]
+    # Small pfets: the inverters' pfets, enable, start-up, the precharge timing chain.
+    set it [list {tap} \
+        {m pfet_01v8 miep 1 0.15 1 en vdd enb} {m pfet_01v8 mi0p 1 0.15 1 t0 vdd tb0} \
+        {m pfet_01v8 mi1p 1 0.15 1 t1 vdd tb1} {m pfet_01v8 mi2p 1 0.15 1 t2 vdd tb2} \
+        {m pfet_01v8 mpe 1 0.15 1 en vdd zg} {m pfet_01v8 mlpe 1 0.15 1 en vdd lp} \
+        {m pfet_01v8 mfp 1 0.15 1 pfb lpf lp} {m pfet_01v8 mfu 0.42 1 1 pf vdd lpf} \
+        {m pfet_01v8 muw 0.42 2 1 vss vdd lw} {m pfet_01v8 mu5p 0.42 2 1 lr3 vdd lrl} \
+        {m pfet_01v8 md1p 0.42 1 1 ld vdd da} {m pfet_01v8 md2p 1 0.15 1 da vdd db} \
+        {m pfet_01v8 md5p 4 0.15 1 db vdd pre} {m pfet_01v8 md6p 4 0.15 1 pre vdd preb} \
+        {m pfet_01v8 md3p 0.42 1 1 ld2 vdd e1} {m pfet_01v8 md7p 1 0.15 1 e1 vdd e2} \
+        {m pfet_01v8 md8p 4 0.15 1 e2 vdd pf} {m pfet_01v8 md4p 4 0.15 1 pf vdd pfb} {tap} \
+        {m pfet_01v8 msw 0.42 20 1 vss vdd w} {tap}]
+    set y [titlo::trow [expr {$y + 1.0}] $x0 $it {en t0 t1 t2 pfb pf vss lr3 ld da db pre ld2 e1 e2} \
+        {vdd enb tb0 tb1 tb2 zg lp lpf lw lrl da db pre preb e1 e2 pf pfb w} 1]
+    # Small nfets: inverters, the reference core MR1 MR2, MZ and its switch, start-up, bit switches,
+    # the vgb and nb diodes, the ladder loop's sense and start-up, the precharge chain.
+    set it [list {tap} \
+        {m nfet_01v8 mien 0.5 0.15 1 en vss enb} {m nfet_01v8 mi0n 0.5 0.15 1 t0 vss tb0} \
+        {m nfet_01v8 mi1n 0.5 0.15 1 t1 vss tb1} {m nfet_01v8 mi2n 0.5 0.15 1 t2 vss tb2} \
+        {m nfet_01v8 mr1 4 1 1 x vss y} {m nfet_01v8 mr2 4 1 1 y x z} {tap} \
+        {m nfet_01v8 mz 2 0.5 1 z zg vdd} {m nfet_01v8 mrz 1 0.15 1 en rzb zg} \
+        {m nfet_01v8 mne 0.42 0.15 1 enb vss y} {m nfet_01v8 mnz 0.42 0.15 1 enb vss z} \
+        {m nfet_01v8 msd 4 0.5 1 x vss w} {m nfet_01v8 msn 0.5 0.15 1 enb vss w} \
+        {m nfet_01v8 ms1 0.42 4 1 w vss zg} {m nfet_01v8 mng 1 0.15 1 enb vss ng} {tap} \
+        {m nfet_01v8 mx0 2 0.15 1 t0 g0 ng} {m nfet_01v8 mq0 1 0.15 1 tb0 vss g0} \
+        {m nfet_01v8 mx1 2 0.15 1 t1 g1 ng} {m nfet_01v8 mq1 1 0.15 1 tb1 vss g1} \
+        {m nfet_01v8 mx2 2 0.15 1 t2 g2 ng} {m nfet_01v8 mq2 1 0.15 1 tb2 vss g2} \
+        {m nfet_01v8 mhr 3 0.15 1 vgb rv vgb} {m nfet_01v8 mnb 1 0.5 1 nb vss nb} {tap} \
+        {m nfet_01v8 mla 0.95 1 1 lr3 vss ly} {m nfet_01v8 mlne 0.42 0.15 1 enb vss ly} \
+        {m nfet_01v8 mud 2 0.5 1 lr3 vss lw} {m nfet_01v8 mun 0.5 0.15 1 enb vss lw} \
+        {m nfet_01v8 mu1 1 0.5 1 lw ly vdd} {m nfet_01v8 mu2 0.42 2 1 pf lum lp} \
+        {m nfet_01v8 mu4 1 0.15 1 lrl lun lum} {m nfet_01v8 mu3 1 0.15 1 en vss lun} \
+        {m nfet_01v8 mu5n 1 0.5 1 lr3 vss lrl} {m nfet_01v8 mfn 1 0.15 1 pf lpf lp} {tap} \
+        {m nfet_01v8 md1n 0.42 1 1 ld vss da} {m nfet_01v8 md2n 0.5 0.15 1 da vss db} \
+        {m nfet_01v8 md5n 2 0.15 1 db vss pre} {m nfet_01v8 md6n 2 0.15 1 pre vss preb} \
+        {m nfet_01v8 md3n 0.42 1 1 ld2 vss e1} {m nfet_01v8 md7n 0.5 0.15 1 e1 vss e2} \
+        {m nfet_01v8 md8n 2 0.15 1 e2 vss pf} {m nfet_01v8 md4n 2 0.15 1 pf vss pfb} {tap}]
+    set y [titlo::trow [expr {$y + 0.4}] $x0 $it \
+        {en t0 t1 t2 x y z enb w tb0 tb1 tb2 vgb nb lr3 lw pf lrl ld da db pre ld2 e1 e2} \
+        {vss enb tb0 tb1 tb2 x y z zg vdd rzb w ng g0 g1 g2 vgb rv nb ly lw lum lp lun lrl lpf da db pre preb e1 e2 pf pfb}]
+    set yrows $y
+
+    # MIMs over the rows, in rows from the bottom, each with its channel below it (lines ordered so
+    # that no stub crosses another MIM's line: the leftmost MIM's line is the top one). The tap
+    # filters' CF (about 9.9 pF each: six 28.47 um units, the generator's largest is 30 um) stand in
+    # four columns at the top, the units of a column joined by m4 bridges on their left side.
+    set mrows {
+        {{cpr pre 10} {cprb preb 10} {cpf pf 10} {cpfb pfb 10} {cz z 8} {clr4 lr4 7} {clr3 lr3 7}
+         {cenb enb 5} {cy y 5} {clrl lrl 5}}
+        {{cd ld 22} {cd2 ld2 22} {cnb nb 15} {cg0 g0 10} {cg1 g1 10} {cg2 g2 10}}
+        {{cng ng 30} {cvg vgb 30} {cly ly 30} {cvb vbuf 20}}
+    }
+    set ym 0.5
+    set xmax $x0
+    foreach row $mrows {
+        set nl [llength $row]
+        set yr [expr {$ym + 0.8 * $nl + 0.6}]
+        set x $x0
+        set i 0
+        set hmax 0
+        foreach m $row {
+            lassign $m inst net w
+            set x [titlo::tmim $inst $net $x $yr $w $w [expr {$yr - 0.7 - 0.8 * $i}]]
+            set x [expr {$x + 2.0}]
+            set hmax [expr {max($hmax, $w + 0.4)}]
+            incr i
+        }
+        set xmax [expr {max($xmax, $x)}]
+        set ym [expr {$yr + $hmax + 0.5}]
+    }
+    set cw 28.47
+    set yr [expr {$ym + 0.8 * 4 + 0.6}]
+    set x $x0
+    foreach i {1 2 3 4} {
+        for {set k 0} {$k < 6} {incr k} {
+            set yk [expr {$yr + $k * ($cw + 2.4)}]
+            titlo::tmim cf${i}_$k vb$i $x $yk $cw $cw [expr {$k == 0 ? $yr - 0.7 - 0.8 * ($i - 1) : ""}]
+            if {$k > 0} {
+                titlo::rect m4 [expr {$x + 0.8}] [expr {$yk - 3.0}] [expr {$x + 1.3}] [expr {$yk + 1.5}]
+            }
+        }
+        set x [expr {$x + $cw + 1.86 + 2.0}]
+    }
+    set xmax [expr {max($xmax, $x)}]
+    set ymim [expr {$yr + 6 * ($cw + 2.4)}]
+    # the MIMs' bottom plates: one m3 plane at vss, from the vss spine's left edge
+    lassign [dict get $sx vss] xv wv
+    titlo::rect m3 [expr {$xv - $wv / 2.0}] 0.0 $xmax $ymim
+
+    # The tail DAC above the MIMs: 34 units of two 4 um fingers (L 0.5) and MTD (W 3.5) at the
+    # centre; a half, from the centre out: T0 B T2 B T1 B T2 B B T2 B T1 B T2 B B B (T0, T1, T2 and
+    # MTB's 10 units: 1, 2, 4 and 10 a side), mirrored, so every bit's centroid is MTD's. A dummy
+    # unit (all on vss) at each end. Its drain track s (1.2 um) is the top of the cell.
+    set half {0 b 2 b 1 b 2 b b 2 b 1 b 2 b b b}
+    set gn [dict create b ng 0 g0 1 g1 2 g2]
+    set it [list {tap} {m nfet_01v8 mtdl 4 0.5 2 vss vss vss}]
+    foreach u [lreverse $half] { lappend it [list m nfet_01v8 mt[llength $it] 4 0.5 2 [dict get $gn $u] vss s] }
+    lappend it {m nfet_01v8 mtd 3.5 0.5 1 ng vss ng}
+    foreach u $half { lappend it [list m nfet_01v8 mt[llength $it] 4 0.5 2 [dict get $gn $u] vss s] }
+    lappend it {m nfet_01v8 mtdr 4 0.5 2 vss vss vss} {tap}
+    set ytop [titlo::trow [expr {max($ymim, $yrows) + 1.0}] $x0 $it {ng g0 g1 g2 vss} {vss ng - s}]
+
+    # Tracks (m2), spines (m3), via2 and via3 where a net meets its own spine.
+    set ext [dict create]
+    foreach t $tk {
+        lassign $t net yt xt
+        set key "$net $yt"
+        if {[dict exists $ext $key]} {
+            lassign [dict get $ext $key] a b
+            dict set ext $key [list [expr {min($a, $xt)}] [expr {max($b, $xt)}]]
+        } else {
+            dict set ext $key [list $xt $xt]
+        }
+    }
+    set sy [dict create]
+    dict for {key v} $ext {
+        lassign $key net yt
+        lassign $v a b
+        set hw [expr {$net eq "s" ? 0.6 : 0.2}]
+        if {$net eq "s"} { set ytop [expr {$yt + 0.6}] }
+        if {[dict exists $sx $net] && $net ne "s"} {
+            set xsp [lindex [dict get $sx $net] 0]
+            set a [expr {min($a, $xsp)}]
+            titlo::rect via2 [expr {$xsp - 0.14}] [expr {$yt - 0.14}] [expr {$xsp + 0.14}] [expr {$yt + 0.14}]
+            dict lappend sy $net $yt
+        }
+        titlo::rect m2 [expr {$a - 0.25}] [expr {$yt - $hw}] [expr {$b + 0.25}] [expr {$yt + $hw}]
+    }
+    foreach t $tm {
+        lassign $t net yl xe
+        set xsp [lindex [dict get $sx $net] 0]
+        titlo::rect m4 [expr {$xsp - 0.25}] [expr {$yl - 0.25}] $xe [expr {$yl + 0.25}]
+        titlo::rect via3 [expr {$xsp - 0.16}] [expr {$yl - 0.16}] [expr {$xsp + 0.16}] [expr {$yl + 0.16}]
+        dict lappend sy $net $yl
+    }
+    dict for {net v} $sx {
+        lassign $v xsp w
+        if {![dict exists $sy $net]} { continue }
+        set ys [lsort -real [dict get $sy $net]]
+        set y1 [expr {$net in $ports ? $ytop : [lindex $ys end] + 0.3}]
+        titlo::rect m3 [expr {$xsp - $w / 2.0}] [expr {[lindex $ys 0] - 0.3}] [expr {$xsp + $w / 2.0}] $y1
+    }
+
+    # Ports on metal at the top edge, in the schematic's order.
+    set i 1
+    foreach net $ports {
+        if {$net eq "s"} {
+            titlo::pin s $i m2 [expr {$x0 + 40.0}] [expr {$ytop - 1.2}] [expr {$x0 + 44.0}] $ytop
+        } else {
+            lassign [dict get $sx $net] xsp w
+            titlo::pin $net $i m3 [expr {$xsp - $w / 2.0}] [expr {$ytop - 1.0}] [expr {$xsp + $w / 2.0}] $ytop
+        }
+        incr i
+    }
+    select clear
+}
+
 # Write a drawn cell: its .mag (and the generated device cells, in the same folder) and its GDS.
 proc titlo::write {cell} {
     variable out
@@ -643,7 +1059,7 @@ proc titlo::write {cell} {
     cd $here
 }
 
-foreach cell {pair bank var} {
+foreach cell {pair bank var tail} {
     titlo::$cell
     titlo::write titlo_$cell
 }
