@@ -818,7 +818,8 @@ proc titlo::tail {} {
     snap internal
 
     # Port order (the schematic's), and the spine column: one m3 spine a net, 0.4 um wide at 0.8 um
-    # (vdd and vss 1.0 um), ports first, vss last beside the MIM plane.
+    # (vdd 1.0 um, vss 2.0 um: the tail current returns on it), ports first, vss last beside the
+    # MIM plane.
     set ports {s vgb vb1 vb2 vb3 vb4 vbuf nb en t2 t1 t0 vdd vss}
     set inner {enb tb0 tb1 tb2 x y z zg rzb w ng g0 g1 g2 rv vx lp lpf ly lsb lw lum lun lrl
         lr1 lr2 lr3 lr4 la1 la2 la3 la4 lf1 lf2 lf3 lf4 pre preb pf pfb ld da db ld2 e1 e2}
@@ -826,7 +827,7 @@ proc titlo::tail {} {
     set sx [dict create]
     set xs 1.0
     foreach net $order {
-        set w [expr {$net in {vdd vss} ? 1.0 : 0.4}]
+        set w [expr {$net eq "vss" ? 2.0 : ($net eq "vdd" ? 1.0 : 0.4)}]
         dict set sx $net [list [expr {$xs + $w / 2.0}] $w]
         set xs [expr {$xs + $w + 0.4}]
     }
@@ -982,7 +983,8 @@ proc titlo::tail {} {
     # The tail DAC above the MIMs: 34 units of two 4 um fingers (L 0.5) and MTD (W 3.5) at the
     # centre; a half, from the centre out: T0 B T2 B T1 B T2 B B T2 B T1 B T2 B B B (T0, T1, T2 and
     # MTB's 10 units: 1, 2, 4 and 10 a side), mirrored, so every bit's centroid is MTD's. A dummy
-    # unit (all on vss) at each end. Its drain track s (1.2 um) is the top of the cell.
+    # unit (all on vss) at each end. Its drain track s (2 um) is the top of the cell, its source track
+    # 1.6 um.
     set half {0 b 2 b 1 b 2 b b 2 b 1 b 2 b b b}
     set gn [dict create b ng 0 g0 1 g1 2 g2]
     set it [list {tap} {m nfet_01v8 mtdl 4 0.5 2 vss vss vss}]
@@ -990,7 +992,9 @@ proc titlo::tail {} {
     lappend it {m nfet_01v8 mtd 3.5 0.5 1 ng vss ng}
     foreach u $half { lappend it [list m nfet_01v8 mt[llength $it] 4 0.5 2 [dict get $gn $u] vss s] }
     lappend it {m nfet_01v8 mtdr 4 0.5 2 vss vss vss} {tap}
-    set ytop [titlo::trow [expr {max($ymim, $yrows) + 1.0}] $x0 $it {ng g0 g1 g2 vss} {vss ng - s}]
+    set ydac [expr {max($ymim, $yrows) + 1.0}]
+    set ytop [titlo::trow $ydac $x0 $it {ng g0 g1 g2 vss} {vss - - ng - - s}]
+    set ydac [expr {$ydac + 6.0}]
 
     # Tracks (m2), spines (m3), via2 and via3 where a net meets its own spine.
     set ext [dict create]
@@ -1008,8 +1012,9 @@ proc titlo::tail {} {
     dict for {key v} $ext {
         lassign $key net yt
         lassign $v a b
-        set hw [expr {$net eq "s" ? 0.6 : 0.2}]
-        if {$net eq "s"} { set ytop [expr {$yt + 0.6}] }
+        # the DAC's drain and source tracks carry the tail current (up to 2.4 mA at code 7, ff_hot)
+        set hw [expr {$net eq "s" ? 1.0 : ($net eq "vss" && $yt > $ydac ? 0.8 : 0.2)}]
+        if {$net eq "s"} { set ytop [expr {$yt + 1.0}] }
         if {[dict exists $sx $net] && $net ne "s"} {
             set xsp [lindex [dict get $sx $net] 0]
             set a [expr {min($a, $xsp)}]
@@ -1037,7 +1042,7 @@ proc titlo::tail {} {
     set i 1
     foreach net $ports {
         if {$net eq "s"} {
-            titlo::pin s $i m2 [expr {$x0 + 40.0}] [expr {$ytop - 1.2}] [expr {$x0 + 44.0}] $ytop
+            titlo::pin s $i m2 [expr {$x0 + 40.0}] [expr {$ytop - 2.0}] [expr {$x0 + 44.0}] $ytop
         } else {
             lassign [dict get $sx $net] xsp w
             titlo::pin $net $i m3 [expr {$xsp - $w / 2.0}] [expr {$ytop - 1.0}] [expr {$xsp + $w / 2.0}] $ytop
