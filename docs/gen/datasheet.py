@@ -235,10 +235,10 @@ def main(root, run):
            "shrinking the fixed MIM, with the band plan unchanged.", "",
            "## Layout", "",
            "Drawn so far (layout/titlo.tcl, `make layout`; DRC and LVS clean and extracted in "
-           "signoff/titlo_pair.toml, signoff/titlo_bank.toml and signoff/titlo_var.toml): the "
-           "pair, the bank and the varactor. The tail and the assembled core are not drawn yet "
-           "(signoff/pending).", ""]
-    for cell in ("titlo_pair", "titlo_bank", "titlo_var"):
+           "signoff/titlo_pair.toml, signoff/titlo_bank.toml, signoff/titlo_var.toml and "
+           "signoff/titlo_tail.toml): the pair, the bank, the varactor and the tail. The assembled "
+           "core is not drawn yet (signoff/pending).", ""]
+    for cell in ("titlo_pair", "titlo_bank", "titlo_var", "titlo_tail"):
         if os.path.isfile(os.path.join("docs", f"{cell}_layout.png")):
             md.append(f"![{cell}]({cell}_layout.png)")
     md.append("")

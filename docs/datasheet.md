@@ -119,8 +119,9 @@ The fixed tank capacitance (the model bench's c_fixed_ff: the fixed MIM and the 
 
 ## Layout
 
-Drawn so far (layout/titlo.tcl, `make layout`; DRC and LVS clean and extracted in signoff/titlo_pair.toml, signoff/titlo_bank.toml and signoff/titlo_var.toml): the pair, the bank and the varactor. The tail and the assembled core are not drawn yet (signoff/pending).
+Drawn so far (layout/titlo.tcl, `make layout`; DRC and LVS clean and extracted in signoff/titlo_pair.toml, signoff/titlo_bank.toml, signoff/titlo_var.toml and signoff/titlo_tail.toml): the pair, the bank, the varactor and the tail. The assembled core is not drawn yet (signoff/pending).
 
 ![titlo_pair](titlo_pair_layout.png)
 ![titlo_bank](titlo_bank_layout.png)
 ![titlo_var](titlo_var_layout.png)
+![titlo_tail](titlo_tail_layout.png)

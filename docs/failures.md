@@ -392,3 +392,31 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     pass): the locked amp_error row would fail there, and the larger swing works against
     device_stress. Not merged. To come: the wider pair together with a tail DAC whose span reaches
     down to ff_hot's amplitude, and the trim's amplitude law re-characterised on it.
+
+## The drawn tail (titlo::tail, signoff/titlo_tail.toml)
+
+73. **The tap filters' CF (70 x 70 um) could not be drawn as one MIM**: the kit's cap_mim_m3_1
+    generator draws 30 x 30 um at most (asked for 70, it drew 30). Fix: CF is six 28.47 um MIMs in
+    parallel in the schematic (MF 6) and in the layout (a column of six, top plates joined on m4):
+    9.856 pF against 9.853 by the symbol's area and perimeter terms; the tail_ladder figures within
+    0.1 mV at tt, ss_cold and ff_hot, settling within 1.1 ns (`signoff sim
+    records/titlo.records.toml tail_ladder` before and after).
+74. **Wells tapped only at the rows' ends failed Magic's LU.2 and LU.3** (74 n-diffusions more than
+    15 um from a p-tap, 32 p-diffusions from an n-tap; first full `signoff run`). Fix: the row
+    procedure puts a tap before any device that would end more than 13 um from the last one, and
+    MLF (36 fingers, 47 um) is four devices of nine fingers with taps between them.
+75. **Series resistor bars shortened for their extra end contacts failed LVS**: the LVS adds the
+    bars' lengths and holds them to the schematic's L within 1% (RR drawn as 2 x 29.52 um read
+    59.04 against 60; RZ 98.07 against 100, RF 157.12 against 160). Fix: the bars' lengths add up
+    to L, and RR, which sets I_ref, is one 60 um bar; each further bar brings the model's end
+    contacts once more (about 0.96 kOhm at tt): +1.6% on RZ, +1.8% on RF, +2.2% on RD, +1.9% on RD2.
+76. **The first tail_dac bench read code 7 below code 4** (span -5.3% on the schematic at tt,
+    -14.9 / -32.4 / -0.5% on the extracted tail at tt / ss_cold / ff_hot): it stepped the code
+    inside one transient and read each code 20 to 30 ns after its step. A bit switched on shares its
+    gate line's 0.2 pF (and, drawn, about 140 fF of wiring) with ng, one switched off kicks ng, and
+    ng comes back with a time constant of about 50 ns at ss_cold (scratch run, readings every
+    20 ns). Fix: one transient from enable a code, read 460 to 500 ns after t = 0: 21.59 / 21.42 /
+    21.43% extracted (21.43 / 21.32 / 21.46% on the schematic; 17/14 by design). Not examined: the
+    trim steps rising bias codes every 110 ns inside one transient and reads the last 20 ns
+    (titlo/tester.py, T_BIAS); in the scratch run the tail current was still 5% low 90 ns after a
+    code step at ss_cold (code 7 to 4, tail alone).
