@@ -647,6 +647,12 @@ proc titlo::var {} {
 # Ports, all on the top edge: s on the DAC's drain track (m2, the top of the cell), the rest on the
 # tops of their m3 spines at the left edge, in the order of the port list below (vgb, vb1..vb4,
 # vbuf, nb, en, t2, t1, t0, vdd), vss at the column's right (the MIM plane's edge).
+# Extracted (signoff run signoff/titlo_tail.toml, bench tail_dac, s at 0.25 V): the tail current at
+# code 4 is 1.549 / 1.353 / 1.973 mA at tt / ss_cold / ff_hot (schematic 1.580 / 1.386 / 1.950), the
+# DAC's reach from code 4 21.59 / 21.42 / 21.43% (schematic 21.43 / 21.32 / 21.46). Wiring: 6.1 pF
+# in all, most of it the taps' (580 to 618 fF each, to vss: the CF columns' m4 over the plane and the
+# long vb spines; 6% on CF), ng 226 fF (CNG 1.9 pF), the bit lines g0..g2 132 to 144 fF (CG 0.2 pF),
+# vgb 204, y 135, z 118, s 72 fF. Capacitance only: no wire resistance is extracted.
 namespace eval titlo {
     variable tk {}          ;# tracks: {net y width x_min x_max}
     variable tm {}          ;# MIM top-plate lines (m4): {net y x_max}
