@@ -633,10 +633,11 @@ proc titlo::var {} {
 
 # titlo_tail: every device of cells/titlo_tail.sch in hand-placed rows, each row between two bands of
 # straight m2 tracks, one a net: the gates and the resistors' lower heads run down to the band below,
-# sources, drains, taps and upper heads up to the band above (an m1 stripe and a via1 each). Nets
-# that leave a band climb m3 spines, one a net, in a column at the cell's left edge (via2 where a
-# track crosses its own spine; via3 where a MIM's m4 line does). The MIMs lie over the rows on one
-# m3 plane at vss: their top plates reach the spines on m4 lines in channels under each MIM row.
+# sources, drains, taps and upper heads up to the band above (an m1 stripe and a via1 each). Every
+# track runs left to its net's m3 spine, in the columns left of the rows (via2 where a track meets
+# its own spine; via3 where a MIM's m4 line does); nets whose spans lie apart share a column. The
+# MIMs lie over the rows on one m3 plane at vss: their top plates reach the spines on m4 lines in
+# channels under each MIM row.
 # Rows from the bottom: long resistors (bars of at most 40 um in series, joined by m1 straps), short
 # resistors (the two ladders RP and RT and the nine-copy precharge string RQ, side by side), the
 # lvt nfet switches, the lvt pfet switches, the ladder's pfet mirror (L 1), the pfet mirror of MP2
@@ -644,15 +645,17 @@ proc titlo::var {} {
 # with dummies at the ends: the DAC units and their reference MTD common-centroid about MTD, the
 # pfet current sources (copies of MP2, W 8 a finger) about MP2, MLR and MLT (the two equal ladder
 # feeds) alternating about MLD.
-# Ports, all on the top edge: s on the DAC's drain track (m2, the top of the cell), the rest on the
-# tops of their m3 spines at the left edge, in the order of the port list below (vgb, vb1..vb4,
-# vbuf, nb, en, t2, t1, t0, vdd), vss at the column's right (the MIM plane's edge).
+# Ports, all on the top edge (y 305.9): s on the DAC's drain track (m2, 2 um, x 40 to 44 on its
+# label; the track spans the DAC), the rest on the tops of their m3 spines left of the rows, from
+# the left: t0, t1, t2 (x -35.1 to -33.3), vgb -29.3, vbuf -27.7, nb -26.1, en -21.3, vb1..vb4
+# -15.7, -12.5, -9.3, -6.1 (0.4 um wide), vdd -4.9 (1 um), vss -3.0 (2 um, the MIM plane's edge).
 # Extracted (signoff run signoff/titlo_tail.toml, bench tail_dac, s at 0.25 V): the tail current at
-# code 4 is 1.549 / 1.353 / 1.973 mA at tt / ss_cold / ff_hot (schematic 1.580 / 1.386 / 1.950), the
-# DAC's reach from code 4 21.59 / 21.42 / 21.43% (schematic 21.43 / 21.32 / 21.46). Wiring: 6.1 pF
-# in all, most of it the taps' (580 to 618 fF each, to vss: the CF columns' m4 over the plane and the
-# long vb spines; 6% on CF), ng 226 fF (CNG 1.9 pF), the bit lines g0..g2 132 to 144 fF (CG 0.2 pF),
-# vgb 204, y 135, z 118, s 72 fF. Capacitance only: no wire resistance is extracted.
+# code 4 is 1.580 / 1.353 / 1.973 mA at tt / ss_cold / ff_hot (schematic 1.580 / 1.386 / 1.950), the
+# DAC's reach from code 4 21.40 / 21.40 / 21.43% (schematic 21.43 / 21.32 / 21.46). Wiring: 6.1 pF
+# in all, most of it the taps' (564 to 592 fF each, to vss: the CF columns' m4 over the plane and the
+# long vb spines; 6% on CF), ng 233 fF (CNG 1.9 pF), the bit lines g0..g2 131 to 146 fF (CG 0.2 pF),
+# vgb 207, y 119, z 110, s 72 fF. Capacitance only: no wire resistance is extracted. 168.5 x 305.9 um
+# (51,532 um2; the MIMs alone, bounding boxes and gaps, 128 x 272 um).
 namespace eval titlo {
     variable tk {}          ;# tracks: {net y width x_min x_max}
     variable tm {}          ;# MIM top-plate lines (m4): {net y x_max}
@@ -823,21 +826,9 @@ proc titlo::tail {} {
     tech unlock *
     snap internal
 
-    # Port order (the schematic's), and the spine column: one m3 spine a net, 0.4 um wide at 0.8 um
-    # (vdd 1.0 um, vss 2.0 um: the tail current returns on it), ports first, vss last beside the
-    # MIM plane.
+    # Port order (the schematic's). The rows and the MIMs start at x = 0; the spines stand left of it.
     set ports {s vgb vb1 vb2 vb3 vb4 vbuf nb en t2 t1 t0 vdd vss}
-    set inner {enb tb0 tb1 tb2 x y z zg rzb w ng g0 g1 g2 rv vx lp lpf ly lsb lw lum lun lrl
-        lr1 lr2 lr3 lr4 la1 la2 la3 la4 lf1 lf2 lf3 lf4 pre preb pf pfb ld da db ld2 e1 e2}
-    set order [concat [lrange $ports 1 end-1] $inner vss]
-    set sx [dict create]
-    set xs 1.0
-    foreach net $order {
-        set w [expr {$net eq "vss" ? 2.0 : ($net eq "vdd" ? 1.0 : 0.4)}]
-        dict set sx $net [list [expr {$xs + $w / 2.0}] $w]
-        set xs [expr {$xs + $w + 0.4}]
-    }
-    set x0 [expr {$xs + 2.0}]   ;# rows and MIMs start here
+    set x0 0.0
 
     set y 0.0
     # Long resistors: bars of at most 60 um, in series (m1 straps) where longer. RR 60 um (I_ref,
@@ -982,9 +973,6 @@ proc titlo::tail {} {
     }
     set xmax [expr {max($xmax, $x)}]
     set ymim [expr {$yr + 6 * ($cw + 2.4)}]
-    # the MIMs' bottom plates: one m3 plane at vss, from the vss spine's left edge
-    lassign [dict get $sx vss] xv wv
-    titlo::rect m3 [expr {$xv - $wv / 2.0}] 0.0 $xmax $ymim
 
     # The tail DAC above the MIMs: 34 units of two 4 um fingers (L 0.5) and MTD (W 3.5) at the
     # centre; a half, from the centre out: T0 B T2 B T1 B T2 B B T2 B T1 B T2 B B B (T0, T1, T2 and
@@ -1002,7 +990,43 @@ proc titlo::tail {} {
     set ytop [titlo::trow $ydac $x0 $it {ng g0 g1 g2 vss} {vss - - ng - - s}]
     set ydac [expr {$ydac + 6.0}]
 
-    # Tracks (m2), spines (m3), via2 and via3 where a net meets its own spine.
+    # Spines (m3), one a net, in columns left of the rows: vss (2 um, the tail current returns on
+    # it) next to the rows, the MIM plane reaching over it; vdd (1 um) next; the others 0.4 um at
+    # 0.8 um, a column shared by nets whose spans lie 1 um or more apart (each net taken from the
+    # bottom, into the column nearest the rows that is free). A port's spine runs up to the top edge.
+    set span [dict create]
+    foreach t $tk {
+        lassign $t net yt
+        if {$net eq "s"} { set ytop [expr {$yt + 1.0}]; continue }
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a b
+            dict set span $net [list [expr {min($a, $yt)}] [expr {max($b, $yt)}]]
+        } else {
+            dict set span $net [list $yt $yt]
+        }
+    }
+    foreach t $tm {
+        lassign $t net yl
+        lassign [dict get $span $net] a b
+        dict set span $net [list [expr {min($a, $yl)}] [expr {max($b, $yl)}]]
+    }
+    set sx [dict create vss {-3.0 2.0} vdd {-4.9 1.0}]
+    set cols {}
+    set nets [lsort -real -index 1 [lmap n [dict keys $span] { list $n [lindex [dict get $span $n] 0] }]]
+    foreach e $nets {
+        set net [lindex $e 0]
+        if {$net in {vss vdd}} { continue }
+        lassign [dict get $span $net] a b
+        if {$net in $ports} { set b $ytop }
+        set c 0
+        while {$c < [llength $cols] && [lindex $cols $c] > $a - 1.6} { incr c }
+        if {$c == [llength $cols]} { lappend cols $b } else { lset cols $c $b }
+        dict set sx $net [list [expr {-6.1 - 0.8 * $c}] 0.4]
+    }
+    # the MIMs' bottom plates: one m3 plane at vss, from the vss spine's left edge
+    titlo::rect m3 -4.0 0.0 $xmax $ymim
+
+    # Tracks (m2) out to their spines, via2 and via3 where a net meets its own spine.
     set ext [dict create]
     foreach t $tk {
         lassign $t net yt xt
@@ -1014,18 +1038,15 @@ proc titlo::tail {} {
             dict set ext $key [list $xt $xt]
         }
     }
-    set sy [dict create]
     dict for {key v} $ext {
         lassign $key net yt
         lassign $v a b
         # the DAC's drain and source tracks carry the tail current (up to 2.4 mA at code 7, ff_hot)
         set hw [expr {$net eq "s" ? 1.0 : ($net eq "vss" && $yt > $ydac ? 0.8 : 0.2)}]
-        if {$net eq "s"} { set ytop [expr {$yt + 1.0}] }
-        if {[dict exists $sx $net] && $net ne "s"} {
+        if {$net ne "s"} {
             set xsp [lindex [dict get $sx $net] 0]
             set a [expr {min($a, $xsp)}]
             titlo::rect via2 [expr {$xsp - 0.14}] [expr {$yt - 0.14}] [expr {$xsp + 0.14}] [expr {$yt + 0.14}]
-            dict lappend sy $net $yt
         }
         titlo::rect m2 [expr {$a - 0.25}] [expr {$yt - $hw}] [expr {$b + 0.25}] [expr {$yt + $hw}]
     }
@@ -1034,14 +1055,12 @@ proc titlo::tail {} {
         set xsp [lindex [dict get $sx $net] 0]
         titlo::rect m4 [expr {$xsp - 0.25}] [expr {$yl - 0.25}] $xe [expr {$yl + 0.25}]
         titlo::rect via3 [expr {$xsp - 0.16}] [expr {$yl - 0.16}] [expr {$xsp + 0.16}] [expr {$yl + 0.16}]
-        dict lappend sy $net $yl
     }
-    dict for {net v} $sx {
-        lassign $v xsp w
-        if {![dict exists $sy $net]} { continue }
-        set ys [lsort -real [dict get $sy $net]]
-        set y1 [expr {$net in $ports ? $ytop : [lindex $ys end] + 0.3}]
-        titlo::rect m3 [expr {$xsp - $w / 2.0}] [expr {[lindex $ys 0] - 0.3}] [expr {$xsp + $w / 2.0}] $y1
+    dict for {net v} $span {
+        lassign $v a b
+        lassign [dict get $sx $net] xsp w
+        set y1 [expr {$net in $ports ? $ytop : $b + 0.3}]
+        titlo::rect m3 [expr {$xsp - $w / 2.0}] [expr {$a - 0.3}] [expr {$xsp + $w / 2.0}] $y1
     }
 
     # Ports on metal at the top edge, in the schematic's order.
