@@ -638,26 +638,27 @@ proc titlo::var {} {
 # its own spine; via3 where a MIM's m4 line does); nets whose spans lie apart share a column. The
 # MIMs lie over the rows on one m3 plane at vss: their top plates reach the spines on m4 lines in
 # channels under each MIM row.
-# Rows from the bottom: long resistors (bars of at most 40 um in series, joined by m1 straps), short
-# resistors (the two ladders RP and RT and the nine-copy precharge string RQ, side by side), the
-# lvt nfet switches, the lvt pfet switches, the ladder's pfet mirror (L 1), the pfet mirror of MP2
+# Rows from the bottom: resistors (long ones in bars of at most 60 um in series, joined by m1 straps;
+# the two ladders RP and RT and the nine-copy precharge string RQ side by side), the lvt nfet
+# switches, the lvt pfet switches, the ladder's pfet mirror (L 1), the pfet mirror of MP2
 # (L 0.5), the small pfets, the small nfets; above the MIMs, the tail DAC. Its rows are interleaved,
 # with dummies at the ends: the DAC units and their reference MTD common-centroid about MTD, the
 # pfet current sources (copies of MP2, W 8 a finger) about MP2, MLR and MLT (the two equal ladder
 # feeds) alternating about MLD.
-# Ports, all on the top edge (y 305.9): s on the DAC's drain track (m2, 2 um, x 40 to 44 on its
-# label; the track spans the DAC), the rest on the tops of their m3 spines left of the rows, from
-# the left: t0, t1, t2 (x -35.1 to -33.3), vgb -29.3, vbuf -27.7, nb -26.1, en -21.3, vb1..vb4
-# -15.7, -12.5, -9.3, -6.1 (0.4 um wide), vdd -4.9 (1 um), vss -3.0 (2 um, the MIM plane's edge).
+# Ports, all on the top edge (y 292.1): s on the DAC's drain track (m2, 2 um, its label at x 40 to
+# 44; the track spans the DAC), the rest on the tops of their m3 spines left of the rows (0.4 um
+# wide), from the left: vgb at x -42.5, vbuf -40.9, nb -39.3, en -36.1, vb1 -33.7, t0 -32.9,
+# vb2 -32.1, t1 -30.5, vb3 -28.9, t2 -27.3, vb4 -25.7, vdd -4.9 (1 um), vss -3.0 (2 um, the MIM
+# plane's edge). The cell spans x -45.95 to 129.32, y 0 to 292.06.
 # Extracted (signoff run signoff/titlo_tail.toml, bench tail_dac, s at 0.25 V): the tail current at
-# code 4 is 1.580 / 1.353 / 1.973 mA at tt / ss_cold / ff_hot (schematic 1.580 / 1.386 / 1.950), the
-# DAC's reach from code 4 21.40 / 21.40 / 21.43% (schematic 21.43 / 21.32 / 21.46). Wiring: 6.1 pF
-# in all, most of it the taps' (564 to 592 fF each, to vss: the CF columns' m4 over the plane and the
-# long vb spines; 6% on CF), ng 233 fF (CNG 1.9 pF), the bit lines g0..g2 131 to 146 fF (CG 0.2 pF),
-# vgb 207, y 119, z 110, s 72 fF. Capacitance only: no wire resistance is extracted. 168.5 x 305.9 um
-# (51,532 um2; the MIMs alone, bounding boxes and gaps, 128 x 272 um).
+# code 4 is 1.585 / 1.353 / 1.974 mA at tt / ss_cold / ff_hot (schematic 1.580 / 1.386 / 1.950), the
+# DAC's reach from code 4 21.40 / 21.43 / 21.44% (schematic 21.43 / 21.32 / 21.46). Wiring: 6.5 pF
+# in all, most of it the taps' (567 to 608 fF each, to vss: the CF columns' m4 over the plane and the
+# long vb spines; 6% on CF), ng 213 fF (CNG 1.9 pF), the bit lines g0..g2 130 to 151 fF (CG 0.2 pF),
+# vgb 208, y and z 96, x and zg 53, s 72 fF. Capacitance only: no wire resistance is extracted.
+# 175.3 x 292.1 um (51,189 um2; the MIMs alone, bounding boxes and gaps, 128 x 272 um).
 namespace eval titlo {
-    variable tk {}          ;# tracks: {net y width x_min x_max}
+    variable tk {}          ;# terminals on tracks: {net y x}
     variable tm {}          ;# MIM top-plate lines (m4): {net y x_max}
 }
 
@@ -831,29 +832,29 @@ proc titlo::tail {} {
     set x0 0.0
 
     set y 0.0
-    # Long resistors: bars of at most 60 um, in series (m1 straps) where longer. RR 60 um (I_ref,
-    # one bar, so that its contacts are the schematic's), RZ 100 (2 bars), RV 4.6, RVX 13.4, RB 5
-    # (one bar each), RD 600 (15: the precharge delay), RD2 50 (2), the tap filters RF 160 (4 each).
+    # Resistors, one row. Long ones: bars of at most 60 um, in series (m1 straps) where longer. RR
+    # 60 um (I_ref, one bar, so that its contacts are the schematic's), RZ 100 (2 bars), RV 4.6, RVX
+    # 13.4, RB 5 (one bar each), RD 600 (15: the precharge delay), RD2 50 (2), the tap filters RF 160
+    # (4 each). Then the ladder's strings side by side: the replica RP, the tap ladder RT and the
+    # nine-copy precharge string RQ (nine bars a resistor), each from vss up: vb_i = lr3 x
+    # R(1..i)/R(1..3).
     set b4 [titlo::tbar 160 4]
-    set y [titlo::trow $y $x0 [list \
+    set rs [list \
         [list r rr 60 1 par x vss] \
         [list r rz [titlo::tbar 100 2] 2 ser rzb vss] \
         [list r rd [titlo::tbar 600 15] 15 ser en ld] \
         [list r rd2 [titlo::tbar 50 2] 2 ser ld2 preb] \
         [list r rf1 $b4 4 ser la1 vb1] [list r rf2 $b4 4 ser la2 vb2] \
         [list r rf3 $b4 4 ser la3 vb3] [list r rf4 $b4 4 ser la4 vb4] \
-        [list r rv 4.6 1 par vss rv] [list r rvx 13.4 1 par vss vx] [list r rb 5 1 par vss lsb] \
-        ] {x vss rzb en ld2 preb la1 vb1 la2 vb2 la3 vb3 la4 vb4} {ld vss rv vx lsb}]
-    # The ladder's strings, side by side: the replica RP, the tap ladder RT and the nine-copy
-    # precharge string RQ (nine bars a resistor), each from vss up: vb_i = lr3 x R(1..i)/R(1..3).
-    set rs {}
+        [list r rv 4.6 1 par vss rv] [list r rvx 13.4 1 par vss vx] [list r rb 5 1 par vss lsb]]
     foreach {s nets} {p {vss lr1 lr2 lr3 lr4} t {vss la1 la2 la3 la4} q {vss lf1 lf2 lf3 lf4}} {
         foreach i {1 2 3 4} l {1.05 3.36 2.25 3.06} {
             lappend rs [list r r${s}$i $l [expr {$s eq "q" ? 9 : 1}] par [lindex $nets [expr {$i - 1}]] [lindex $nets $i]]
         }
     }
-    set y [titlo::trow [expr {$y + 0.4}] $x0 $rs {vss lr1 lr2 lr3 la1 la2 la3 lf1 lf2 lf3} \
-        {lr1 lr2 lr3 lr4 la1 la2 la3 la4 lf1 lf2 lf3 lf4}]
+    set y [titlo::trow $y $x0 $rs \
+        {x vss rzb en ld2 preb la1 vb1 la2 vb2 la3 vb3 la4 vb4 lr1 lr2 lr3 lf1 lf2 lf3} \
+        {ld vss rv vx lsb lr1 lr2 lr3 lr4 la1 la2 la3 la4 lf1 lf2 lf3 lf4}]
     # lvt nfets: vbuf's diode MVB, the loop's MLB, the filter shorts MBN and the precharge joins MQN.
     set it [list {tap} {m nfet_01v8_lvt mvb 5 0.15 1 vbuf vx vbuf} {m nfet_01v8_lvt mlb 4 0.5 1 ly lsb lp}]
     foreach i {1 2 3 4} {
@@ -926,17 +927,19 @@ proc titlo::tail {} {
         {m nfet_01v8 md3n 0.42 1 1 ld2 vss e1} {m nfet_01v8 md7n 0.5 0.15 1 e1 vss e2} \
         {m nfet_01v8 md8n 2 0.15 1 e2 vss pf} {m nfet_01v8 md4n 2 0.15 1 pf vss pfb} {tap}]
     set y [titlo::trow [expr {$y + 0.4}] $x0 $it \
-        {en t0 t1 t2 x y z enb w tb0 tb1 tb2 vgb nb lr3 lw pf lrl ld da db pre ld2 e1 e2} \
+        {en t0 t1 t2 enb w tb0 tb1 tb2 vgb x y z nb lr3 lw pf lrl ld da db pre ld2 e1 e2} \
         {vss enb tb0 tb1 tb2 x y z zg vdd rzb w ng g0 g1 g2 vgb rv nb ly lw lum lp lun lrl lpf da db pre preb e1 e2 pf pfb}]
     set yrows $y
 
     # MIMs over the rows, in rows from the bottom, each with its channel below it (lines ordered so
-    # that no stub crosses another MIM's line: the leftmost MIM's line is the top one). The tap
+    # that no stub crosses another MIM's line: the leftmost MIM's line is the top one; neighbouring
+    # lines run side by side, so z and y, the reference's, lie beside the ladder's quiet lr3 and lr4,
+    # not beside the logic's pfb and enb, which put 6.0 and 11.3 fF on them). The tap
     # filters' CF (about 9.9 pF each: six 28.47 um units, the generator's largest is 30 um) stand in
     # four columns at the top, the units of a column joined by m4 bridges on their left side.
     set mrows {
-        {{cpr pre 10} {cprb preb 10} {cpf pf 10} {cpfb pfb 10} {cz z 8} {clr4 lr4 7} {clr3 lr3 7}
-         {cenb enb 5} {cy y 5} {clrl lrl 5}}
+        {{cpr pre 10} {cprb preb 10} {cpf pf 10} {cpfb pfb 10} {cenb enb 5} {clrl lrl 5} {clr4 lr4 7}
+         {cz z 8} {clr3 lr3 7} {cy y 5}}
         {{cd ld 22} {cd2 ld2 22} {cnb nb 15} {cg0 g0 10} {cg1 g1 10} {cg2 g2 10}}
         {{cng ng 30} {cvg vgb 30} {cly ly 30} {cvb vbuf 20}}
     }
@@ -987,7 +990,7 @@ proc titlo::tail {} {
     foreach u $half { lappend it [list m nfet_01v8 mt[llength $it] 4 0.5 2 [dict get $gn $u] vss s] }
     lappend it {m nfet_01v8 mtdr 4 0.5 2 vss vss vss} {tap}
     set ydac [expr {max($ymim, $yrows) + 1.0}]
-    set ytop [titlo::trow $ydac $x0 $it {ng g0 g1 g2 vss} {vss - - ng - - s}]
+    set ytop [titlo::trow $ydac $x0 $it {g0 g1 g2 vss ng} {vss - - ng - - s}]
     set ydac [expr {$ydac + 6.0}]
 
     # Spines (m3), one a net, in columns left of the rows: vss (2 um, the tail current returns on
@@ -1010,18 +1013,28 @@ proc titlo::tail {} {
         lassign [dict get $span $net] a b
         dict set span $net [list [expr {min($a, $yl)}] [expr {max($b, $yl)}]]
     }
+    # The reference's and the tail mirror's nodes (quiet) each have a column of their own, 1.6 um
+    # apart, beside vdd: packed among the logic lines, pfb and lp put 6.6 and 13.3 fF on z, t2 3.1 fF
+    # on x, and pf's fall after the precharge dipped the tail current 3% for 20 ns (block bench, tt).
+    set quiet {zg z y x w rzb ng}
     set sx [dict create vss {-3.0 2.0} vdd {-4.9 1.0}]
+    set i 0
+    foreach net $quiet {
+        dict set sx $net [list [expr {-6.5 - 1.6 * $i}] 0.4]
+        incr i
+    }
+    set xp [expr {-6.5 - 1.6 * $i - 0.8}]
     set cols {}
     set nets [lsort -real -index 1 [lmap n [dict keys $span] { list $n [lindex [dict get $span $n] 0] }]]
     foreach e $nets {
         set net [lindex $e 0]
-        if {$net in {vss vdd}} { continue }
+        if {$net in {vss vdd} || $net in $quiet} { continue }
         lassign [dict get $span $net] a b
         if {$net in $ports} { set b $ytop }
         set c 0
         while {$c < [llength $cols] && [lindex $cols $c] > $a - 1.6} { incr c }
         if {$c == [llength $cols]} { lappend cols $b } else { lset cols $c $b }
-        dict set sx $net [list [expr {-6.1 - 0.8 * $c}] 0.4]
+        dict set sx $net [list [expr {$xp - 0.8 * $c}] 0.4]
     }
     # the MIMs' bottom plates: one m3 plane at vss, from the vss spine's left edge
     titlo::rect m3 -4.0 0.0 $xmax $ymim

@@ -420,3 +420,11 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     trim steps rising bias codes every 110 ns inside one transient and reads the last 20 ns
     (titlo/tester.py, T_BIAS); in the scratch run the tail current was still 5% low 90 ns after a
     code step at ss_cold (code 7 to 4, tail alone).
+77. **Logic lines packed beside the reference's spines and MIM lines kicked the tail current**: with
+    the spines sharing columns by their spans alone, lp put 13.3 fF on z, pfb 6.0 fF on z (their MIM
+    lines side by side in one channel), enb 11.3 fF on y, t2 3.1 fF on x (adjacent tracks), and pf's
+    fall at the precharge's end (about 470 ns after enable at tt) dipped the tail current 3% for
+    about 20 ns (extracted tail, tail_dac with readings every 50 ns; it read code 4 at 1.546 mA
+    against the schematic's 1.580). Fix: zg, z, y, x, w, rzb and ng get spine columns of their own,
+    1.6 um apart, the MIMs' order puts z and y beside lr3 and lr4, and x and z's tracks lie beside
+    vgb and nb: 1.9 fF at most from a logic line onto x, y, z; code 4 reads 1.585 mA at tt.
