@@ -69,7 +69,7 @@ plots, the phase-noise terms, start-up, pushing and the fixed tank capacitance.
 | titlo_pair: pair_gm (drawn pair, extracted) | >= 16.6 mS | 15.42 | 17.37 | 13.90 | missed, pending (a wider pair that met it was not taken: failure note 72) |
 | titlo_bank: bank_q15 (drawn bank, extracted) | >= 30 | 51.4 | 43.8 | 60.2 | met |
 | titlo_var: var_kvco_ratio (drawn varactor, extracted) | <= 3 | 1.768 | 1.635 | 2.236 | met |
-| titlo_tail: tail_span (drawn tail, extracted; `signoff run signoff/titlo_tail.toml` on 67a70a0, not the CI run) | >= 20% | 21.40 | 21.40 | 21.43 | met |
+| titlo_tail: tail_span (drawn tail, extracted; `signoff run signoff/titlo_tail.toml` on f149430, not the CI run) | >= 20% | 21.40 | 21.43 | 21.44 | met |
 
 The four planted faults were caught in the CI run: secondary_swapped (the secondary's ends
 swapped in the core; main_fosc_tt), bank_bits_swapped (two bank bit lines swapped in the core, which
