@@ -167,7 +167,9 @@ of the model row), the bias-trim transients read their first code at 320 ns inst
 the trim bench trims the bias again at the band that the first round predicts (one round of
 transients fewer at ss_cold and ff_hot), and titlo_var's configuration was added. What remains
 most: every band and tuning transient from enable spends 400 ns waiting for the varactor taps
-(tap_settling in signoff/pending; failure note 65); the bank's 92 separate devices.
+(tap_settling in signoff/pending; failure note 65); the bank's 92 separate devices. titlo_tail's
+configuration, added after that run, took 23 s by itself (`signoff run signoff/titlo_tail.toml` on
+f149430: DRC, LVS, pex and three tail_dac runs of 3 x 500 ns).
 
 ## Layout of the sources
 
