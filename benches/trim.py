@@ -6,8 +6,8 @@ readings are stepped inside one transient for each round (titlo.tester). The bia
 codes 0, 2, 5 and 7 at band 8 (the DAC's span: the corners trim from 0 to 7). The band trim reads
 only the bands its search needs (titlo.trim.band_next), as a synthesizer's band calibration does:
 band 8 and its neighbours first, then the predicted band and its neighbours. When the first round
-puts the part far from band 8, the bias is trimmed again at the band it predicts, from the three
-codes around the first trim's, before the search goes on (at a new code the predicted band and its
+puts the part far from band 8, the bias is trimmed again at the band it predicts, from the DAC's
+span read there, before the search goes on (at a new code the predicted band and its
 neighbours are read afresh); when it decides on a neighbour of band 8, the bias is trimmed again at
 that band, and if its code changes the band's neighbourhood is read again at the new code (a band
 move changes the tank's Rp, hence the amplitude: second review of the plan, case 3). Trimming at
@@ -60,12 +60,14 @@ def main():
     bias = bias_result.code
 
     def retrim(at_band, code):
-        """The bias trimmed again at a band, from the three codes around code; the new code, and
-        the band's neighbourhood read at it when it changed (else None)."""
-        codes = tuple(c for c in (code - 1, code, code + 1) if 0 <= c < len(trim.DAC_UNITS))
-        if len(codes) < trim.MIN_BIAS_CODES:
-            codes = tester.codes_around(code, trim.MIN_BIAS_CODES)
-        second, _, _ = tester.bias_trim(ctx, sigma, band=at_band, codes=codes, amplitude=False)
+        """The bias trimmed again at a band, from the DAC's span read afresh there (as the first
+        trim: three neighbouring codes gave the fit too short a lever against the 1 mV readings,
+        and at ss 85 C 1.62 V codes 5, 6, 7 read 132, 140, 154 mV fitted an offset of the wrong
+        sign and picked code 5 where code 7 came nearest the target: docs/records.md, crossings;
+        failure note 78); the new code, and the band's neighbourhood read at it when it changed
+        (else None)."""
+        second, _, _ = tester.bias_trim(ctx, sigma, band=at_band, codes=tester.SPAN_CODES,
+                                        amplitude=False)
         if second.code == code:
             return code, None
         near = [b for b in (at_band - 1, at_band, at_band + 1) if 0 <= b < trim.N_BANDS]

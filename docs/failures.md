@@ -428,3 +428,15 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     against the schematic's 1.580). Fix: zg, z, y, x, w, rzb and ng get spine columns of their own,
     1.6 um apart, the MIMs' order puts z and y beside lr3 and lr4, and x and z's tracks lie beside
     vgb and nb: 1.9 fF at most from a logic line onto x, y, z; code 4 reads 1.585 mA at tt.
+## The production trim's second bias pass
+
+78. **The bias trim's second pass picked the wrong code at ss 85 C 1.62 V** (a crossing; trim bench
+    from the records configuration on commit b3ef128). Cause: the second pass, at the band that the
+    first band round predicts, read only the three codes around the first pass's code (5, 6, 7
+    there: 132, 140, 154 mV), too short a lever for the straight-line fit against readings
+    quantised to 1 mV and rising faster than the DAC's current: the fit's offset came out -34 mV
+    (the detector's is about +14 mV), so it put code 5 nearest the target, with the amplitude
+    10.5% low where code 7 came nearer. The bias-trim bench's mismatch codes had met the same
+    limit before (2, 4, 6 replaced 3, 4, 5). Fix: the second pass reads the DAC's span (codes 0, 2,
+    5, 7) at the predicted band, as the first does; about 110 ns more transient per trim that takes
+    it.
