@@ -139,8 +139,13 @@ Findings (listed in signoff/pending under crossings until mended):
   margin, 2305.1 to 2586.9 MHz, KVCO ratio 1.718, LO swing at least 402.9 mVpp (met, 2.9 mVpp
   over), flatness 1.173 dB, 2.257 mA; amp_error 10.536%, over the 10% of the locked row. Two
   causes: the DAC's top code gives only 0.527 V at band 8 there (amp_code7_v; the target is 0.60 V),
-  and the detector's readings, converted with its gain at 85 C, led the trim to code 5 rather than
-  the top code. Not mended.
+  and the trim's second pass, at band 3, read only codes 5, 6, 7 (132, 140, 154 mV), too short a
+  lever for its fit (failure note 78), which picked code 5.
+  **After the fix** (the second pass reads the DAC's span, codes 0, 2, 5, 7; same command on the
+  commit after b3ef128): bias code 6, band 3 with 93 MHz of margin, 2306.6 to 2587.7 MHz, KVCO
+  ratio 1.73, LO swing at least 426 mVpp, flatness 0.869 dB, 2.353 mA, amp_error 3.66%: every
+  trimmed row met at this crossing. The same change left ss_cold as it was (code 7, band 2,
+  amp_error 7.821%; `signoff sim signoff/titlo.toml trim --corner ss_cold`).
 - tt with the passives high: the taps settle to 5 mV in 406 ns, later than the 360 to 400 ns after
   which the benches measure at the locked corners.
 - main_fosc_tt prints as missed at the crossings: it is the untrimmed frequency, judged at the
