@@ -146,7 +146,7 @@ make gen          # retype the generated files (varactor, bank, the benches' noi
 make convergence  # records, not CI (docs/records.md): the transient step at 10, 5, 2.5 ps
 make crossings    # each block's shortest bench at the crossings of the ranges
 make sweeps       # every band at both tuning ends and tuning curves, at each corner
-make montecarlo   # the bias trim on 100 mismatch samples at tt, band 8 (R-6; built, not run yet)
+make montecarlo   # the bias trim on 100 mismatch samples at tt, band 8 (R-6; record in docs/records.md)
 ```
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints `signoff/pending` and its own

@@ -151,6 +151,27 @@ Findings (listed in signoff/pending under crossings until mended):
 - main_fosc_tt prints as missed at the crossings: it is the untrimmed frequency, judged at the
   locked tt corner only.
 
+## Monte Carlo: `make montecarlo`
+
+The bias-trim bench (CI's biastrim) at tt, band 8, on 100 mismatch samples with signoff's fixed
+seeds (`signoff sim records/titlo.records.toml biastrim --corner tt --samples 100`, as `make
+montecarlo` runs it), on commit b3ef128, schematic, pinned to four cores (taskset): about 75
+minutes. Band 8 is the band that the production trim picks at tt (the trim bench at tt, CI runs),
+so each sample is trimmed and measured at its final codes, bias and band (the second review of the
+plan, case 3); the samples' own frequency shifts were not band-trimmed per sample. Each sample
+reads the detector at codes 2, 4, 6 (one transient), trims, and measures the core's amplitude at
+its chosen code. Figures over the 100 samples, from their command.log:
+- amp_error_mismatch (the locked row, at most 10% every sample): met, 0.008% to 9.764% (sample 63
+  the worst); mean 3.971%, sigma 2.538%; 38 samples over 5%, 4 over 8%, none over 10%.
+- Chosen codes: 3 (6 samples), 4 (49), 5 (40), 6 (5).
+- Before trim (code 4): mean 3.836%, sigma 3.497%, worst 17.860%. The trim cuts the worst case
+  from 17.9% to 9.8% but not the mean: the detector's own mismatch is of the same size as the
+  amplitude's. Its estimate of the amplitude at the chosen code (after the fit) is off by 3.319%
+  on average and 7.719% at worst (det_err_pct; with the nominal offset instead of the fit, 3.661%
+  and 17.135%: det_err_raw_pct).
+- The 1.98 V run of the same command (device_stress): 1.9956 V, met.
+- The 12 samples of CI (the same seeds 1 to 12) are the first 12 of these.
+
 ## Sweeps: `make sweeps`
 
 Not run yet (listed in signoff/pending as records_sweeps).
