@@ -98,10 +98,14 @@ convergence: deps netlists
 	signoff sim $(RECORDS) convergence --corner tt
 	signoff sim $(RECORDS) convergence --corner ff_hot
 
+# Each corner's whole output (signoff prints a summary) is kept in build/records/sweeps_CORNER.log:
+# every signoff sim of a bench empties that bench's folder first.
 sweeps: deps netlists
-	signoff sim $(RECORDS) sweeps --corner tt
-	signoff sim $(RECORDS) sweeps --corner ss_cold
-	signoff sim $(RECORDS) sweeps --corner ff_hot
+	@mkdir -p build/records
+	@for c in tt ss_cold ff_hot; do \
+	  signoff sim $(RECORDS) sweeps --corner $$c || exit 1; \
+	  cp build/signoff/titlo.records.sim.sweeps/spec/sweeps/$$c/command.log build/records/sweeps_$$c.log; \
+	done
 
 # 100 mismatch samples of the bias trim at tt, band 8 (R-6): some 5 core-hours.
 montecarlo: deps netlists
