@@ -4,7 +4,8 @@
 * psr0 and tsr (the supply starts at psr0*vdd and ramps to vdd by tsr); and it drives the code
 * inverters' inputs ib3..ib0, it2..it0 and the tuning source vtun (node vtsrc), static from
 * benches/codes.sp, stepped by a command bench, or from the register (pctl = 1).
-.include spice/titlo_core.sp
+* titlo_core comes with the cells from signoff (a listed cell: its schematic, or the drawn core's
+* extraction once it has a layout); the top level above it is hand-written.
 .include spice/titlo_top.sp
 * Supply: the bench source through 0.1 ohm of package and grid.
 vsup vsup 0 pwl(0 {vdd*psr0} {tsr} {vdd})

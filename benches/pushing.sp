@@ -49,7 +49,7 @@ echo "tank_noise_pa_rthz = $&inpa"
 alter venop dc = 0
 alter gnz gain = $sigv
 alter @vsup[pwl] = [ 0 $vlos 510n $vlos 540n $vhis ]
-save xdut.tank_p xdut.tank_n xdut.xcore.vb1 xdut.xcore.vb4 xdut.xcore.ct vsup
+save xdut.tank_p xdut.tank_n xdut.xcore.vb1 xdut.xcore.vb4 xdut.ct vsup
 tran 10p 650n 0 10p
 let d = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran tl0 when d=0 rise=1 td=450n
@@ -82,8 +82,8 @@ let ampl = (dxl - dnl) / 2
 let amph = (dxh - dnh) / 2
 echo "amp_low_v = $&ampl"
 echo "amp_high_v = $&amph"
-meas tran ctl avg v(xdut.xcore.ct) from=450n to=500n
-meas tran cth avg v(xdut.xcore.ct) from=590n to=640n
+meas tran ctl avg v(xdut.ct) from=450n to=500n
+meas tran cth avg v(xdut.ct) from=590n to=640n
 echo "ct_low_v = $&ctl"
 echo "ct_high_v = $&cth"
 .endc

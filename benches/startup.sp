@@ -44,7 +44,7 @@ if vtn > vtp
   let vtm = vtn
 end
 echo "vtank_max_v = $&vtm"
-meas tran ctm max v(xdut.xcore.ct) from=0 to=420n
+meas tran ctm max v(xdut.ct) from=0 to=420n
 echo "ct_max_v = $&ctm"
 .endc
 .end

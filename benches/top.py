@@ -96,8 +96,8 @@ def main():
              "vtun vtsrc 0 0.9"]
     lines += tester_sources(frame_bits(*FRAME), ctx.vdd)
     control = [
-        "save v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vsup) v(xdut.xcore.ct) v(xdut.xcore.s)"
-        " v(xdut.vbuf) v(xdut.xcore.vgb) v(xdut.xcore.vb1) v(xdut.xcore.vb4)"
+        "save v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) i(vsup) v(xdut.ct) v(xdut.s)"
+        " v(xdut.vbuf) v(xdut.vgb) v(xdut.xcore.vb1) v(xdut.xcore.vb4)"
         " v(en) v(b3) v(b2) v(b1) v(b0) v(t2) v(t1) v(t0)",
         f"alter gnz gain = {sigma:.6g}",
         f"tran {bench.MAX_STEP} {T_STOP:.6g} 0 {bench.MAX_STEP}",
@@ -120,8 +120,8 @@ def main():
         f"meas tran isup avg i(vsup) from={a} to={b}",
         "let idd = -isup * 1000",
         'echo "idd_ma = $&idd"']
-    for name, node in (("ct_v", "xdut.xcore.ct"), ("vtail_v", "xdut.xcore.s"),
-                       ("vbuf_v", "xdut.vbuf"), ("vgb_v", "xdut.xcore.vgb"),
+    for name, node in (("ct_v", "xdut.ct"), ("vtail_v", "xdut.s"),
+                       ("vbuf_v", "xdut.vbuf"), ("vgb_v", "xdut.vgb"),
                        ("vb1_v", "xdut.xcore.vb1"), ("vb4_v", "xdut.xcore.vb4")):
         control += [f"meas tran m_{name} avg v({node}) from={a} to={b}",
                     f'echo "{name} = $&m_{name}"']

@@ -1,6 +1,6 @@
 """Device stress: the largest voltage across any two terminals of any device of the macro.
 
-The macro's netlists (the leaf cells signoff gives, and the hand-written core and top) are
+The macro's netlists (the cells signoff gives, the core among them, and the hand-written top) are
 flattened from the bench's instance xdut, so that every kit device's terminals are known as the
 nets ngspice names (a port takes its parent's net; an inner net is 'xdut.xcore.xtail.x'). A run
 from enable then measures, for every pair of nets that some device joins, the largest |v(a) - v(b)|
@@ -151,8 +151,7 @@ class Worst:
 
 def macro_devices(ctx):
     texts = []
-    for path in (ctx.netlist, os.path.join(ctx.root, "spice", "titlo_core.sp"),
-                 os.path.join(ctx.root, "spice", "titlo_top.sp")):
+    for path in (ctx.netlist, os.path.join(ctx.root, "spice", "titlo_top.sp")):
         with open(path, encoding="utf-8") as f:
             texts.append(f.read())
     return flatten(read_subckts(texts))
