@@ -54,9 +54,9 @@ build/sch/lvs/%.spice: cells/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/titlo_pair.mag build/layout/titlo_bank.mag build/layout/titlo_var.mag
+	@rm -f build/layout/titlo_pair.mag build/layout/titlo_bank.mag build/layout/titlo_var.mag build/layout/titlo_core.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/titlo.tcl >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@for c in titlo_pair titlo_bank titlo_var; do test -f build/layout/$$c.mag || { cat build/layout/magic.log; echo "no build/layout/$$c.mag"; exit 1; }; done
+	@for c in titlo_pair titlo_bank titlo_var titlo_core; do test -f build/layout/$$c.mag || { cat build/layout/magic.log; echo "no build/layout/$$c.mag"; exit 1; }; done
 
 main: netlists
 	signoff sim signoff/titlo.toml top --corner tt

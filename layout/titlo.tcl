@@ -631,6 +631,294 @@ proc titlo::var {} {
     select clear
 }
 
+# A drawn cell's bounding box and port rectangles (um), as a dict: _bbox, then each port's name.
+proc titlo::ports {cell} {
+    load $cell
+    select top cell
+    set k [cif scale out]
+    set d [dict create _bbox [lmap v [box values] {expr {$v * $k}}]]
+    set p [port first]
+    while {$p != -1} {
+        set n [port $p name]
+        findlabel $n
+        dict set d $n [lmap v [box values] {expr {$v * $k}}]
+        set p [port $p next]
+    }
+    select clear
+    return $d
+}
+
+# titlo_core: the drawn blocks with the fixed tank MIM and the wiring, by hand, symmetric about the
+# tank's axis (x = 0); the transformer and the feed sit above the top edge (y = 0), where their
+# pins are: tank_p and tank_n on the outer tracks, g_p and g_n beside the axis, vgb and ct between.
+# From the top edge down, on the axis: the pair (upside down: gates up, towards the secondary;
+# drains down), the varactor (upside down: its bias pins up, into the channel under the pair), the
+# fixed MIM xcfix, the bank (upside down: unit rows up, towards the tank; drivers and logic pins at
+# the bottom edge). The tail's place is left of the varactor and the bank, its top edge on the
+# channel, where s, vgb and vb1..vb4 reach it.
+# Tank: two tracks, tank_p left and tank_n right, m4 6 um wide with m5 on it, from the transformer's
+# pins straight down over the varactor's tank buses (via3 along them) to the jogs above the bank,
+# which run in on m4 to the bank's buses (extended up on m3) and to xcfix's plates. The width: the
+# whole tank current (about 20 mA peak at 0.3 V on 2.1 pF a side) runs from the transformer's port
+# to the capacitors; m4 and m5 together are about 0.018 Ohm/sq, 6 um about 0.3 Ohm over the 100 um
+# to the bank, a Q of about 100 on the tank's 31 Ohm at 2.44 GHz (the inductor's is 10); wider
+# tracks would add substrate capacitance for little. The pair's drains leave its buses on m3 straps
+# (via2 between the units' own via1) 3 um wide outside the pair: each carries one device's current.
+# Gates: m3 straps over the pair's gate buses and 1.4 um risers to the top edge (they carry the gate
+# capacitance's current only, about 1 mA). The tail node s: an m3 strap over the pair's source bus,
+# 3.8 um (the pair's 2.2 mA and its 2f0 ripple), out to the left; the pair's vss leaves on the
+# mirror-image strap to the right, to the vss column. Bias lines (vb1..vb4, vtune, vgb) on m2,
+# 0.4 um: they carry no current. The centre tap ct (the bank's off-state bias, microamperes) and
+# the supplies run in columns right of the tank.
+# All sizes in um.
+proc titlo::core {} {
+    set yP -12.0            ;# pair's origin (upside down)
+    set yV -33.0            ;# varactor's origin (upside down): top edge at -30
+    set yB -107.5           ;# bank's origin (upside down): top edge at -107.235
+    set cx 0.73             ;# xcfix's cell centre: its plate (capm) centred on the axis
+    set cy -98.5            ;# xcfix's centre row, between the varactor and the bank
+    set ti 40.2             ;# tank tracks' inner edge (the varactor's gate m4 ends by 39.4)
+    set to 46.2             ;# and outer edge
+    set xl -50.0            ;# the channel's left end: the tail's reserved place is left of it
+    set ybot -320.0         ;# bottom edge
+
+    cellname create titlo_core
+    load titlo_core
+    tech unlock *
+    snap internal
+
+    # Blocks.
+    foreach {cell inst y} [list titlo_pair xpair $yP titlo_var xvar $yV titlo_bank xbank $yB] {
+        box values 0 0 0 0
+        getcell $cell v child 0 0 parent 0 [format %.3fum $y]
+        identify $inst
+    }
+    titlo::dev cap_mim_m3_1 xcfix [expr {$cx - 8.23}] [expr {$cy - 7.5}] "" w 14.6 l 14.6
+
+    # Pair (upside down about yP): flipped rows of its buses.
+    set ys  [list [expr {$yP - 4.6}] [expr {$yP - 0.4}]]
+    set ydp [list [expr {$yP - 6.96}] [expr {$yP - 5.96}]]
+    set ydn [list [expr {$yP - 8.46}] [expr {$yP - 7.46}]]
+    set ygp [list [expr {$yP + 1.46}] [expr {$yP + 2.26}]]
+    set ygn [list [expr {$yP + 2.76}] [expr {$yP + 3.56}]]
+    # m3 straps over the buses; via2 at the units whose via1 is not on that bus (no stacked vias):
+    # A units (u mod 4 = 0 or 3) have their via1 on d_p and g_n, B units on d_n and g_p.
+    titlo::rect m3 -11.8 [lindex $ydp 0] 10.8 [lindex $ydp 1]
+    titlo::rect m3 -10.8 [lindex $ydn 0] 11.8 [lindex $ydn 1]
+    titlo::rect m3 -11.0 [lindex $ygp 0] 9.2 [lindex $ygp 1]
+    titlo::rect m3 -9.2 [lindex $ygn 0] 11.0 [lindex $ygn 1]
+    titlo::rect m3 -11.0 [lindex $ys 0] 11.0 [lindex $ys 1]
+    for {set u 0} {$u < 20} {incr u} {
+        set x [expr {(2 * $u - 19) * 0.55}]
+        set a [expr {($u % 4 == 0) || ($u % 4 == 3)}]
+        foreach yy [list $ys [expr {$a ? $ydn : $ydp}] [expr {$a ? $ygp : $ygn}]] lo {-10.7 -10.5 -10.7} hi {10.7 10.5 10.7} {
+            if {$yy eq $ygp && $x > 8.8} continue
+            if {$yy eq $ygn && $x < -8.8} continue
+            titlo::rect via2 [expr {$x - 0.14}] [expr {[lindex $yy 0] + 0.2}] [expr {$x + 0.14}] [expr {[lindex $yy 1] - 0.2}]
+        }
+    }
+    # drains out to the tracks, 3 um wide outside the pair, via3 onto the tracks
+    set yd0 -21.0
+    set yd1 [lindex $ydp 1]
+    foreach sx {-1 1} {
+        titlo::rr m3 [expr {$sx * 11.6}] $yd0 [expr {$sx * ($to - 0.2)}] $yd1
+        titlo::rr via3 [expr {$sx * ($ti + 0.2)}] [expr {$yd0 + 0.2}] [expr {$sx * ($to - 0.4)}] [expr {$yd1 - 0.2}]
+    }
+    # gate risers to the top edge
+    titlo::rect m3 -11.0 [lindex $ygp 0] -9.6 0.0
+    titlo::rect m3 9.6 [lindex $ygn 0] 11.0 0.0
+    # s out to the left (the tail), vss from the ring's right side out to the right (vss column)
+    set yc0 [expr {[lindex $ys 0] + 0.4}]
+    set yc1 [expr {[lindex $ys 1] - 0.4}]
+    titlo::rect m3 [expr {$xl - 2.0}] $yc0 -11.0 $yc1
+    titlo::rect m1 12.45 -14.75 12.95 -14.25
+    titlo::stack 12.69 -14.5 1 3 1
+    titlo::rect m3 12.9 $yc0 56.0 $yc1
+
+    # Tank tracks: m4 and m5, from the top edge down to the jogs; via4 above the varactor, clear of
+    # the drain straps' via3.
+    set yj1 [expr {$cy + 3.0}]
+    set yj0 [expr {$cy - 3.0}]
+    foreach sx {-1 1} {
+        titlo::rr m4 [expr {$sx * $ti}] $yj0 [expr {$sx * $to}] 0.0
+        titlo::rr m5 [expr {$sx * $ti}] $yj1 [expr {$sx * $to}] 0.0
+        titlo::rr via4 [expr {$sx * ($ti + 0.2)}] [expr {$yd1 + 0.5}] [expr {$sx * ($to - 0.2)}] -0.3
+        titlo::rr via4 [expr {$sx * ($ti + 0.2)}] -29.5 [expr {$sx * ($to - 0.2)}] [expr {$yd0 - 0.5}]
+        # over the varactor's tank bus (m3, 41.25 to 44.25 from the axis)
+        titlo::rr via3 [expr {$sx * 41.45}] [expr {$yV + 2.7}] [expr {$sx * 44.05}] [expr {$yV - 55.8}]
+        # jogs: m4 (and m5 outside xcfix) to the bank's buses, extended up on m3 (via3 on them)
+        if {$sx < 0} {
+            titlo::rr m4 [expr {-$to}] $yj0 [expr {$cx - 7.3}] $yj1
+        } else {
+            titlo::rr m4 [expr {$cx + 7.73}] $yj0 $to $yj1
+        }
+        titlo::rr m5 [expr {$sx * 11.7}] $yj0 [expr {$sx * $to}] $yj1
+        titlo::rr via4 [expr {$sx * 11.9}] [expr {$yj0 + 0.2}] [expr {$sx * ($to - 0.2)}] [expr {$yj1 - 0.2}]
+        titlo::rr m3 [expr {$sx * 11.7}] [expr {$yB - 0.7}] [expr {$sx * 13.7}] $yj1
+        titlo::rr via3 [expr {$sx * 11.9}] [expr {$yj0 + 0.2}] [expr {$sx * 13.5}] [expr {$yj1 - 0.2}]
+    }
+
+    # Channel under the pair (m2): vtune and vb1..vb4 from the varactor's pins (m1 stubs up, via1),
+    # vgb from the top edge (m4 down, vias to m2), all out to the left; ct from the top edge to the
+    # right and down its column.
+    set yv [expr {$yV + 3.0}]
+    foreach n {vtune vb1 vb4 vb3 vb2} x {0.0 0.9 1.5 2.1 2.7} w {0.3 0.15 0.15 0.15 0.15} k {0 1 2 3 4} {
+        set yy [expr {-23.0 - 0.8 * $k}]
+        titlo::rect m1 [expr {$x - $w}] [expr {$yv - 0.5}] [expr {$x + $w}] [expr {$yy + 0.2}]
+        titlo::rect via1 [expr {$x - 0.13}] [expr {$yy - 0.13}] [expr {$x + 0.13}] [expr {$yy + 0.13}]
+        titlo::rect m2 [expr {$xl - 2.0}] [expr {$yy - 0.2}] [expr {$x + 0.2}] [expr {$yy + 0.2}]
+        titlo::net $n m2 [expr {$xl - 2.0}] [expr {$yy - 0.2}] [expr {$xl - 1.0}] [expr {$yy + 0.2}]
+        set ych($n) $yy
+    }
+    set yg -27.0
+    titlo::rect m4 -30.5 [expr {$yg - 0.25}] -29.5 0.0
+    titlo::stack -29.55 $yg 2 4 -1
+    titlo::rect m2 [expr {$xl - 2.0}] [expr {$yg - 0.25}] -29.2 [expr {$yg + 0.25}]
+    titlo::rect m4 29.5 [expr {$yg - 0.25}] 30.5 0.0
+    titlo::stack 29.55 $yg 2 4 1
+    titlo::rect m2 29.2 [expr {$yg - 0.25}] 49.6 [expr {$yg + 0.25}]
+    titlo::rect via2 48.86 [expr {$yg - 0.14}] 49.14 [expr {$yg + 0.14}]
+    set ych(vgb) $yg
+
+    # Right columns: ct (m3) down to the bank's ct track; vss (m4) from the pair's strap to the bank's
+    # vss track (the pair's ring and the bank's, which carry microamperes); vdd (m4) from the bank's
+    # vdd track down to the bottom run; stubs on m3 to the tracks' right ends (via2).
+    set yct [expr {$yB - 170.8}]
+    set yvd [expr {$yB - 171.6}]
+    set yvs [expr {$yB - 173.2}]
+    titlo::rect m3 48.5 [expr {$yct - 0.21}] 49.5 [expr {$yg + 0.25}]
+    foreach n {ct vdd vss} yy [list $yct $yvd $yvs] xc {49.0 51.5 55.0} {
+        titlo::rect m3 45.0 [expr {$yy - 0.21}] [expr {$xc + 0.5}] [expr {$yy + 0.21}]
+        titlo::rect via2 45.06 [expr {$yy - 0.14}] 45.34 [expr {$yy + 0.14}]
+    }
+    titlo::rect via3 51.14 [expr {$yvd - 0.16}] 51.86 [expr {$yvd + 0.16}]
+    titlo::rect m4 54.0 [expr {$yvs - 0.5}] 56.0 [expr {$yc1}]
+    titlo::rect via3 54.2 [expr {$yvs - 0.16}] 55.8 [expr {$yvs + 0.16}]
+    titlo::rect m3 54.0 [expr {$yvs - 0.21}] 56.0 [expr {$yvs + 0.21}]
+    titlo::rect via3 54.2 [expr {$yc0 + 0.2}] 55.8 [expr {$yc1 - 0.2}]
+
+    # Bank's bit lines: via4 on each bit's m4 riser (the bit-line MIM's plate line), m5 down to the
+    # bottom edge over the bank's MIM row.
+    set tail [expr {[info procs ::titlo::tail] ne ""}]
+    if {$tail} { set ybot -340.0 }
+    foreach b {3 2 1 0} {
+        set xm [expr {-44.5 + (3 - $b) * 16.3 + 2.6}]
+        set yv4 [expr {$yB - 166.0}]
+        titlo::rect m4 [expr {$xm - 0.7}] [expr {$yv4 - 0.7}] [expr {$xm + 0.7}] [expr {$yv4 + 0.7}]
+        titlo::rect via4 [expr {$xm - 0.6}] [expr {$yv4 - 0.6}] [expr {$xm + 0.6}] [expr {$yv4 + 0.6}]
+        titlo::rect m5 [expr {$xm - 0.8}] $ybot [expr {$xm + 0.8}] [expr {$yv4 + 0.8}]
+        set xb($b) $xm
+    }
+
+    # Ports, in the schematic's order: the transformer's and feed's on the top edge, the logic pins
+    # b3..b0 on the bottom edge, the tail's (tuning, bias, enable, trim, supplies) on the left edge.
+    foreach b {3 2 1 0} i {5 6 7 8} {
+        titlo::pin b$b $i m5 [expr {$xb($b) - 0.8}] $ybot [expr {$xb($b) + 0.8}] [expr {$ybot + 1.6}]
+    }
+    titlo::pin tank_p 12 m5 [expr {-$to}] -1.6 [expr {-$ti}] 0.0
+    titlo::pin tank_n 13 m5 $ti -1.6 $to 0.0
+    titlo::pin ct 14 m4 29.5 -1.0 30.5 0.0
+    titlo::pin g_p 15 m3 -11.0 -1.0 -9.6 0.0
+    titlo::pin g_n 16 m3 9.6 -1.0 11.0 0.0
+    titlo::pin vgb 17 m4 -30.5 -1.0 -29.5 0.0
+    if {!$tail} {
+        # no tail yet: the core's own wiring with the tail's nets as pins at the channel's end (a
+        # partial core, checked against a partial schematic; not the schematic's)
+        titlo::rect m4 51.0 $ybot 52.0 [expr {$yvd + 0.5}]
+        titlo::rect m4 54.0 $ybot 56.0 [expr {$yvs + 0.5}]
+        titlo::pin vdd 1 m4 51.0 $ybot 52.0 [expr {$ybot + 1.0}]
+        titlo::pin vss 2 m4 54.0 $ybot 56.0 [expr {$ybot + 1.0}]
+        titlo::pin vtune 3 m2 [expr {$xl - 2.0}] [expr {$ych(vtune) - 0.2}] [expr {$xl - 1.0}] [expr {$ych(vtune) + 0.2}]
+        titlo::pin s 18 m3 [expr {$xl - 2.0}] $yc0 [expr {$xl - 1.0}] $yc1
+        foreach n {vb1 vb2 vb3 vb4} i {21 22 23 24} {
+            titlo::pin $n $i m2 [expr {$xl - 2.0}] [expr {$ych($n) - 0.2}] [expr {$xl - 1.0}] [expr {$ych($n) + 0.2}]
+        }
+        select clear
+        return
+    }
+
+    # The tail, left of the varactor and the bank, its right edge at xl and its top edge under the
+    # channel; every port on its top edge. Each port rises on m3 to its own line: s to the s strap,
+    # vgb and vb1..vb4 to the channel's lines (m2), vbuf, nb, en, t2..t0 and vdd to lines (m2) above
+    # the channel, out to the left edge, where they are pins; vss to an m4 line out to the left edge
+    # (the tail's current, 2 to 3 mA: m4 2 um wide) and to an m1 line (3 um) to the pair's ring,
+    # which joins the vss of the pair and the bank (microamperes).
+    set tp [titlo::ports titlo_tail]
+    load titlo_core
+    lassign [dict get $tp _bbox] bx0 by0 bx1 by1
+    set ytt -29.0
+    set dx [expr {$xl - $bx1}]
+    set dy [expr {$ytt - $by1}]
+    box values 0 0 0 0
+    getcell titlo_tail child 0 0 parent [format %.3fum $dx] [format %.3fum $dy]
+    identify xtail
+    set xe [expr {$bx0 + $dx - 8.0}]      ;# left edge
+    set ylines {vbuf -22.2 nb -21.4 en -20.6 t2 -19.8 t1 -19.0 t0 -18.2 vdd -17.4}
+    foreach {n yy} $ylines { set ych($n) $yy }
+    set ych(vss) -28.1
+    foreach n {s vgb vb1 vb2 vb3 vb4 vbuf nb en t2 t1 t0 vdd vss} {
+        lassign [dict get $tp $n] p0 q0 p1 q1
+        set x [expr {($p0 + $p1) / 2.0 + $dx}]
+        set yp [expr {$q1 + $dy}]
+        if {$n eq "s"} {
+            # the DAC's drain track (m2): via2 on it, m3 up to the s strap, which runs out to here
+            titlo::rect m3 [expr {$x - 1.5}] [expr {$yp - 1.0}] [expr {$x + 1.5}] $yc1
+            titlo::rect via2 [expr {$x - 1.3}] [expr {$yp - 0.9}] [expr {$x + 1.3}] [expr {$yp - 0.3}]
+            titlo::rect m3 [expr {$x - 1.5}] $yc0 -11.0 $yc1
+            continue
+        }
+        if {$n eq "vss"} {
+            titlo::rect m3 [expr {$x - 0.5}] [expr {$yp - 0.5}] [expr {$x + 0.5}] -21.0
+            titlo::rect m4 $xe [expr {$ych(vss) - 1.0}] [expr {$x + 0.5}] [expr {$ych(vss) + 1.0}]
+            titlo::rect via3 [expr {$x - 0.34}] [expr {$ych(vss) - 0.8}] [expr {$x + 0.34}] [expr {$ych(vss) + 0.8}]
+            titlo::rect m1 [expr {$x - 0.5}] -23.0 -12.51 -20.0
+            titlo::rect via2 [expr {$x - 0.14}] -21.64 [expr {$x + 0.14}] -21.36
+            titlo::rect m2 [expr {$x - 0.5}] -21.9 [expr {$x + 0.5}] -20.8
+            titlo::rect via1 [expr {$x - 0.13}] -21.23 [expr {$x + 0.13}] -20.97
+            titlo::rect m1 -12.87 -23.0 -12.51 -20.2
+            continue
+        }
+        set yy $ych($n)
+        titlo::rect m3 [expr {$x - 0.2}] [expr {$yp - 0.5}] [expr {$x + 0.2}] [expr {$yy + 0.2}]
+        titlo::rect via2 [expr {$x - 0.14}] [expr {$yy - 0.14}] [expr {$x + 0.14}] [expr {$yy + 0.14}]
+        if {[lsearch {vgb vb1 vb2 vb3 vb4} $n] >= 0} {
+            # the channel's line (from the varactor, or vgb's from the top edge) runs out to here
+            titlo::rect m2 [expr {$x - 0.3}] [expr {$yy - 0.2}] [expr {$xl - 1.0}] [expr {$yy + 0.2}]
+        } else {
+            titlo::rect m2 $xe [expr {$yy - 0.2}] [expr {$x + 0.3}] [expr {$yy + 0.2}]
+        }
+    }
+    titlo::rect m2 $xe [expr {$ych(vtune) - 0.2}] [expr {$xl - 1.0}] [expr {$ych(vtune) + 0.2}]
+    titlo::net s m3 -40.0 $yc0 -39.0 $yc1
+    foreach n {vb1 vb2 vb3 vb4} { titlo::net $n m2 -60.0 [expr {$ych($n) - 0.2}] -59.0 [expr {$ych($n) + 0.2}] }
+
+    # vdd: the bank's (its drivers, microamperes) joins the tail's line at the left edge: its column
+    # down to a bottom run (m4), up the left edge on m5 (over the vss line), vias down to the line.
+    set yr [expr {$ybot + 2.5}]
+    titlo::rect m4 51.0 [expr {$yr - 0.5}] 52.0 [expr {$yvd + 0.5}]
+    set xv [expr {$xe - 2.5}]
+    titlo::rect m4 [expr {$xv - 0.8}] [expr {$yr - 0.5}] 52.0 [expr {$yr + 0.5}]
+    titlo::rect m4 [expr {$xv - 0.8}] [expr {$yr - 0.8}] [expr {$xv + 0.8}] [expr {$yr + 0.8}]
+    titlo::rect via4 [expr {$xv - 0.6}] [expr {$yr - 0.6}] [expr {$xv + 0.6}] [expr {$yr + 0.6}]
+    titlo::rect m5 [expr {$xv - 0.8}] [expr {$yr - 0.8}] [expr {$xv + 0.8}] [expr {$ych(vdd) + 0.8}]
+    titlo::rect m4 [expr {$xv - 0.8}] [expr {$ych(vdd) - 0.8}] [expr {$xv + 0.8}] [expr {$ych(vdd) + 0.8}]
+    titlo::rect via4 [expr {$xv - 0.6}] [expr {$ych(vdd) - 0.6}] [expr {$xv + 0.6}] [expr {$ych(vdd) + 0.6}]
+    titlo::stack [expr {$xv + 0.9}] $ych(vdd) 2 4 -1
+    titlo::rect m2 [expr {$xv + 0.6}] [expr {$ych(vdd) - 0.25}] $xe [expr {$ych(vdd) + 0.25}]
+    set xe [expr {$xv - 1.0}]
+    foreach {n i} {vtune 3 en 4 t2 9 t1 10 t0 11 vbuf 19 nb 20} {
+        titlo::pin $n $i m2 $xe [expr {$ych($n) - 0.2}] [expr {$xe + 1.0}] [expr {$ych($n) + 0.2}]
+    }
+    foreach n {vtune en t2 t1 t0 vbuf nb} {
+        titlo::rect m2 $xe [expr {$ych($n) - 0.2}] [expr {$xe + 4.0}] [expr {$ych($n) + 0.2}]
+    }
+    titlo::rect m4 $xe [expr {$ych(vss) - 1.0}] [expr {$xe + 4.0}] [expr {$ych(vss) + 1.0}]
+    titlo::pin vdd 1 m5 [expr {$xv - 0.8}] [expr {$yr - 0.8}] [expr {$xv + 0.8}] [expr {$yr + 0.8}]
+    titlo::pin vss 2 m4 $xe [expr {$ych(vss) - 1.0}] [expr {$xe + 1.0}] [expr {$ych(vss) + 1.0}]
+    titlo::pin s 18 m3 -40.0 $yc0 -39.0 $yc1
+    select clear
+}
+
 # Write a drawn cell: its .mag (and the generated device cells, in the same folder) and its GDS.
 proc titlo::write {cell} {
     variable out
@@ -647,4 +935,6 @@ foreach cell {pair bank var} {
     titlo::$cell
     titlo::write titlo_$cell
 }
+titlo::core
+titlo::write titlo_core
 quit -noprompt
