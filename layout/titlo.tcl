@@ -677,6 +677,7 @@ proc titlo::core {} {
     set yB -107.5           ;# bank's origin (upside down): top edge at -107.235
     set cx 0.73             ;# xcfix's cell centre: its plate (capm) centred on the axis
     set cy -98.5            ;# xcfix's centre row, between the varactor and the bank
+    set wf 11.85            ;# xcfix's side (spice/titlo_core.sp)
     set ti 40.2             ;# tank tracks' inner edge (the varactor's gate m4 ends by 39.4)
     set to 46.2             ;# and outer edge
     set xl -50.0            ;# the channel's left end: the tail's reserved place is left of it
@@ -693,7 +694,7 @@ proc titlo::core {} {
         getcell $cell v child 0 0 parent 0 [format %.3fum $y]
         identify $inst
     }
-    titlo::dev cap_mim_m3_1 xcfix [expr {$cx - 8.23}] [expr {$cy - 7.5}] "" w 14.6 l 14.6
+    titlo::dev cap_mim_m3_1 xcfix [expr {$cx - $wf / 2.0 - 0.93}] [expr {$cy - $wf / 2.0 - 0.2}] "" w $wf l $wf
 
     # Pair (upside down about yP): flipped rows of its buses.
     set ys  [list [expr {$yP - 4.6}] [expr {$yP - 0.4}]]
@@ -748,9 +749,9 @@ proc titlo::core {} {
         titlo::rr via3 [expr {$sx * 41.45}] [expr {$yV + 2.7}] [expr {$sx * 44.05}] [expr {$yV - 55.8}]
         # jogs: m4 (and m5 outside xcfix) to the bank's buses, extended up on m3 (via3 on them)
         if {$sx < 0} {
-            titlo::rr m4 [expr {-$to}] $yj0 [expr {$cx - 7.3}] $yj1
+            titlo::rr m4 [expr {-$to}] $yj0 [expr {$cx - $wf / 2.0}] $yj1
         } else {
-            titlo::rr m4 [expr {$cx + 7.73}] $yj0 $to $yj1
+            titlo::rr m4 [expr {$cx + $wf / 2.0 + 0.43}] $yj0 $to $yj1
         }
         titlo::rr m5 [expr {$sx * 11.7}] $yj0 [expr {$sx * $to}] $yj1
         titlo::rr via4 [expr {$sx * 11.9}] [expr {$yj0 + 0.2}] [expr {$sx * ($to - 0.2)}] [expr {$yj1 - 0.2}]

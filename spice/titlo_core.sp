@@ -18,5 +18,5 @@ xtail s vgb vb1 vb2 vb3 vb4 vbuf nb en t2 t1 t0 vdd vss titlo_tail
 * code 8, buffer and detector inputs and wiring: 14.6 x 14.6 um, about 0.44 pF, sized from the top
 * bench at tt: 15.9 um read 2356 MHz once the varactor (three segments, vss-referenced taps) and
 * the bank (5 um units) had grown by about 140 fF a side; 14.6 um takes 155 fF a side off.
-xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=14.6 L=14.6 MF=1
+xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=11.85 L=11.85 MF=1
 .ends titlo_core

@@ -323,8 +323,9 @@ def test_varactor_segment_without_its_tap_is_refused():
 def test_fixed_capacitors_come_from_the_core_and_top():
     lines = _bench().fixed_elements(ROOT)
     names = {ln.split()[0] for ln in lines}
-    assert "xcfix_titlo_core" in names and "cwtp_titlo_top" in names and "cwgn_titlo_top" in names
-    assert not any(ln.split()[0].startswith("cws_") for ln in lines)   # the tail net is not the tank
+    # the fixed MIM; the core's wiring is in its extraction now, not estimated in either file
+    assert "xcfix_titlo_core" in names
+    assert not any(ln.split()[0].startswith(("cws_", "cwlp_")) for ln in lines)   # not tank nets
     assert all(" vss" not in ln for ln in lines)
 
 

@@ -428,3 +428,27 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     against the schematic's 1.580). Fix: zg, z, y, x, w, rzb and ng get spine columns of their own,
     1.6 um apart, the MIMs' order puts z and y beside lr3 and lr4, and x and z's tracks lie beside
     vgb and nb: 1.9 fF at most from a logic line onto x, y, z; code 4 reads 1.585 mA at tt.
+
+## The drawn core (titlo_core, layout/titlo.tcl)
+
+78. **Moving the core's estimated wire loads to titlo_top moved fosc by 0.53 MHz**: the tail node s
+    is inside the core, so its 10 fF could not follow the others to the top level, and without it
+    the top bench at tt read 2432.92 MHz and 526.49 mVpp against 2433.45 and 527.20 (`signoff sim
+    signoff/titlo.toml top --corner tt`; the same run with the 10 fF put back inside the core read
+    2433.45 and 527.195). Fix: s is a port of titlo_core (the pair's common source, also a probe),
+    and its 10 fF sits on it in titlo_top: 2433.45 MHz, 527.195 mVpp, as the CI run of 6c93ee8.
+79. **The core's first LVS found g_p, g_n and s shorted**: titlo::core mirrors the pair (upside
+    down) and its gate buses, which lie below the pair's origin, were flipped with the drains' sign
+    (yP - y instead of yP + |y|), so the gate straps' via2 landed on the source bus. Fix: the gate
+    rows at yP + 1.46 to 2.26 (g_p) and yP + 2.76 to 3.56 (g_n); LVS matched.
+80. **Pin stubs at the left edge stopped 0.5 um short of their lines** (LVS: vtune open, en, t2..t0,
+    vbuf, nb, vss without their devices): the edge moved left by 3.5 um for the vdd column and the
+    stubs were drawn 3 um long. Fix: 4 um stubs; DRC (Magic and KLayout) and LVS pass.
+81. **The extracted core's tank put fosc at 2281.1 MHz at tt, out of 2400 to 2483.5** (top bench on
+    the extracted core with the fixed MIM of the schematic, 14.6 um; 152 MHz low). The core's
+    differential tank capacitance at band 8, 0.9 V reads 1156 fF extracted against 1001 fF on its
+    schematic (core_cdiff, tt; +153 to +156 fF at the three corners): the blocks' own wiring (the
+    bank's code-0 capacitance and the varactor's 76 to 98 fF a side, failure notes 68 to 70) and the
+    core's (tank tracks, straps, the MIM's bottom plate), against the 15 fF of estimated loads it
+    replaces. Fix: the fixed MIM re-centred to 11.85 um (297 fF, from 437), so that the core reads
+    1002 fF: the top bench on the extracted core at tt reads 2443.93 MHz, 551.18 mVpp.
