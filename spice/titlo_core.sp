@@ -15,8 +15,10 @@ xbank tank_p tank_n b3 b2 b1 b0 ct vdd vss titlo_bank
 xtail s vgb vb1 vb2 vb3 vb4 vbuf nb en t2 t1 t0 vdd vss titlo_tail
 * Fixed tank capacitance, differential (half the area of two single-ended caps): the rest of the
 * 1.06 pF differential that 4 nH needs at 2.442 GHz, after the pair, varactor at 0.9 V, bank at
-* code 8, buffer and detector inputs and wiring: 14.6 x 14.6 um, about 0.44 pF, sized from the top
-* bench at tt: 15.9 um read 2356 MHz once the varactor (three segments, vss-referenced taps) and
-* the bank (5 um units) had grown by about 140 fF a side; 14.6 um takes 155 fF a side off.
+* code 8, buffer and detector inputs and the drawn core's wiring. 11.85 x 11.85 um, about 0.30 pF,
+* sized on the extracted core at tt (failure note 81): with the schematic's 14.6 um the extracted
+* core read 1156 fF differential at band 8, 0.9 V (core_cdiff) and the whole circuit 2281.1 MHz;
+* 11.85 um reads 1002 fF and 2443.9 MHz. The schematic alone, without the extraction's wiring,
+* now runs about 200 MHz high (2646.7 MHz at tt).
 xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=11.85 L=11.85 MF=1
 .ends titlo_core

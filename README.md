@@ -10,9 +10,10 @@ resistor, so the gate swing is not clipped and no resistor adds noise.
 Every block is transistors on the kit (sky130A: nfet_01v8, nfet_01v8_lvt, pfet_01v8,
 res_high_po, cap_mim_m3_1); the transformer is a lumped model of a symmetric centre-tapped
 transformer (all four halves coupled; Q 10 a winding at 2.44 GHz, whole-winding k 0.7, turns ratio
-1) outside the drawn core. Supply 1.62 to 1.98 V, -40 to 85 C. Drawn so far: titlo_pair,
-titlo_bank, titlo_var and titlo_tail (layout/titlo.tcl), each DRC and LVS clean in its own analog
-configuration; the assembled core is not drawn yet, so the locked rows run on the schematic.
+1) outside the drawn core. Supply 1.62 to 1.98 V, -40 to 85 C. Drawn: titlo_pair, titlo_bank,
+titlo_var, titlo_tail and the assembled titlo_core (layout/titlo.tcl), each DRC and LVS clean in its
+own analog configuration; signoff/titlo.toml simulates the extracted core, so the locked rows now
+run on it (see "The drawn core" below: so far only the top bench at tt has been run on it).
 
 ```
  vdd - titlo_feed -+- ct (primary centre tap, 1.9 pF)     en, b3..b0, t2..t0 (kit inverters)
@@ -30,9 +31,8 @@ configuration; the assembled core is not drawn yet, so the locked rows run on th
 
 ## Results
 
-Every figure is **schematic** (the pair, the bank, the varactor and the tail are drawn and checked
-in their own configurations, but the locked rows still run on the schematic with estimated wire loads) and
-comes from one run of `.ci/run` on a clean clone of commit 6c93ee8 ("CI run" below; exit 0;
+Every figure in the table is **schematic** (the core drawn since: see "The drawn core" below, where
+the figures on the extracted core stand; the table's rows have not been re-run on it) and comes from one run of `.ci/run` on a clean clone of commit 6c93ee8 ("CI run" below; exit 0;
 SIGNOFF PASS for titlo, titlo_bank and titlo_var, SIGNOFF OPEN for titlo_pair; its table is
 `build/signoff/titlo/spec/table.md`), unless it names another run. The commits after 6c93ee8 change
 docs, signoff/pending's text and one refactor of the trim bench (9d8d79e), which `signoff sim
@@ -101,6 +101,34 @@ alone; Ps 0.291 mW; Q_L 9.34), the FM terms of the taps, gate resistors and supp
 -119.23 dBc/Hz (the largest, vb3's tap and its gate resistors, -124.8 and -124.2), sum
 -114.25 dBc/Hz.
 
+## The drawn core
+
+titlo_core (layout/titlo.tcl, titlo::core; docs/titlo_core_layout.png) is 297 x 340 um: the pair,
+the varactor and the bank upside down on the tank's axis under the transformer's pins (tank_p,
+tank_n, g_p, g_n, vgb, ct on the top edge), the fixed MIM between the varactor and the bank, the tail
+to their left; tank tracks of m4 and m5, 6 um wide; logic pins b3..b0 on the bottom edge, the
+tail's pins and the supplies on the left edge. `signoff run signoff/titlo_core.toml`: SIGNOFF PASS
+(DRC Magic and KLayout, LVS, pex; core_tank_cdiff, the differential tank capacitance at band 8,
+0.9 V, 1002.4 fF at tt against the band plan's 989 to 1029). The core's schematic
+(spice/titlo_core.sp) has no estimated wire loads: the transformer and the feed sit in titlo_top,
+and the core's ports include tank_p, tank_n, ct, g_p, g_n, vgb and the tail node s.
+
+The extraction added 153 to 156 fF of differential tank capacitance at band 8, 0.9 V (core_cdiff,
+three corners), which put the whole circuit at 2281.1 MHz at tt with the schematic's 14.6 um fixed
+MIM: the MIM was re-centred to 11.85 um (failure note 81). `signoff sim signoff/titlo.toml top
+--corner tt` on the extracted core (commit d340915's tree):
+
+| figure | schematic (estimated loads, 14.6 um MIM) | extracted core (11.85 um MIM) |
+|---|---|---|
+| fosc (main_fosc_tt) | 2433.45 MHz | 2443.93 MHz |
+| LO swing (main_lo_swing) | 527.2 mVpp | 551.18 mVpp |
+| core amplitude, differential peak | 0.607 V | 0.680 V |
+| supply current | 2.657 mA | 3.487 mA |
+| run time (one core) | 1.6 min | 17.3 min |
+
+The other locked rows have not been run on the extracted core yet, nor has CI (signoff/pending,
+extracted_core).
+
 ## Deviations from the specification's block list
 
 - **Varactor mode.** The specification names inversion-mode pfet_01v8 varactors. The cell is
@@ -117,8 +145,8 @@ alone; Ps 0.291 mW; Q_L 9.34), the FM terms of the taps, gate resistors and supp
   (build/sch/lvs/titlo_var.spice, the bodies on vtune as drawn), and every simulation of the
   schematic keeps it. The capacitance-only extraction does not see it: the extracted varactor's
   branch Q (36 to 112 at tt) is not the schematic's (21 to 29; 30 to 36 with RW put back by hand),
-  and once the drawn core's extraction replaces the schematic the well's loss leaves the locked
-  rows (signoff/pending, layout_core).
+  and now that the drawn core's extraction replaces the schematic the well's loss has left the
+  locked rows (signoff/pending, extracted_core).
 - **Reference.** The Vgs/R reference uses a level-shifted diode for its pfet mirror (pfet |Vtp|
   is 1.1 to 1.3 V, and the plain stack does not fit 1.62 V).
 
@@ -138,7 +166,7 @@ alone; Ps 0.291 mW; Q_L 9.34), the FM terms of the taps, gate resistors and supp
 make              # netlists (xschem, into build/sch), then the whole circuit at tt
 make test         # the test command: Python tests, the layout, then `signoff run` on every
                   # configuration in signoff/ (titlo.toml, titlo_pair.toml, titlo_bank.toml,
-                  # titlo_var.toml, titlo_tail.toml)
+                  # titlo_var.toml, titlo_tail.toml, titlo_core.toml)
 make layout       # draw the drawn cells (layout/titlo.tcl, Magic) into build/layout
 make logic        # the control register: its Icarus bench, then the stock OpenROAD flow and its
                   # timing at slow and fast corners (about 1.5 minutes)
@@ -177,7 +205,7 @@ f149430: DRC, LVS, pex and three tail_dac runs of 3 x 500 ns).
 |---|---|
 | cells/*.sch | leaf cells, xschem (titlo_pair, _feed, _tail, _buf, _det hand-written; titlo_var and titlo_bank typed out by cells/gen/gen_var.py and gen_bank.py, and say so) |
 | spice/titlo_xfmr.sp | the lumped transformer (hand-written) |
-| spice/titlo_core.sp, titlo_top.sp | the levels above the leaves (hand-written, with estimated wire loads) |
+| spice/titlo_core.sp, titlo_top.sp | the levels above the leaves (hand-written; the core without estimated wire loads, as LVS needs it; the top with the transformer, the feed and the LO and detector outputs' estimated loads) |
 | benches/top.py, ctrl.sp, ctrl_cosim.v | command bench top: the whole circuit from enable, its enable and codes loaded through titlo_ctrl co-simulated in Icarus (d_cosim) |
 | benches/startup.sp, biasup.sp | plain decks; benches/fixture.sp and codes.sp hold the shared sources and loads |
 | benches/biastrim.py, trim.py | command benches: the production trim stepped inside one transient, stress, tuning sweeps |
@@ -185,16 +213,16 @@ f149430: DRC, LVS, pex and three tail_dac runs of 3 x 500 ns).
 | rtl/titlo_ctrl.sv | the control register, synthesisable SystemVerilog (3-wire serial frame, reset to en 0, band 8, bias 4) |
 | tb/titlo_ctrl_tb.sv | its self-checking Icarus bench around a reference model, directed and seeded random frames |
 | flow/ | config.mk and titlo_ctrl.sdc for the stock OpenROAD-flow-scripts flow (sky130hd, sclk 20 MHz); docs/titlo_ctrl_layout.png is the flow's own picture of the routed register, scaled down |
-| benches/blocks/ | block benches of the varactor, bank, tail ladder, pair, buffer and detector |
+| benches/blocks/ | block benches of the varactor, bank, tail ladder, pair, buffer and detector, and the drawn core's tank capacitance (core_cdiff) |
 | benches/pushing.sp | supply pushing (the project's own row supply_pushing) |
 | benches/noise_burst.sp | the seeded tank-noise waveform (generated by benches/gen/noise_burst.py) |
 | benches/records/, records/titlo.records.toml | benches and configuration of the records too long for CI (make convergence, crossings, sweeps, montecarlo) |
-| layout/titlo.tcl | the one Magic script: titlo_pair, titlo_bank, titlo_var and titlo_tail so far (layout/render_png.py renders the PNGs in docs/) |
+| layout/titlo.tcl | the one Magic script: titlo_pair, titlo_bank, titlo_var, titlo_tail and titlo_core (layout/render_png.py renders the PNGs in docs/) |
 | titlo/trim.py | the production-trim procedure (bias, then band) on tester readings |
 | titlo/model.py | the model: frequency (the transformer loop's phase condition), KVCO, amplitude, Leeson's phase noise and the FM terms, one function an equation |
 | benches/model.py, benches/model/ | the model bench (command bench model, rows model_frequency and phase_noise) and its block decks |
 | titlo/measure.py, bench.py, tester.py, stress.py | measurements and the command benches' plumbing |
 | tests/ | pytest; cases the project writes in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | titlo.toml (cells, benches, faults), titlo.limits.toml (equal copy of the locked limits), titlo_pair.toml, titlo_bank.toml, titlo_var.toml and titlo_tail.toml (the drawn cells, kind analog), pending |
+| signoff/ | titlo.toml (cells, benches, faults), titlo.limits.toml (equal copy of the locked limits), titlo_pair.toml, titlo_bank.toml, titlo_var.toml, titlo_tail.toml and titlo_core.toml (the drawn cells, kind analog), pending |
 | docs/datasheet.md, docs/datasheet_tuning.png | the datasheet, generated from a CI run's folder by docs/gen/datasheet.py (`python3 docs/gen/datasheet.py build/signoff/titlo "RUN"`) |
 | docs/review.md, docs/failures.md, docs/design_review.rst, docs/records.md | review table, design failures, second-review cases, records too long for CI |

@@ -452,3 +452,13 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     core's (tank tracks, straps, the MIM's bottom plate), against the 15 fF of estimated loads it
     replaces. Fix: the fixed MIM re-centred to 11.85 um (297 fF, from 437), so that the core reads
     1002 fF: the top bench on the extracted core at tt reads 2443.93 MHz, 551.18 mVpp.
+82. **The supply current read 3.487 mA on the extracted core against 2.657 on the schematic** (top
+    bench at tt). The operating points agree (2.503 against 2.508 mA, enabled, no oscillation);
+    in the transient, with an ammeter on each block's vdd (scratch copy of the top level), the
+    feed, the buffer and the detector draw the same (1.650 / 0.402 / 0.102 mA against 1.639 /
+    0.405 / 0.102), and the core's own vdd (the tail and the bank's drivers) 1.331 mA against 0.521.
+    On the schematic core that current is 1.31 mA until about 300 ns and falls to 0.42 mA by
+    450 ns, as the tail's precharge ends (pre, pf: an RC timer from enable, RD onto CD); on the
+    extracted core it stays at 1.31 to 1.34 mA through the bench's window (360 to 460 ns). Not
+    mended: the precharge's end on the extracted core and its cause are being read in a longer
+    scratch run (800 ns).
