@@ -13,7 +13,8 @@ transformer (all four halves coupled; Q 10 a winding at 2.44 GHz, whole-winding 
 1) outside the drawn core. Supply 1.62 to 1.98 V, -40 to 85 C. Drawn: titlo_pair, titlo_bank,
 titlo_var, titlo_tail and the assembled titlo_core (layout/titlo.tcl), each DRC and LVS clean in its
 own analog configuration; signoff/titlo.toml simulates the extracted core, so the locked rows now
-run on it (see "The drawn core" below: so far only the top bench at tt has been run on it).
+run on it (see "The drawn core" below: so far only the top, startup and pushing benches at tt have
+been run on it).
 
 ```
  vdd - titlo_feed -+- ct (primary centre tap, 1.9 pF)     en, b3..b0, t2..t0 (kit inverters)
@@ -115,19 +116,23 @@ and the core's ports include tank_p, tank_n, ct, g_p, g_n, vgb and the tail node
 
 The extraction added 153 to 156 fF of differential tank capacitance at band 8, 0.9 V (core_cdiff,
 three corners), which put the whole circuit at 2281.1 MHz at tt with the schematic's 14.6 um fixed
-MIM: the MIM was re-centred to 11.85 um (failure note 81). `signoff sim signoff/titlo.toml top
---corner tt` on the extracted core (commit d340915's tree):
+MIM: the MIM was re-centred to 11.85 um (failure note 81). `signoff sim signoff/titlo.toml BENCH
+--corner tt` on the extracted core (commit d340915's tree), against the CI run of 6c93ee8:
 
 | figure | schematic (estimated loads, 14.6 um MIM) | extracted core (11.85 um MIM) |
 |---|---|---|
 | fosc (main_fosc_tt) | 2433.45 MHz | 2443.93 MHz |
 | LO swing (main_lo_swing) | 527.2 mVpp | 551.18 mVpp |
 | core amplitude, differential peak | 0.607 V | 0.680 V |
-| supply current | 2.657 mA | 3.487 mA |
-| run time (one core) | 1.6 min | 17.3 min |
+| supply current | 2.657 mA | 3.487 mA (the tail's precharge still on: failure note 82) |
+| top bench's run time (one core) | 1.6 min | 17.3 min |
+| startup_time (startup bench) | 84.7 ns | 91.96 ns (7.7 min) |
+| supply_pushing (pushing bench) | -2.44 MHz/V | 0.70 MHz/V (12.8 min) |
 
-The other locked rows have not been run on the extracted core yet, nor has CI (signoff/pending,
-extracted_core).
+The same top deck run by hand to 800 ns on the extracted core reads 2443.46 MHz, 544.3 mVpp and
+2.566 mA from 700 to 800 ns, after the tail's precharge has ended (about 150 ns later than on the
+schematic core; failure note 82). The other locked rows, the other corners, the planted faults and
+CI have not been run on the extracted core yet (signoff/pending, extracted_core).
 
 ## Deviations from the specification's block list
 

@@ -459,6 +459,11 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     0.405 / 0.102), and the core's own vdd (the tail and the bank's drivers) 1.331 mA against 0.521.
     On the schematic core that current is 1.31 mA until about 300 ns and falls to 0.42 mA by
     450 ns, as the tail's precharge ends (pre, pf: an RC timer from enable, RD onto CD); on the
-    extracted core it stays at 1.31 to 1.34 mA through the bench's window (360 to 460 ns). Not
-    mended: the precharge's end on the extracted core and its cause are being read in a longer
-    scratch run (800 ns).
+    extracted core it stays at 1.31 to 1.34 mA through the bench's window (360 to 460 ns). The
+    same deck run to 800 ns by hand (scratch copies, ammeters as above; window 700 to 800 ns): the
+    core's vdd falls at 500 to 550 ns on the extracted core against 360 to 400 ns on the schematic
+    core, about 150 ns later, and both then draw 0.41 mA; the whole circuit reads 2443.46 MHz,
+    544.3 mVpp, 2.566 mA (2443.93 MHz, 551.18 mVpp in the bench's window: the frequency has
+    settled, the swing 1.2% lower). Not mended: the cause of the later end (the timer's RC, RD
+    onto CD, or a load on pre, pf in the drawn core) is not found; the benches' windows (and the
+    trim's readings) fall inside the precharge on the extracted core at tt.
