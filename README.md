@@ -116,7 +116,7 @@ and the core's ports include tank_p, tank_n, ct, g_p, g_n, vgb and the tail node
 
 The extraction added 153 to 156 fF of differential tank capacitance at band 8, 0.9 V (core_cdiff,
 three corners), which put the whole circuit at 2281.1 MHz at tt with the schematic's 14.6 um fixed
-MIM: the MIM was re-centred to 11.85 um (failure note 81). `signoff sim signoff/titlo.toml BENCH
+MIM: the MIM was re-centred to 11.85 um (failure note 82). `signoff sim signoff/titlo.toml BENCH
 --corner tt` on the extracted core (commit d340915's tree), against the CI run of 6c93ee8:
 
 | figure | schematic (estimated loads, 14.6 um MIM) | extracted core (11.85 um MIM) |
@@ -124,14 +124,14 @@ MIM: the MIM was re-centred to 11.85 um (failure note 81). `signoff sim signoff/
 | fosc (main_fosc_tt) | 2433.45 MHz | 2443.93 MHz |
 | LO swing (main_lo_swing) | 527.2 mVpp | 551.18 mVpp |
 | core amplitude, differential peak | 0.607 V | 0.680 V |
-| supply current | 2.657 mA | 3.487 mA (the tail's precharge still on: failure note 82) |
+| supply current | 2.657 mA | 3.487 mA (the tail's precharge still on: failure note 83) |
 | top bench's run time (one core) | 1.6 min | 17.3 min |
 | startup_time (startup bench) | 84.7 ns | 91.96 ns (7.7 min) |
 | supply_pushing (pushing bench) | -2.44 MHz/V | 0.70 MHz/V (12.8 min) |
 
 The same top deck run by hand to 800 ns on the extracted core reads 2443.46 MHz, 544.3 mVpp and
 2.566 mA from 700 to 800 ns, after the tail's precharge has ended (about 150 ns later than on the
-schematic core; failure note 82). The other locked rows, the other corners, the planted faults and
+schematic core; failure note 83). The other locked rows, the other corners, the planted faults and
 CI have not been run on the extracted core yet (signoff/pending, extracted_core).
 
 ## Deviations from the specification's block list
@@ -179,7 +179,7 @@ make gen          # retype the generated files (varactor, bank, the benches' noi
 make convergence  # records, not CI (docs/records.md): the transient step at 10, 5, 2.5 ps
 make crossings    # each block's shortest bench at the crossings of the ranges
 make sweeps       # every band at both tuning ends and tuning curves, at each corner
-make montecarlo   # the bias trim on 100 mismatch samples at tt, band 8 (R-6; built, not run yet)
+make montecarlo   # the bias trim on 100 mismatch samples at tt, band 8 (R-6; record in docs/records.md)
 ```
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints `signoff/pending` and its own

@@ -428,23 +428,35 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     against the schematic's 1.580). Fix: zg, z, y, x, w, rzb and ng get spine columns of their own,
     1.6 um apart, the MIMs' order puts z and y beside lr3 and lr4, and x and z's tracks lie beside
     vgb and nb: 1.9 fF at most from a logic line onto x, y, z; code 4 reads 1.585 mA at tt.
+## The production trim's second bias pass
+
+78. **The bias trim's second pass picked the wrong code at ss 85 C 1.62 V** (a crossing; trim bench
+    from the records configuration on commit b3ef128). Cause: the second pass, at the band that the
+    first band round predicts, read only the three codes around the first pass's code (5, 6, 7
+    there: 132, 140, 154 mV), too short a lever for the straight-line fit against readings
+    quantised to 1 mV and rising faster than the DAC's current: the fit's offset came out -34 mV
+    (the detector's is about +14 mV), so it put code 5 nearest the target, with the amplitude
+    10.5% low where code 7 came nearer. The bias-trim bench's mismatch codes had met the same
+    limit before (2, 4, 6 replaced 3, 4, 5). Fix: the second pass reads the DAC's span (codes 0, 2,
+    5, 7) at the predicted band, as the first does; about 110 ns more transient per trim that takes
+    it.
 
 ## The drawn core (titlo_core, layout/titlo.tcl)
 
-78. **Moving the core's estimated wire loads to titlo_top moved fosc by 0.53 MHz**: the tail node s
+79. **Moving the core's estimated wire loads to titlo_top moved fosc by 0.53 MHz**: the tail node s
     is inside the core, so its 10 fF could not follow the others to the top level, and without it
     the top bench at tt read 2432.92 MHz and 526.49 mVpp against 2433.45 and 527.20 (`signoff sim
     signoff/titlo.toml top --corner tt`; the same run with the 10 fF put back inside the core read
     2433.45 and 527.195). Fix: s is a port of titlo_core (the pair's common source, also a probe),
     and its 10 fF sits on it in titlo_top: 2433.45 MHz, 527.195 mVpp, as the CI run of 6c93ee8.
-79. **The core's first LVS found g_p, g_n and s shorted**: titlo::core mirrors the pair (upside
+80. **The core's first LVS found g_p, g_n and s shorted**: titlo::core mirrors the pair (upside
     down) and its gate buses, which lie below the pair's origin, were flipped with the drains' sign
     (yP - y instead of yP + |y|), so the gate straps' via2 landed on the source bus. Fix: the gate
     rows at yP + 1.46 to 2.26 (g_p) and yP + 2.76 to 3.56 (g_n); LVS matched.
-80. **Pin stubs at the left edge stopped 0.5 um short of their lines** (LVS: vtune open, en, t2..t0,
+81. **Pin stubs at the left edge stopped 0.5 um short of their lines** (LVS: vtune open, en, t2..t0,
     vbuf, nb, vss without their devices): the edge moved left by 3.5 um for the vdd column and the
     stubs were drawn 3 um long. Fix: 4 um stubs; DRC (Magic and KLayout) and LVS pass.
-81. **The extracted core's tank put fosc at 2281.1 MHz at tt, out of 2400 to 2483.5** (top bench on
+82. **The extracted core's tank put fosc at 2281.1 MHz at tt, out of 2400 to 2483.5** (top bench on
     the extracted core with the fixed MIM of the schematic, 14.6 um; 152 MHz low). The core's
     differential tank capacitance at band 8, 0.9 V reads 1156 fF extracted against 1001 fF on its
     schematic (core_cdiff, tt; +153 to +156 fF at the three corners): the blocks' own wiring (the
@@ -452,7 +464,7 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     core's (tank tracks, straps, the MIM's bottom plate), against the 15 fF of estimated loads it
     replaces. Fix: the fixed MIM re-centred to 11.85 um (297 fF, from 437), so that the core reads
     1002 fF: the top bench on the extracted core at tt reads 2443.93 MHz, 551.18 mVpp.
-82. **The supply current read 3.487 mA on the extracted core against 2.657 on the schematic** (top
+83. **The supply current read 3.487 mA on the extracted core against 2.657 on the schematic** (top
     bench at tt). The operating points agree (2.503 against 2.508 mA, enabled, no oscillation);
     in the transient, with an ammeter on each block's vdd (scratch copy of the top level), the
     feed, the buffer and the detector draw the same (1.650 / 0.402 / 0.102 mA against 1.639 /

@@ -139,12 +139,38 @@ Findings (listed in signoff/pending under crossings until mended):
   margin, 2305.1 to 2586.9 MHz, KVCO ratio 1.718, LO swing at least 402.9 mVpp (met, 2.9 mVpp
   over), flatness 1.173 dB, 2.257 mA; amp_error 10.536%, over the 10% of the locked row. Two
   causes: the DAC's top code gives only 0.527 V at band 8 there (amp_code7_v; the target is 0.60 V),
-  and the detector's readings, converted with its gain at 85 C, led the trim to code 5 rather than
-  the top code. Not mended.
+  and the trim's second pass, at band 3, read only codes 5, 6, 7 (132, 140, 154 mV), too short a
+  lever for its fit (failure note 78), which picked code 5.
+  **After the fix** (the second pass reads the DAC's span, codes 0, 2, 5, 7; same command on the
+  commit after b3ef128): bias code 6, band 3 with 93 MHz of margin, 2306.6 to 2587.7 MHz, KVCO
+  ratio 1.73, LO swing at least 426 mVpp, flatness 0.869 dB, 2.353 mA, amp_error 3.66%: every
+  trimmed row met at this crossing. The same change left ss_cold as it was (code 7, band 2,
+  amp_error 7.821%; `signoff sim signoff/titlo.toml trim --corner ss_cold`).
 - tt with the passives high: the taps settle to 5 mV in 406 ns, later than the 360 to 400 ns after
   which the benches measure at the locked corners.
 - main_fosc_tt prints as missed at the crossings: it is the untrimmed frequency, judged at the
   locked tt corner only.
+
+## Monte Carlo: `make montecarlo`
+
+The bias-trim bench (CI's biastrim) at tt, band 8, on 100 mismatch samples with signoff's fixed
+seeds (`signoff sim records/titlo.records.toml biastrim --corner tt --samples 100`, as `make
+montecarlo` runs it), on commit b3ef128, schematic, pinned to four cores (taskset): about 75
+minutes. Band 8 is the band that the production trim picks at tt (the trim bench at tt, CI runs),
+so each sample is trimmed and measured at its final codes, bias and band (the second review of the
+plan, case 3); the samples' own frequency shifts were not band-trimmed per sample. Each sample
+reads the detector at codes 2, 4, 6 (one transient), trims, and measures the core's amplitude at
+its chosen code. Figures over the 100 samples, from their command.log:
+- amp_error_mismatch (the locked row, at most 10% every sample): met, 0.008% to 9.764% (sample 63
+  the worst); mean 3.971%, sigma 2.538%; 38 samples over 5%, 4 over 8%, none over 10%.
+- Chosen codes: 3 (6 samples), 4 (49), 5 (40), 6 (5).
+- Before trim (code 4): mean 3.836%, sigma 3.497%, worst 17.860%. The trim cuts the worst case
+  from 17.9% to 9.8% but not the mean: the detector's own mismatch is of the same size as the
+  amplitude's. Its estimate of the amplitude at the chosen code (after the fit) is off by 3.319%
+  on average and 7.719% at worst (det_err_pct; with the nominal offset instead of the fit, 3.661%
+  and 17.135%: det_err_raw_pct).
+- The 1.98 V run of the same command (device_stress): 1.9956 V, met.
+- The 12 samples of CI (the same seeds 1 to 12) are the first 12 of these.
 
 ## Sweeps: `make sweeps`
 
