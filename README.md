@@ -104,7 +104,7 @@ alone; Ps 0.291 mW; Q_L 9.34), the FM terms of the taps, gate resistors and supp
 
 ## The drawn core
 
-titlo_core (layout/titlo.tcl, titlo::core; docs/titlo_core_layout.png) is 297 x 340 um: the pair,
+titlo_core (layout/titlo.tcl, titlo::core; docs/titlo_core_layout.png) is 292.8 x 340 um (99542 um2): the pair,
 the varactor and the bank upside down on the tank's axis under the transformer's pins (tank_p,
 tank_n, g_p, g_n, vgb, ct on the top edge), the fixed MIM between the varactor and the bank, the tail
 to their left; tank tracks of m4 and m5, 6 um wide; logic pins b3..b0 on the bottom edge, the
