@@ -440,3 +440,42 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     limit before (2, 4, 6 replaced 3, 4, 5). Fix: the second pass reads the DAC's span (codes 0, 2,
     5, 7) at the predicted band, as the first does; about 110 ns more transient per trim that takes
     it.
+
+## The drawn core (titlo_core, layout/titlo.tcl)
+
+79. **Moving the core's estimated wire loads to titlo_top moved fosc by 0.53 MHz**: the tail node s
+    is inside the core, so its 10 fF could not follow the others to the top level, and without it
+    the top bench at tt read 2432.92 MHz and 526.49 mVpp against 2433.45 and 527.20 (`signoff sim
+    signoff/titlo.toml top --corner tt`; the same run with the 10 fF put back inside the core read
+    2433.45 and 527.195). Fix: s is a port of titlo_core (the pair's common source, also a probe),
+    and its 10 fF sits on it in titlo_top: 2433.45 MHz, 527.195 mVpp, as the CI run of 6c93ee8.
+80. **The core's first LVS found g_p, g_n and s shorted**: titlo::core mirrors the pair (upside
+    down) and its gate buses, which lie below the pair's origin, were flipped with the drains' sign
+    (yP - y instead of yP + |y|), so the gate straps' via2 landed on the source bus. Fix: the gate
+    rows at yP + 1.46 to 2.26 (g_p) and yP + 2.76 to 3.56 (g_n); LVS matched.
+81. **Pin stubs at the left edge stopped 0.5 um short of their lines** (LVS: vtune open, en, t2..t0,
+    vbuf, nb, vss without their devices): the edge moved left by 3.5 um for the vdd column and the
+    stubs were drawn 3 um long. Fix: 4 um stubs; DRC (Magic and KLayout) and LVS pass.
+82. **The extracted core's tank put fosc at 2281.1 MHz at tt, out of 2400 to 2483.5** (top bench on
+    the extracted core with the fixed MIM of the schematic, 14.6 um; 152 MHz low). The core's
+    differential tank capacitance at band 8, 0.9 V reads 1156 fF extracted against 1001 fF on its
+    schematic (core_cdiff, tt; +153 to +156 fF at the three corners): the blocks' own wiring (the
+    bank's code-0 capacitance and the varactor's 76 to 98 fF a side, failure notes 68 to 70) and the
+    core's (tank tracks, straps, the MIM's bottom plate), against the 15 fF of estimated loads it
+    replaces. Fix: the fixed MIM re-centred to 11.85 um (297 fF, from 437), so that the core reads
+    1002 fF: the top bench on the extracted core at tt reads 2443.93 MHz, 551.18 mVpp.
+83. **The supply current read 3.487 mA on the extracted core against 2.657 on the schematic** (top
+    bench at tt). The operating points agree (2.503 against 2.508 mA, enabled, no oscillation);
+    in the transient, with an ammeter on each block's vdd (scratch copy of the top level), the
+    feed, the buffer and the detector draw the same (1.650 / 0.402 / 0.102 mA against 1.639 /
+    0.405 / 0.102), and the core's own vdd (the tail and the bank's drivers) 1.331 mA against 0.521.
+    On the schematic core that current is 1.31 mA until about 300 ns and falls to 0.42 mA by
+    450 ns, as the tail's precharge ends (pre, pf: an RC timer from enable, RD onto CD); on the
+    extracted core it stays at 1.31 to 1.34 mA through the bench's window (360 to 460 ns). The
+    same deck run to 800 ns by hand (scratch copies, ammeters as above; window 700 to 800 ns): the
+    core's vdd falls at 500 to 550 ns on the extracted core against 360 to 400 ns on the schematic
+    core, about 150 ns later, and both then draw 0.41 mA; the whole circuit reads 2443.46 MHz,
+    544.3 mVpp, 2.566 mA (2443.93 MHz, 551.18 mVpp in the bench's window: the frequency has
+    settled, the swing 1.2% lower). Not mended: the cause of the later end (the timer's RC, RD
+    onto CD, or a load on pre, pf in the drawn core) is not found; the benches' windows (and the
+    trim's readings) fall inside the precharge on the extracted core at tt.
