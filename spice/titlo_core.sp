@@ -19,6 +19,7 @@ xtail s vgb vb1 vb2 vb3 vb4 vbuf nb en t2 t1 t0 vdd vss titlo_tail
 * sized on the extracted core at tt (failure note 82): with the schematic's 14.6 um the extracted
 * core read 1156 fF differential at band 8, 0.9 V (core_cdiff) and the whole circuit 2281.1 MHz;
 * 11.85 um reads 1002 fF and 2443.9 MHz. The schematic alone, without the extraction's wiring,
-* now runs about 200 MHz high (2646.7 MHz at tt).
+* runs about 200 MHz high (2646.7 MHz at tt): titlo_top carries that wiring as a lumped estimate
+* (2452.8 MHz at tt on the schematic with it).
 xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=11.85 L=11.85 MF=1
 .ends titlo_core
