@@ -190,3 +190,11 @@ def test_step_correction_refuses_swapped_or_garbled_input():
         measure.step_correction([float("nan")], [2450.0])
     with pytest.raises(measure.MeasureError):
         measure.corrected(-1.0, 1e-6)
+
+
+def test_a_subcircuit_given_twice_alike_is_read_once_and_unlike_is_refused():
+    cell = ".subckt c a b\nr1 a b 1k\nx1 a b leaf\n.ends\n.subckt leaf p q\nr1 p q 2k\n.ends\n"
+    assert set(stress.read_subckts([cell, cell])) == {"c", "leaf"}
+    other = ".subckt leaf p q\nr1 p q 3k\n.ends\n"
+    with pytest.raises(stress.NetlistError, match="differently"):
+        stress.read_subckts([cell, other])

@@ -26,8 +26,10 @@ class NetlistError(ValueError):
 
 
 def read_subckts(texts):
-    """{name: (ports, [instance token lists])} from SPICE texts (continuation lines joined)."""
-    subckts, current = {}, None
+    """{name: (ports, [instance token lists])} from SPICE texts (continuation lines joined). A
+    subcircuit given twice must be given the same both times, line for line (signoff's netlist
+    repeats the leaf cells that a listed hand-written cell, titlo_core, instances)."""
+    subckts, current, seen = {}, None, {}
     for text in texts:
         lines = []
         for raw in text.splitlines():
@@ -41,17 +43,21 @@ def read_subckts(texts):
         for line in lines:
             tok = line.split()
             head = tok[0].lower()
+            if current is not None and head not in (".subckt", ".ends"):
+                text_lines.append([t.lower() for t in tok])
             if head == ".subckt":
                 if current is not None:
                     raise NetlistError(f".subckt {tok[1]} inside .subckt {current[0]}")
                 current = (tok[1].lower(), [t.lower() for t in tok[2:] if "=" not in t], [])
+                text_lines = [line.lower().split()]
             elif head == ".ends":
                 if current is None:
                     raise NetlistError(".ends without .subckt")
                 name, ports, body = current
-                if name in subckts:
-                    raise NetlistError(f"subcircuit {name} defined twice")
+                if name in subckts and seen[name] != text_lines:
+                    raise NetlistError(f"subcircuit {name} defined twice, differently")
                 subckts[name] = (ports, body)
+                seen[name] = text_lines
                 current = None
             elif current is not None and head.startswith("x"):
                 current[2].append([t.lower() for t in tok])
