@@ -479,3 +479,19 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     settled, the swing 1.2% lower). Not mended: the cause of the later end (the timer's RC, RD
     onto CD, or a load on pre, pf in the drawn core) is not found; the benches' windows (and the
     trim's readings) fall inside the precharge on the extracted core at tt.
+
+## The first CI run with the drawn core merged (commit b771d77)
+
+84. **device_stress had no value in CI** (`.ci/run` on a clean clone of b771d77: SIGNOFF FAIL,
+    spec ERROR): the stress bench's netlist reader refused "subcircuit titlo_pair defined twice".
+    Cause: once titlo_core is a listed hand-written cell, signoff's netlist repeats the leaf cells
+    that it instances (the same lines twice), which ngspice accepts and the reader did not. Fix
+    (titlo/stress.py): a subcircuit given twice alike is read once, and one given twice
+    differently is refused, with a test; `signoff sim signoff/titlo.toml biastrim --corner tt
+    --at vdd=1.98` then read 1.9956 to 1.9965 V on its first samples.
+85. **The planted model fault was not caught in the same run**: with the drawn core's tank wiring
+    estimated in titlo_top, the model's band trim picks band 9 at tt instead of 8, and the fault,
+    b3 and b0 swapped, leaves every band whose b3 and b0 agree (9 among them) as it was:
+    model_frequency_tt read 0.0538% with and without it. Fix: a slip that moves every band but 0
+    and 15, the bit lines shifted by one (bank_bus_shifted: model_frequency_tt 6.6356% at tt in a
+    patched copy, `signoff sim ... model --corner tt`).
