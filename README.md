@@ -12,9 +12,9 @@ res_high_po, cap_mim_m3_1); the transformer is a lumped model of a symmetric cen
 transformer (all four halves coupled; Q 10 a winding at 2.44 GHz, whole-winding k 0.7, turns ratio
 1) outside the drawn core. Supply 1.62 to 1.98 V, -40 to 85 C. Drawn: titlo_pair, titlo_bank,
 titlo_var, titlo_tail and the assembled titlo_core (layout/titlo.tcl), each DRC and LVS clean in its
-own analog configuration; signoff/titlo.toml simulates the extracted core, so the locked rows now
-run on it (see "The drawn core" below: so far only the top, startup and pushing benches at tt have
-been run on it).
+own analog configuration. The locked rows still run on the schematic core, with the drawn core's
+tank wiring as a lumped estimate taken from its extraction (see "The drawn core" below: a
+whole-circuit transient on the extraction takes about ten times as long, which CI cannot hold).
 
 ```
  vdd - titlo_feed -+- ct (primary centre tap, 1.9 pF)     en, b3..b0, t2..t0 (kit inverters)
@@ -32,36 +32,35 @@ been run on it).
 
 ## Results
 
-Every figure in the table is **schematic** (the core drawn since: see "The drawn core" below, where
-the figures on the extracted core stand; the table's rows have not been re-run on it) and comes from one run of `.ci/run` on a clean clone of commit 6c93ee8 ("CI run" below; exit 0;
-SIGNOFF PASS for titlo, titlo_bank and titlo_var, SIGNOFF OPEN for titlo_pair; its table is
-`build/signoff/titlo/spec/table.md`), unless it names another run. The commits after 6c93ee8 change
-docs, signoff/pending's text and one refactor of the trim bench (9d8d79e), which `signoff sim
-signoff/titlo.toml trim --corner ss_cold` on a clean clone of it ran with the CI run's figures
-(band 2, code 7, 2306.4 / 2592.0 MHz, KVCO ratio 2.021, amp_error 7.821%). What is
-not met or not built stands in `signoff/pending`, which CI prints. docs/datasheet.md (generated
+Every figure in the table is **schematic** (the core with its extraction's tank capacitance as a
+lumped estimate in titlo_top; the drawn blocks' own rows are on their extractions) and comes from
+one run of `.ci/run` on a clean clone of commit 5e99998 ("CI run" below; SIGNOFF PASS for titlo,
+titlo_bank, titlo_core, titlo_tail and titlo_var, SIGNOFF OPEN for titlo_pair, whose pair_gm row is
+pending; 213 Python tests passed; its table is `build/signoff/titlo/spec/table.md`), unless it names
+another run. The commits after 5e99998 change docs, signoff/pending's text and records only. What
+is not met or not built stands in `signoff/pending`, which CI prints. docs/datasheet.md (generated
 from that run by docs/gen/datasheet.py) adds every row's margin, the trim's codes, the detector and
 amplitude errors before and after trim, every band's tuning curve, KVCO, LO swing and amplitude
 plots, the phase-noise terms, start-up, pushing and the fixed tank capacitance.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| main_fosc_tt (top, band 8, bias 4, 0.9 V, codes loaded through titlo_ctrl; 10 ps corrected by the convergence record's k) | 2400 to 2483.5 MHz | 2433.45 | | | met |
-| main_lo_swing (top) | >= 400 mVpp | 527.2 | 467.4 | 628.6 | met |
-| startup_time (from enable, bias code 0) | <= 1000 ns | 84.7 | 121.3 | 55.6 | met |
+| main_fosc_tt (top, band 8, bias 4, 0.9 V, codes loaded through titlo_ctrl; 10 ps corrected by the convergence record's k) | 2400 to 2483.5 MHz | 2452.79 | | | met |
+| main_lo_swing (top) | >= 400 mVpp | 525.5 | 470.0 | 627.0 | met |
+| startup_time (from enable, bias code 0) | <= 1000 ns | 84.5 | 119.8 | 55.6 | met |
 | bias_startup (100 us supply ramp) | >= 5 uA | 11.97 | 10.65 | 12.93 | met |
-| amp_error_mismatch (12 samples, tt) | <= 10% | worst 4.93, mean 2.11, sigma 1.59 | | | met |
+| amp_error_mismatch (12 samples, tt) | <= 10% | worst 5.488, mean 2.298, sigma 1.942 | | | met (100 samples: docs/records.md) |
 | device_stress (1.98 V, from enable) | <= 2.0 V | 1.9956 | 1.9972 | 1.9970 | met (the tail's mirror devices, 2.8 to 4.4 mV under) |
-| tune_low_edge (trimmed band) | <= 2400 MHz | 2298.9 | 2306.4 | 2330.5 | met |
-| tune_high_edge | >= 2483.5 MHz | 2562.9 | 2592.0 | 2561.6 | met |
-| kvco_ratio (0.42 to 1.38 V) | <= 3 | 1.592 | 2.021 | 2.200 | met (read on the stepped sweep: trim_sweep_lag, pending) |
-| lo_swing_min (trimmed band and neighbours) | >= 400 mVpp | 503.6 | 524.3 | 527.4 | met |
-| lo_swing_flatness | <= 3 dB | 0.474 | 0.248 | 0.781 | met |
-| amp_error (trimmed codes) | <= 10% | 0.22 | 7.82 | 0.08 | met (ss_cold at the DAC's top code 7) |
-| supply_current (trimmed codes, tt) | <= 8 mA | 2.546 | | | met |
-| supply_pushing (the project's own row, band 8, 0.9 V, vdd +-3%) | +-10 MHz/V | -2.44 | 3.99 | -0.41 | met |
-| model_frequency (the model against the transistors at 0.4, 0.9, 1.4 V in the band the trim picks on the model; model bench) | <= 0.5% | 0.0751 | 0.0751 | 0.0696 | met |
-| phase_noise (stretch; a model estimate from .noise, 1 MHz, trimmed band, 0.9 V) | <= -110 dBc/Hz | -114.25 | | | met at tt |
+| tune_low_edge (trimmed band) | <= 2400 MHz | 2315.3 | 2292.8 | 2330.2 | met |
+| tune_high_edge | >= 2483.5 MHz | 2585.5 | 2574.3 | 2561.3 | met |
+| kvco_ratio (0.42 to 1.38 V) | <= 3 | 1.598 | 2.020 | 2.203 | met (read on the stepped sweep: trim_sweep_lag, pending) |
+| lo_swing_min (trimmed band and neighbours) | >= 400 mVpp | 503.3 | 517.9 | 523.9 | met |
+| lo_swing_flatness | <= 3 dB | 0.435 | 0.288 | 0.796 | met |
+| amp_error (trimmed codes) | <= 10% | 0.934 | 4.15 | 0.935 | met (ss_cold at the DAC's top code 7) |
+| supply_current (trimmed codes, tt) | <= 8 mA | 2.547 | | | met |
+| supply_pushing (the project's own row, band 8, 0.9 V, vdd +-3%) | +-10 MHz/V | -2.84 | 3.14 | -0.68 | met |
+| model_frequency (the model against the transistors at 0.4, 0.9, 1.4 V in the band the trim picks on the model; model bench) | <= 0.5% | 0.0538 | 0.0519 | 0.0479 | met |
+| phase_noise (stretch; a model estimate from .noise, 1 MHz, trimmed band, 0.9 V) | <= -110 dBc/Hz | -114.21 | | | met at tt |
 | logic_bench (titlo_ctrl, Icarus bench) | 0 failures | 0 | | | met |
 | logic_reset (unknown outputs from reset on) | 0 | 0 | | | met |
 | logic_setup_slack (routed, ss -40 C 1.60 V and ff -40 C 1.95 V, 5% derate) | >= 0 ns | 7.266 (ss) | | | met |
@@ -70,37 +69,42 @@ plots, the phase-noise terms, start-up, pushing and the fixed tank capacitance.
 | titlo_pair: pair_gm (drawn pair, extracted) | >= 16.6 mS | 15.42 | 17.37 | 13.90 | missed, pending (a wider pair that met it was not taken: failure note 72) |
 | titlo_bank: bank_q15 (drawn bank, extracted) | >= 30 | 51.4 | 43.8 | 60.2 | met |
 | titlo_var: var_kvco_ratio (drawn varactor, extracted) | <= 3 | 1.768 | 1.635 | 2.236 | met |
-| titlo_tail: tail_span (drawn tail, extracted; `signoff run signoff/titlo_tail.toml` on f149430, not the CI run) | >= 20% | 21.40 | 21.43 | 21.44 | met |
+| titlo_tail: tail_span (drawn tail, extracted) | >= 20% | 21.40 | 21.43 | 21.44 | met |
+| titlo_core: core_tank_cdiff (drawn core, extracted; band 8, 0.9 V; tt only, the band plan's corner) | 989 to 1029 fF | 1002.4 | | | met |
 
 The four planted faults were caught in the CI run: secondary_swapped (the secondary's ends
-swapped in the core; main_fosc_tt), bank_bits_swapped (two bank bit lines swapped in the core, which
-moves the model's figure against the transistors; the project's tt copy of model_frequency),
-logic_falling_sle (titlo_ctrl's output register on the falling sle edge; logic_bench) and, in the
-layout, bank_slot_typo (a typo in the bank's row list of the Magic script; titlo_bank's LVS).
+swapped at the top level; main_fosc_tt), bank_bus_shifted (the core's bank bit lines shifted by one
+where titlo_top instances it, which moves the model's figure against the transistors: the project's
+tt copy of model_frequency), logic_falling_sle (titlo_ctrl's output register on the falling sle
+edge; logic_bench) and, in the layout, bank_slot_typo (a typo in the bank's row list of the Magic
+script; titlo_bank's LVS).
 
-The trim picked bias code 4 and band 8 at tt (margin 79.5 MHz, fine range 264.0 MHz, band step
-24.5 MHz, mean KVCO 226.1 MHz/V), 7 and 2 at ss_cold (94.0 MHz), 1 and 14 at ff_hot (69.0 MHz).
-The mismatch samples' worst, mean and sigma are over the 12 figures of the CI run (0.16 to 4.93%).
-The before-and-after figures of R-1 (pushing) and R-3 (the varactor) are in docs/review.md; the
-transient step's record (R-7) and the crossings in docs/records.md.
+The trim picked bias code 4 and band 8 at tt (margin 85.0 MHz, fine range 270.2 MHz, band step
+25.2 MHz, mean KVCO 231.5 MHz/V), 7 and 4 at ss_cold (90.5 MHz), 1 and 14 at ff_hot (70.0 MHz).
+The mismatch samples' worst, mean and sigma are over the 12 figures of the CI run (0.04 to 5.49%);
+`make montecarlo` on 100 samples (commit b3ef128, docs/records.md): worst 9.764%, mean 3.971%,
+sigma 2.538%. The before-and-after figures of R-1 (pushing) and R-3 (the varactor) are in
+docs/review.md; the transient step's record (R-7), the crossings, the Monte Carlo and the sweeps
+in docs/records.md.
 
 Model against transistors (model bench, CI run; one run a tuning voltage from the enabled
 operating point, not from enable, whose taps settle too slowly for the bench's 1.0 us cap:
 failure note 64; 10 ps readings corrected by k from the convergence record), MHz. The model
 (titlo/model.py) takes every parameter from block simulations that the bench makes at the corner;
-the trim on its frequencies picked band 8 at tt, 2 at ss_cold and 14 at ff_hot:
+the trim on its frequencies picked band 9 at tt (the transistors' trim picked 8), 4 at ss_cold and
+14 at ff_hot:
 
 | corner | 0.4 V model / transistors | 0.9 V | 1.4 V | worst error |
 |---|---|---|---|---|
-| tt, band 8 | 2321.67 / 2323.41 | 2432.01 / 2433.82 | 2554.30 / 2555.56 | 0.075% |
-| ss_cold, band 2 | 2315.55 / 2317.01 | 2436.62 / 2438.45 | 2573.84 / 2574.74 | 0.075% |
-| ff_hot, band 14 | 2354.84 / 2356.32 | 2457.82 / 2459.53 | 2556.90 / 2557.68 | 0.070% |
+| tt, band 9 | 2317.93 / 2319.17 | 2427.79 / 2429.01 | 2549.43 / 2550.18 | 0.054% |
+| ss_cold, band 4 | 2302.36 / 2303.32 | 2421.55 / 2422.81 | 2556.44 / 2556.89 | 0.052% |
+| ff_hot, band 14 | 2354.93 / 2355.94 | 2457.94 / 2459.11 | 2557.08 / 2557.37 | 0.048% |
 
-Phase noise at 1 MHz at tt (a model estimate from .noise, CI run): Leeson's term -115.91 dBc/Hz
-(F 7.24 dB from .noise on the pair and tail averaged over the cycle, 10.16 dB at the balanced point
-alone; Ps 0.291 mW; Q_L 9.34), the FM terms of the taps, gate resistors and supply together
--119.23 dBc/Hz (the largest, vb3's tap and its gate resistors, -124.8 and -124.2), sum
--114.25 dBc/Hz.
+Phase noise at 1 MHz at tt (a model estimate from .noise, CI run): Leeson's term -115.82 dBc/Hz
+(F 7.20 dB from .noise on the pair and tail averaged over the cycle, 10.11 dB at the balanced point
+alone; Ps 0.287 mW; Q_L 9.24), the FM terms of the taps, gate resistors and supply together
+-119.29 dBc/Hz (the largest, vb3's tap and its gate resistors, -124.88 and -124.24), sum
+-114.21 dBc/Hz.
 
 ## The drawn core
 
@@ -131,8 +135,17 @@ MIM: the MIM was re-centred to 11.85 um (failure note 82). `signoff sim signoff/
 
 The same top deck run by hand to 800 ns on the extracted core reads 2443.46 MHz, 544.3 mVpp and
 2.566 mA from 700 to 800 ns, after the tail's precharge has ended (about 150 ns later than on the
-schematic core; failure note 83). The other locked rows, the other corners, the planted faults and
-CI have not been run on the extracted core yet (signoff/pending, extracted_core).
+schematic core; failure note 83).
+
+On the extraction a whole-circuit transient takes about ten times as long (Magic splits the
+fingers: 648 transistors against about 200, and 2046 capacitors), which CI's budget cannot hold, so
+signoff/titlo.toml runs the locked rows on the schematic core, and titlo_top carries the
+extraction's tank capacitance as a lumped estimate: 296 fF from each tank net to vss, the 146.6 to
+149.1 fF of differential capacitance that the extraction adds at band 8, 0.9 V at the three
+corners (core_cdiff, extracted against `--schematic`). With it the schematic reads 2452.8 MHz at
+tt (the extraction 2443.9). The other locked rows, the other corners and the planted faults have
+not run on the extraction; the project's own extraction with the fingers merged (signoff's
+`extracted`) is the next step (signoff/pending, extracted_core).
 
 ## Deviations from the specification's block list
 
@@ -149,9 +162,9 @@ CI have not been run on the extracted core yet (signoff/pending, extracted_core)
   compares the layout with the netlist that xschem writes with lvs_ignore set
   (build/sch/lvs/titlo_var.spice, the bodies on vtune as drawn), and every simulation of the
   schematic keeps it. The capacitance-only extraction does not see it: the extracted varactor's
-  branch Q (36 to 112 at tt) is not the schematic's (21 to 29; 30 to 36 with RW put back by hand),
-  and now that the drawn core's extraction replaces the schematic the well's loss has left the
-  locked rows (signoff/pending, extracted_core).
+  branch Q (36 to 112 at tt) is not the schematic's (21 to 29; 30 to 36 with RW put back by hand).
+  The locked rows run on the schematic and keep it; signoff/titlo_core.toml, whose LVS needs the
+  netlist without it, simulates its one row without it (signoff/pending, extracted_core).
 - **Reference.** The Vgs/R reference uses a level-shifted diode for its pfet mirror (pfet |Vtp|
   is 1.1 to 1.3 V, and the plain stack does not fit 1.62 V).
 
@@ -187,22 +200,21 @@ elapsed and CPU time, and fails on SIGNOFF FAIL or ERROR.
 
 ### CI cost (R-4)
 
-The CI run of commit 6c93ee8 on a clean clone (8 cores) took 41.6 minutes and 210.8 CPU-minutes
-(its own `== CI time` line: 2496.3 s elapsed, 12649.5 s user): still over the 30 minutes and the
-about 200 CPU-minutes that CI is budgeted (signoff/pending, ci_budget), and not yet with the
-extracted core. Two other ngspice processes of this project's own work ran on the machine
-throughout, so the elapsed figure is higher than the machine alone would give; the user figure
-counts CI's own processes only. Its spec group took 1971 s, its planted faults 510 s (the top
-bench at tt with the swapped secondary took 508 s; the model bench at tt 226 s); the drawn cells'
-configurations ran beside it (titlo_var's var_cv at three corners the longest, 400 s). Since the
-run of 08e740d (35.6 minutes, 225.6 CPU-minutes): the model fault runs at tt only (a project copy
-of the model row), the bias-trim transients read their first code at 320 ns instead of 400 ns,
-the trim bench trims the bias again at the band that the first round predicts (one round of
-transients fewer at ss_cold and ff_hot), and titlo_var's configuration was added. What remains
-most: every band and tuning transient from enable spends 400 ns waiting for the varactor taps
-(tap_settling in signoff/pending; failure note 65); the bank's 92 separate devices. titlo_tail's
-configuration, added after that run, took 23 s by itself (`signoff run signoff/titlo_tail.toml` on
-f149430: DRC, LVS, pex and three tail_dac runs of 3 x 500 ns).
+The CI run of commit 5e99998 on a clean clone (8 cores, nothing else running) took 23.6 minutes
+and 140.0 CPU-minutes (its own `== CI time` line: 1414.3 s elapsed, 8399.2 s user), inside the 30
+minutes and about 200 CPU-minutes that CI is budgeted; on 2 cores the same work needs at least
+70 minutes (140 CPU-minutes over two; not run on 2 cores). Its spec group took 901 s, its three planted faults 485 s (the top bench at tt with the
+swapped secondary, whose tank rings at about 9 GHz, the longest); the drawn cells' configurations
+start when the faults do and ran in their shadow (titlo_var's var_cv at three corners the longest,
+185 s). Since the run of 6c93ee8 (41.6 minutes, 210.8 CPU-minutes, with two other ngspice
+processes beside it): every whole-circuit transient runs on KLU, ngspice's sparse solver (the same
+figures, 17% less time); the bias trim's detector readings run at a 20 ps step, every frequency
+and stress run at 10 ps (docs/records.md, run cost); the model bench's three whole-circuit runs run
+side by side; the mismatch and stress runs yield the cores to the trim bench (nice), whose chain
+of rounds is the longest; and the drawn cells' configurations start with the planted faults
+instead of with the spec group. What remains most: every band and tuning transient from enable
+spends 400 ns waiting for the varactor taps (tap_settling in signoff/pending); and the locked rows
+on the core's extraction would cost about ten times as much (extracted_core).
 
 ## Layout of the sources
 
