@@ -174,7 +174,67 @@ its chosen code. Figures over the 100 samples, from their command.log:
 
 ## Sweeps: `make sweeps`
 
-Not run yet (listed in signoff/pending as records_sweeps).
+The sweeps bench (benches/records/sweeps.py) at each locked corner, `signoff sim
+records/titlo.records.toml sweeps --corner C`, as `make sweeps` runs it, on commit 76bbac2 (the
+circuit of the CI run of 5e99998: schematic, the drawn core's tank wiring as a lumped estimate),
+the three corners side by side in three clean clones. It trims the bias at band 8, measures the
+counter's step correction k at band 8 (10 ps against 5 ps), reads all sixteen bands at 0.3 and
+1.5 V (corrected readings), and sweeps bands 0, 4, 8, 12 and 15 from 0.3 to 1.5 V in 0.12 V steps
+inside one transient a half (those points lag their steps: signoff/pending, trim_sweep_lag).
+Figures from each run's command.log:
+
+| band | tt 0.3 / 1.5 V (MHz), fine range | ss_cold 0.3 / 1.5 V (MHz), fine range | ff_hot 0.3 / 1.5 V (MHz), fine range |
+|---|---|---|---|
+| 0 | 2507.5 / 2853.4, 345.0 | 2396.3 / 2715.2, 319.0 | 2636.6 / 2980.6, 344.0 |
+| 1 | 2481.3 / 2816.7, 336.0 | 2370.1 / 2680.1, 310.0 | 2610.8 / 2944.5, 333.0 |
+| 2 | 2455.9 / 2780.9, 325.0 | 2344.6 / 2645.2, 300.0 | 2585.8 / 2909.5, 324.0 |
+| 3 | 2431.6 / 2746.9, 315.0 | 2320.4 / 2612.1, 292.0 | 2561.6 / 2876.0, 314.0 |
+| 4 | 2407.3 / 2713.1, 306.0 | 2296.0 / 2578.7, 283.0 | 2537.7 / 2842.9, 305.0 |
+| 5 | 2384.6 / 2681.5, 296.0 | 2272.7 / 2547.9, 275.0 | 2515.0 / 2811.5, 297.0 |
+| 6 | 2362.2 / 2650.4, 288.0 | 2248.8 / 2517.4, 268.0 | 2492.6 / 2780.9, 288.0 |
+| 7 | 2340.6 / 2620.6, 280.0 | 2227.2 / 2488.1, 261.0 | 2470.9 / 2751.3, 280.0 |
+| 8 | 2318.2 / 2589.8, 272.0 | 2204.4 / 2457.6, 254.0 | 2448.9 / 2721.4, 272.0 |
+| 9 | 2298.3 / 2562.6, 265.0 | 2184.7 / 2431.0, 246.0 | 2428.7 / 2694.0, 265.0 |
+| 10 | 2277.3 / 2535.4, 258.0 | 2164.6 / 2404.4, 239.0 | 2408.6 / 2667.0, 258.0 |
+| 11 | 2257.6 / 2509.2, 251.0 | 2145.4 / 2378.7, 234.0 | 2389.0 / 2640.7, 252.0 |
+| 12 | 2238.1 / 2483.2, 245.0 | 2126.0 / 2353.1, 227.0 | 2369.7 / 2614.9, 245.0 |
+| 13 | 2219.6 / 2458.6, 239.0 | 2107.8 / 2329.1, 221.0 | 2351.1 / 2590.2, 239.0 |
+| 14 | 2201.4 / 2434.4, 233.0 | 2089.8 / 2305.4, 215.0 | 2332.8 / 2565.9, 233.0 |
+| 15 | 2183.7 / 2411.0, 227.0 | 2072.3 / 2282.0, 210.0 | 2314.9 / 2542.4, 227.0 |
+
+- tt: bias code 4; best band 8 (margin 82.0 MHz); mean band step 25.45 MHz; LO swing over the bands at 0.3 V 463.5 to 527.1 mVpp, at 1.5 V 514.8 to 528.8; KVCO ratio of the curves (bands 0, 4, 8, 12, 15): 1.629, 1.544, 1.484, 1.450, 1.443
+- ss_cold: bias code 7; best band 4 (margin 95.5 MHz); mean band step 25.18 MHz; LO swing over the bands at 0.3 V 445.3 to 528.1 mVpp, at 1.5 V 522.4 to 535.2; KVCO ratio of the curves (bands 0, 4, 8, 12, 15): 1.981, 1.979, 1.945, 1.975, 2.008
+- ff_hot: bias code 0; best band 14 (margin 67.0 MHz); mean band step 25.25 MHz; LO swing over the bands at 0.3 V 479.9 to 555.7 mVpp, at 1.5 V 537.4 to 563.3; KVCO ratio of the curves (bands 0, 4, 8, 12, 15): 2.105, 2.185, 2.256, 2.319, 2.355
+
+| corner, band | 0.30 V | 0.42 V | 0.54 V | 0.66 V | 0.78 V | 0.90 V | 1.02 V | 1.14 V | 1.26 V | 1.38 V | 1.50 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 | 2507.5 | 2529.9 | 2560.6 | 2594.5 | 2628.2 | 2660.1 | 2710.1 | 2745.8 | 2784.4 | 2819.3 | 2847.8 |
+| tt, 4 | 2408.2 | 2428.5 | 2456.3 | 2486.2 | 2516.2 | 2544.3 | 2587.2 | 2619.2 | 2654.2 | 2685.1 | 2709.4 |
+| tt, 8 | 2319.9 | 2338.4 | 2363.7 | 2390.2 | 2417.0 | 2442.1 | 2479.3 | 2507.9 | 2539.6 | 2566.9 | 2587.8 |
+| tt, 12 | 2238.9 | 2256.2 | 2279.7 | 2303.9 | 2328.5 | 2350.9 | 2383.5 | 2409.3 | 2438.1 | 2462.4 | 2480.5 |
+| tt, 15 | 2184.1 | 2200.2 | 2222.1 | 2244.0 | 2266.8 | 2287.9 | 2318.5 | 2342.4 | 2369.2 | 2391.5 | 2408.0 |
+| ss_cold, 0 | 2396.3 | 2406.0 | 2428.3 | 2458.6 | 2491.9 | 2525.7 | 2570.0 | 2597.5 | 2633.1 | 2671.0 | 2705.8 |
+| ss_cold, 4 | 2296.9 | 2304.8 | 2324.6 | 2352.4 | 2381.7 | 2411.3 | 2450.4 | 2473.5 | 2504.5 | 2539.2 | 2572.0 |
+| ss_cold, 8 | 2206.2 | 2212.8 | 2230.8 | 2256.7 | 2283.9 | 2310.6 | 2345.5 | 2365.0 | 2391.8 | 2423.5 | 2453.0 |
+| ss_cold, 12 | 2126.7 | 2132.3 | 2148.3 | 2172.3 | 2195.3 | 2218.6 | 2250.4 | 2267.2 | 2292.5 | 2321.6 | 2348.1 |
+| ss_cold, 15 | 2072.5 | 2077.4 | 2092.1 | 2114.9 | 2135.9 | 2157.3 | 2186.7 | 2201.7 | 2223.2 | 2250.6 | 2275.3 |
+| ff_hot, 0 | 2636.6 | 2664.1 | 2697.4 | 2731.3 | 2764.0 | 2798.0 | 2856.7 | 2892.7 | 2926.9 | 2954.8 | 2976.9 |
+| ff_hot, 4 | 2538.3 | 2563.2 | 2592.9 | 2623.3 | 2652.3 | 2681.8 | 2734.4 | 2767.0 | 2797.3 | 2821.3 | 2840.2 |
+| ff_hot, 8 | 2450.1 | 2472.8 | 2499.5 | 2526.8 | 2552.8 | 2578.7 | 2626.1 | 2655.5 | 2682.4 | 2703.4 | 2719.8 |
+| ff_hot, 12 | 2370.4 | 2391.1 | 2415.1 | 2440.0 | 2463.3 | 2486.3 | 2529.2 | 2555.9 | 2579.9 | 2598.4 | 2612.8 |
+| ff_hot, 15 | 2315.4 | 2334.7 | 2357.1 | 2380.3 | 2401.9 | 2423.0 | 2463.0 | 2487.9 | 2510.0 | 2526.9 | 2540.1 |
+
+Findings:
+- Every band's fine range (210 to 346 MHz) is many band steps (about 25 MHz) wide, so several
+  bands cover 2400 to 2483.5 MHz between their 0.3 and 1.5 V readings at each corner: bands 5 to
+  11 at tt, 0 to 7 at ss_cold (band 0 only just: 2396.3 MHz at 0.3 V) and 11 to 15 at ff_hot.
+- At ff_hot the covering bands reach the DAC's last band code (15), so the coarse span has no code
+  spare beyond them at the low-capacitance corner, short of the two codes spare at each
+  end that the architecture asks for (section 4, frequency plan; listed in signoff/pending,
+  band_plan_spare). At ss_cold the
+  covering bands start at band 0 with the same shortfall at the other end. Both are inside the
+  trim's reach today (the best bands, 4 at ss_cold and 14 at ff_hot, have 95.5 and 67.0 MHz of
+  margin), but leave no room for a real transformer's own capacitance or the extraction's spread.
 
 ## Run cost: the solver and the detector readings' step
 
