@@ -37,7 +37,7 @@ lumped estimate in titlo_top; the drawn blocks' own rows are on their extraction
 one run of `.ci/run` on a clean clone of commit 5e99998 ("CI run" below; SIGNOFF PASS for titlo,
 titlo_bank, titlo_core, titlo_tail and titlo_var, SIGNOFF OPEN for titlo_pair, whose pair_gm row is
 pending; 213 Python tests passed; its table is `build/signoff/titlo/spec/table.md`), unless it names
-another run. The commits after 5e99998 change docs (the datasheet's generator's wording among them), signoff/pending's text and records only. What
+another run. The commits after 5e99998 change docs (the datasheet's generator's wording among them), signoff/pending's text and records only, and remove a stray log; `.ci/run` on a clean clone of 8e27ff3 (exit 0, every verdict as above) read the same figures in 20.3 minutes and 124.3 CPU-minutes (1220.5 s elapsed, 7457.9 s user). What
 is not met or not built stands in `signoff/pending`, which CI prints. docs/datasheet.md (generated
 from that run by docs/gen/datasheet.py) adds every row's margin, the trim's codes, the detector and
 amplitude errors before and after trim, every band's tuning curve, KVCO, LO swing and amplitude
