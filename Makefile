@@ -10,6 +10,7 @@
 #   make crossings     each block's shortest bench at the crossings of the specification's ranges
 #   make sweeps        every band at both tuning ends and full tuning curves, at each corner
 #   make montecarlo    the bias trim on 100 mismatch samples at tt, band 8 (R-6)
+#   make trimcrossings the production trim at the two crossings farthest from band 8
 # Both `make` and `make test` first install what is missing (make deps).
 
 PYTHON   ?= python3
@@ -24,7 +25,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RECORDS  := records/titlo.records.toml
 
-.PHONY: all deps netlists main test pytest signoff logic gen clean convergence crossings sweeps montecarlo layout
+.PHONY: all deps netlists main test pytest signoff logic gen clean convergence crossings sweeps montecarlo trimcrossings layout
 
 all: deps netlists main
 
@@ -111,6 +112,13 @@ sweeps: deps netlists
 montecarlo: deps netlists
 	@mkdir -p build/records
 	@signoff sim $(RECORDS) biastrim --corner tt --samples 100 >build/records/montecarlo.log 2>&1; rc=$$?; cat build/records/montecarlo.log; exit $$rc
+
+# The production trim (the trim bench) at ss -40 C 1.98 V and ff 85 C 1.62 V, the passives with
+# their transistors: the records' rows amp_error_trim_crossings and lo_swing_trim_crossings, about
+# 40 core-minutes.
+trimcrossings: deps netlists
+	@mkdir -p build/records
+	@signoff sim $(RECORDS) trim --corner ss_cold_hv,ff_hot_lv >build/records/trimcrossings.log 2>&1; rc=$$?; cat build/records/trimcrossings.log; exit $$rc
 
 # Each block's shortest bench at every crossing corner: one stream a bench (a bench's runs share
 # its build folder, so its corners run one after another), the streams side by side.

@@ -1,19 +1,11 @@
-"""Bench trim: the production trim (bias, then band, then both again at the chosen band), then
-the tuning sweep of the trimmed band, all on the transistors.
+"""Bench trim: the production trim (titlo.trim.procedure, as it ships: the tester's walk of
+detector and counter readings), then the tuning sweep of the trimmed band, all on the transistors.
 
-Run by signoff once per corner (command bench; the cells come in $SIGNOFF_NETLIST). The tester's
-readings are stepped inside one transient for each round (titlo.tester). The bias trim first reads
-codes 0, 2, 5 and 7 at band 8 (the DAC's span: the corners trim from 0 to 7). The band trim reads
-only the bands its search needs (titlo.trim.band_next), as a synthesizer's band calibration does:
-band 8 and its neighbours first, then the predicted band and its neighbours. When the first round
-puts the part far from band 8, the bias is trimmed again at the band it predicts, from the DAC's
-span read there, before the search goes on (at a new code the predicted band and its
-neighbours are read afresh); when it decides on a neighbour of band 8, the bias is trimmed again at
-that band, and if its code changes the band's neighbourhood is read again at the new code (a band
-move changes the tank's Rp, hence the amplitude: second review of the plan, case 3). Trimming at
-the predicted band rather than after the search saves one round of transients; the predicted band
-is the chosen one or its neighbour (bias_trim_band says which was used). Prints, as
-"name = number":
+Run by signoff once per corner (command bench; the cells come in $SIGNOFF_NETLIST). The bench makes
+no trim step of its own: it asks the procedure what to read, takes those readings as a tester
+does (titlo.tester.run_trim: the detector's codes stepped inside one transient a half, the
+counter's bands stepped inside one transient a tuning voltage), and asks again until the procedure
+gives the codes. Prints, as "name = number":
   f_low_mhz, f_high_mhz   lowest and highest frequency of the trimmed band over 0.3 to 1.5 V
                           (its band-search readings at the ends and its tuning sweep, 0.42 to 1.38 V)
   kvco_ratio              largest local KVCO over the smallest, 0.42 to 1.38 V, trimmed band
@@ -28,7 +20,8 @@ is the chosen one or its neighbour (bias_trim_band says which was used). Prints,
   f_vNNN_mhz, lo_vNNN_mvpp   the trimmed band's sweep: frequency and LO swing at each point
   band_bBB_vNNN_mhz       every band read by the search at the trimmed bias code, at 0.3 and 1.5 V
   amp_codeN_v            core amplitude at each code of the first bias trim (band 8, 0.9 V)
-  bias_trim_band         the band at which the bias was trimmed last
+  bias_trim_band         the band at which the trimmed bias code was trimmed
+  trim_passes            the bias trims that the procedure made (each at its own band)
   band_trim_refused       1 when the production trim refuses the part (no band covers the band);
                           the rows are then measured at the best band read and show the miss
 Exits non-zero on any failed simulation, measurement or trim.
@@ -38,7 +31,6 @@ import math
 
 from titlo import bench, measure, tester, trim
 
-START_BAND = trim.BAND_START
 # The counter's readings are the 10 ps transient's, uncorrected (k = 0): they read about 0.17%
 # (4 MHz) low (design review R-7, docs/records.md), under a tenth of the band-edge margins (70 to
 # 100 MHz at the three corners, CI run), and the pair of 10 ps and 5 ps runs that measured k made
@@ -51,67 +43,29 @@ def main():
     sigma, i_n = bench.noise_sigma(ctx)
     print(f"tank_noise_pa_rthz = {i_n * 1e12:.4g}")
 
-    # Bias: the DAC's whole span read at band 8 (the corners trim from code 0 to 7); the chosen
-    # code's amplitude is measured later, in the tuning sweep at 0.9 V.
-    bias_result, _, span = tester.bias_trim(ctx, sigma, band=START_BAND, codes=tester.SPAN_CODES,
-                                            amplitude=False)
-    for st in span:
-        print(f"amp_code{st.bias}_v = {st.amp_v:.4f}")
-    bias = bias_result.code
-
-    def retrim(at_band, code):
-        """The bias trimmed again at a band, from the DAC's span read afresh there (as the first
-        trim: three neighbouring codes gave the fit too short a lever against the 1 mV readings,
-        and at ss 85 C 1.62 V codes 5, 6, 7 read 132, 140, 154 mV fitted an offset of the wrong
-        sign and picked code 5 where code 7 came nearest the target: docs/records.md, crossings;
-        failure note 78); the new code, and the band's neighbourhood read at it when it changed
-        (else None)."""
-        second, _, _ = tester.bias_trim(ctx, sigma, band=at_band, codes=tester.SPAN_CODES,
-                                        amplitude=False)
-        if second.code == code:
-            return code, None
-        near = [b for b in (at_band - 1, at_band, at_band + 1) if 0 <= b < trim.N_BANDS]
-        return second.code, tester.band_round(ctx, sigma, near, second.code, K_STEP,
-                                              f"band_t{second.code}_near")
-
-    # Band: the search's first round (band 8 and its neighbours) at the first bias code.
-    first = trim.band_next({})
-    readings, steps = tester.band_round(ctx, sigma, first, bias, K_STEP, f"band_t{bias}_first")
-    passes, bias_band = 1, START_BAND
-    parsed = trim.parse_band_readings(trim.format_band_readings(readings))
-    if trim.band_next(parsed):
-        # The part is far from band 8: the bias is trimmed again at the band the first round
-        # predicts (a band move changes the tank's Rp, hence the amplitude: second review of the
-        # plan, case 3) before the search goes on; at a new code the search starts from the
-        # predicted band and its neighbours read afresh.
-        bias_band, passes = trim.band_predicted(parsed), 2
-        bias, again = retrim(bias_band, bias)
-        if again is not None:
-            readings, steps = again
-    band_result, readings, more, refusal = tester.band_search(ctx, sigma, bias, K_STEP, readings)
-    steps += more
-    band = band_result.code
-    if passes == 1 and band != START_BAND:
-        # The first round decided on a neighbour of band 8: the bias again at that band, and if
-        # its code changes, the search again from that band's neighbourhood at the new code.
-        bias_band, passes = band, 2
-        bias, again = retrim(band, bias)
-        if again is not None:
-            band_result, readings, more, refusal = tester.band_search(ctx, sigma, bias, K_STEP, again[0])
-            steps = again[1] + more
-            band = band_result.code
-    print(f"bias_trim_band = {bias_band}")
+    run = tester.run_trim(ctx, sigma, K_STEP)
+    # The core's amplitude at every code of the first detector readings (band 8, 0.9 V).
+    for st in run.det_steps:
+        if st.band == trim.BAND_START:
+            print(f"amp_code{st.bias}_v = {st.amp_v:.4f}")
+    refused = isinstance(run.answer, trim.NoBandCovers)
+    bias, band, band_result = run.bias, run.band, run.band_result
+    # The counter's readings at the trimmed bias code, unquantised (the tester's log holds them to
+    # 1 MHz).
+    readings = {(s.band, s.vtune): measure.corrected(s.freq_mhz, K_STEP)
+                for s in run.counter_steps if s.bias == bias}
+    print(f"bias_trim_band = {trim.BAND_START if refused else run.answer.bias_band}")
     print(f"bias_code = {bias}")
     print(f"band_code = {band}")
     print(f"band_margin_mhz = {band_result.margin_mhz:.1f}")
     print(f"bands_read = {len({b for b, _ in readings})}")
     print(f"band_step_mhz = {abs(trim.band_step_mhz(band_result)):.1f}")
-    print(f"trim_passes = {passes}")
+    print(f"trim_passes = {1 if refused else run.answer.passes}")
     # A part that no band covers is refused by the production trim; the rows below are then
     # measured at its best band, so they show by how much it misses (they do not pass for it).
-    print(f"band_trim_refused = {0 if refusal is None else 1}")
-    if refusal is not None:
-        print(f"band trim refused the part: {refusal}")
+    print(f"band_trim_refused = {1 if refused else 0}")
+    if refused:
+        print(f"band trim refused the part: {run.answer}")
 
     own = tester.tune_steps(ctx, sigma, band, bias, points=tester.KVCO_POINTS)
     f = [measure.corrected(s.freq_mhz, K_STEP) for s in own]
@@ -126,14 +80,16 @@ def main():
     for s, fs in zip(own, f):
         print(f"f_v{round(s.vtune * 100):03d}_mhz = {fs:.1f}")
         print(f"lo_v{round(s.vtune * 100):03d}_mvpp = {s.lo_mvpp:.1f}")
-    # Every band the search read at the trimmed bias code, at both tuning ends (the datasheet's
-    # transistor points beside the model's lines).
+    # Every band read at the trimmed bias code, at both tuning ends (the datasheet's transistor
+    # points beside the model's lines).
     for (b, v), fr in sorted(readings.items()):
         print(f"band_b{b:02d}_v{round(v * 100):03d}_mhz = {fr:.1f}")
     print(f"kvco_ratio = {measure.kvco_ratio(vt, [x * 1e6 for x in f]):.3f}")
     print(f"kvco_mean_mhz_v = {(f[-1] - f[0]) / (vt[-1] - vt[0]):.1f}")
-    # The trimmed band's ends and its neighbours', at the trimmed bias code, from the band search.
-    neighbours = [s for s in steps if s.bias == bias and s.band in (band - 1, band, band + 1)]
+    # The trimmed band's ends and its neighbours', at the trimmed bias code, from the counter
+    # readings.
+    neighbours = [s for s in run.counter_steps
+                  if s.bias == bias and s.band in (band - 1, band, band + 1)]
     swings = [s.lo_mvpp for s in own + neighbours]
     print(f"lo_swing_points = {len(swings)}")
     lo_min, lo_max = measure.worst_min(swings), measure.worst_max(swings)

@@ -304,29 +304,55 @@ def run_cli(*args):
                           capture_output=True, text=True, check=False)
 
 
-def test_cli_bias():
-    out = run_cli("bias", str(CASES / "bias_a4_320.txt"), "--gain", "0.93", "--target-mv", "300",
-                  "--law-base", "10")
-    assert out.returncode == 0, out.stderr
-    assert out.stdout.splitlines()[0] == "code = 3"
+def typical_log():
+    """A typical part's whole log at 27 C: detector readings at band 8 with the product's law
+    (A4 = 300 mV, offset 14 mV), band 8 centred (2441.75 MHz at 0.9 V, -25 MHz a band, 230 MHz/V)."""
+    g = trim.detector_gain(27)
+    det = trim.format_det_readings(8, {c: g * 300 * trim.amp_ratio(c) - 14
+                                       for c in trim.BIAS_CODES_READ})
+    freq = trim.format_freq_readings(4, {(b, v): 2441.75 - 25 * (b - 8) + 230 * (v - 0.9)
+                                         for b in (7, 8, 9) for v in (0.3, 1.5)})
+    return det, freq
 
 
-def test_cli_band():
-    out = run_cli("band", str(CASES / "band_pos_kvco.txt"))
+def test_cli_next_asks_for_the_readings_in_turn(tmp_path):
+    det, freq = typical_log()
+    log = tmp_path / "log.txt"
+    log.write_text("")
+    out = run_cli("next", str(log), "--temp", "27")
     assert out.returncode == 0, out.stderr
-    assert out.stdout.splitlines()[:2] == ["code = 12", "margin_mhz = 32"]
+    assert out.stdout.split("\n")[:4] == ["det 8 0", "det 8 2", "det 8 5", "det 8 7"]
+    log.write_text(det)
+    out = run_cli("next", str(log), "--temp", "27")
+    assert out.stdout.split() == "freq 7 4 0.3 freq 7 4 1.5 freq 8 4 0.3 freq 8 4 1.5 freq 9 4 0.3 freq 9 4 1.5".split()
+    log.write_text(det + freq)
+    out = run_cli("next", str(log), "--temp", "27")
+    assert out.returncode == 0 and out.stdout.strip() == "done"
+
+
+def test_cli_codes(tmp_path):
+    det, freq = typical_log()
+    log = tmp_path / "log.txt"
+    log.write_text(freq + det)
+    out = run_cli("codes", str(log), "--temp", "27")
+    assert out.returncode == 0, out.stderr
+    assert out.stdout.splitlines()[:3] == ["bias_code = 4", "band_code = 8", "bias_trim_band = 8"]
 
 
 def test_cli_failure_exits_1_with_error(tmp_path):
+    det, freq = typical_log()
     bad = tmp_path / "bad.txt"
-    bad.write_text("3 400\n4 41x\n5 430\n")
-    out = run_cli("bias", str(bad), "--gain", "0.93", "--target-mv", "300")
+    bad.write_text(det + "freq 8 4 0.3 24x1\n")
+    out = run_cli("codes", str(bad), "--temp", "27")
     assert out.returncode == 1 and out.stdout == ""
-    assert "line 2: '4 41x'" in out.stderr
-    out = run_cli("band", str(CASES / "band_no_cover.txt"))
-    assert out.returncode == 1 and "no band covers" in out.stderr
-    out = run_cli("band", str(tmp_path / "absent.txt"))
+    assert "line 5: 'freq 8 4 0.3 24x1'" in out.stderr
+    bad.write_text(det)
+    out = run_cli("codes", str(bad), "--temp", "27")
+    assert out.returncode == 1 and "readings still wanted: freq 7 4 0.3" in out.stderr
+    out = run_cli("next", str(tmp_path / "absent.txt"), "--temp", "27")
     assert out.returncode == 1 and "cannot read" in out.stderr
+    out = run_cli("next", str(bad), "--temp", "nan")
+    assert out.returncode == 1 and "test temperature" in out.stderr
 
 
 def test_band_margins_returns_the_best_band_that_band_trim_refuses():

@@ -14,6 +14,7 @@ since 0.17% is under a tenth of its band-edge margins.
 
 import math
 import os
+from dataclasses import dataclass
 
 from titlo import bench, measure, trim
 
@@ -42,10 +43,9 @@ MISMATCH_CODES = (2, 4, 6)     # three codes for the trim's fit, centred on tt's
 TUNE_POINTS = tuple(round(0.3 + 0.12 * i, 2) for i in range(11))   # 0.30, 0.42, ... 1.50 V
 KVCO_POINTS = TUNE_POINTS[1:-1]   # 0.42 ... 1.38 V: the KVCO row's span (the ends come from the
                                   # band search's settled readings)
-SPAN_CODES = (0, 2, 5, 7)         # a first bias trim over the DAC's whole span (the corners trim to
-                                  # 0 at ff_hot and 7 at ss_cold): two codes a transient
-TARGET_SE_MV = 300      # the detector's target: 0.60 V peak differential is 0.30 V single-ended
-MAX_SEARCH_ROUNDS = 6   # band-search transients at most (a typical part needs two)
+TARGET_SE_MV = trim.TARGET_SE_MV   # the detector's target (titlo.trim)
+MAX_TRIM_ROUNDS = 10    # rounds of readings at most (a typical part needs two: the detector at
+                        # band 8, then band 8 and its neighbours on the counter)
 
 
 def _schedule(values, first, each, row):
@@ -156,32 +156,65 @@ def band_round(ctx, sigma, bands, bias, k, tag):
     return {(s.band, s.vtune): measure.corrected(s.freq_mhz, k) for s in steps}, steps
 
 
-def band_search(ctx, sigma, bias, k, first_readings=None):
-    """The band search of the production trim (trim.band_next), one transient a round.
+@dataclass
+class TrimRun:
+    """What the production trim's walk read on the transistors, and its answer."""
+    answer: object        # trim.Trimmed, or trim.NoBandCovers when the part is refused
+    log: str              # the tester log, as the procedure read it
+    det_steps: list       # the detector readings' steps, in the order read
+    counter_steps: list   # the counter readings' steps, in the order read
 
-    Returns (result, readings in MHz by (band, vtune), steps, refusal): refusal is None when the
-    production trim accepts the part, else its error; result is then the best band read all the
-    same, so that a bench can report by how much the part misses."""
-    readings, steps = dict(first_readings or {}), []
-    for round_no in range(MAX_SEARCH_ROUNDS + 1):
-        text = trim.format_band_readings(readings)
-        bands = trim.band_next(trim.parse_band_readings(text))
-        if not bands:
+    @property
+    def bias(self):
+        return self.answer.bias
+
+    @property
+    def band(self):
+        """The trimmed band, or the best band read when the part is refused."""
+        if isinstance(self.answer, trim.Trimmed):
+            return self.answer.band
+        return self.answer.result.code
+
+    @property
+    def band_result(self):
+        if isinstance(self.answer, trim.Trimmed):
+            return self.answer.band_result
+        return self.answer.result
+
+    def counter_readings(self, code):
+        """{(band, vtune): MHz} of the log's counter readings at a bias code."""
+        return trim.parse_log(self.log).freq.get(code, {})
+
+
+def run_trim(ctx, sigma, k, max_rounds=MAX_TRIM_ROUNDS):
+    """The production trim (trim.procedure) on the transistors: each answer's readings are taken
+    as a tester takes them (detector codes stepped inside one transient a half, counter bands
+    stepped inside one transient a tuning voltage), added to the log, and the procedure asked
+    again, until it gives the codes or refuses the part. The log is written to the bench's folder
+    (tester_log.txt)."""
+    log, det_steps, counter_steps = "", [], []
+    for round_no in range(max_rounds + 1):
+        try:
+            answer = trim.procedure(trim.parse_log(log), ctx.temp)
+        except trim.NoBandCovers as e:
+            answer = e
+        if isinstance(answer, (trim.Trimmed, trim.NoBandCovers)):
             break
-        if round_no == MAX_SEARCH_ROUNDS:
-            raise bench.BenchError(f"band search still asks for bands {bands} after "
-                                   f"{MAX_SEARCH_ROUNDS} rounds")
-        new, st = band_round(ctx, sigma, bands, bias, k, f"band_t{bias}_r{round_no}")
-        readings.update(new)
-        steps += st
-    text = trim.format_band_readings(readings)
-    with open(os.path.join(ctx.folder, f"band_readings_t{bias}.txt"), "w", encoding="utf-8") as f:
-        f.write(text)
-    parsed = trim.parse_band_readings(text)
-    try:
-        return trim.band_trim(parsed), readings, steps, None
-    except trim.TrimError as e:
-        return trim.band_margins(parsed), readings, steps, str(e)
+        if round_no == max_rounds:
+            raise bench.BenchError(f"the production trim still asks for readings after "
+                                   f"{max_rounds} rounds: {answer.lines()}")
+        if isinstance(answer, trim.ReadDetector):
+            steps = bias_steps(ctx, sigma, answer.band, codes=answer.codes)
+            log += trim.format_det_readings(answer.band, {s.bias: s.det_mv for s in steps})
+            det_steps += steps
+        else:
+            readings, steps = band_round(ctx, sigma, answer.bands, answer.bias, k,
+                                         f"band_t{answer.bias}_r{round_no}")
+            log += trim.format_freq_readings(answer.bias, readings)
+            counter_steps += steps
+    with open(os.path.join(ctx.folder, "tester_log.txt"), "w", encoding="utf-8") as f:
+        f.write(log)
+    return TrimRun(answer=answer, log=log, det_steps=det_steps, counter_steps=counter_steps)
 
 
 def tune_steps(ctx, sigma, band, bias, points=TUNE_POINTS):

@@ -1,36 +1,44 @@
 """Titlo production trim: the tester's procedure.
 
-Step 1, bias trim: detector readings det = det_p - det_n (integer mV) at several
-bias-DAC codes, at band 8 and 0.9 V. The detector reads
+The procedure sets the bias code from detector readings, then the band code from counter
+readings, as one walk over a tester log: procedure() reads the log so far and answers with the
+readings to take next (ReadDetector, ReadCounter) or with the trimmed codes (Trimmed). The tester
+takes what is asked, adds it to the log and asks again.
+
+Step 1, bias trim: detector readings det = det_p - det_n (integer mV) at bias codes 0, 2, 5 and 7
+(the DAC's span), at band 8 and 0.9 V. The detector reads
 
     det(code) = g * A(code) - b,      A(code) = A4 * r(code)
 
-with g the detector's nominal gain, r the core's known amplitude ratios over the DAC
-and b an offset that drifts with temperature (DR-8). A least-squares line
-det = s * r + k over the codes read gives s = g * A4; b drops out. A(code) =
-s * r(code) / g, and the code whose A is nearest the target amplitude is chosen.
-The amplitude ratios are not quite the tail current's (10 + code) / 14: the pair
-switches softly at this amplitude, and about one DAC unit of tail current gives no
-fundamental, so r(code) = (AMP_LAW_BASE + code) / (AMP_LAW_BASE + 4), characterised on
-the whole circuit like the detector's gain.
+with g the detector's nominal gain at the test temperature, r the core's known amplitude ratios
+over the DAC and b an offset that drifts with temperature (DR-8). A least-squares line
+det = s * r + k over the codes read gives s = g * A4; b drops out. A(code) = s * r(code) / g, and
+the code whose A is nearest the target amplitude is chosen. The amplitude ratios are not quite
+the tail current's (10 + code) / 14: the pair switches softly at this amplitude, and about one DAC
+unit of tail current gives no fundamental, so r(code) = (AMP_LAW_BASE + code) / (AMP_LAW_BASE + 4),
+characterised on the whole circuit like the detector's gain.
 
-Step 2, band trim: counter readings (integer MHz) at vtune 0.3 V and 1.5 V, keyed
-by (band, vtune). A band's f_low and f_high are the min and max of its two readings,
-whatever the order or the sign of KVCO (DR-6); its margin is
-min(2400 - f_low, f_high - 2483.5). As a synthesizer's band calibration does, the
-tester reads only the bands that the search needs (band_next): band 8 first, then the
-band predicted from what was read and its two neighbours, then any neighbour of the
-best band read that is still unread. Each added code adds capacitance, so both edges
-fall with the band code: the margin rises to one peak and falls again, and a band
-whose neighbours were both read and are no better is the best of all sixteen. The
-trim picks the best band read and fails if one of its neighbours was not read.
+Step 2, band trim: counter readings (integer MHz) at vtune 0.3 V and 1.5 V at the bias code of
+step 1, keyed by (band, vtune). A band's f_low and f_high are the min and max of its two readings,
+whatever the order or the sign of KVCO (DR-6); its margin is min(2400 - f_low, f_high - 2483.5).
+As a synthesizer's band calibration does, the tester reads only the bands that the search needs
+(band_next): band 8 and its neighbours first, then the band predicted from what was read and its
+two neighbours, then any neighbour of the best band read that is still unread. Each added code
+adds capacitance, so both edges fall with the band code: the margin rises to one peak and falls
+again, and a band whose neighbours were both read and are no better is the best of all sixteen.
+The trim picks the best band read and fails if one of its neighbours was not read.
 
-Reading formats, one reading a line, '#' starts a comment, any order:
-    bias:  code det_mV             e.g.  4 412
-    band:  band vtune_V freq_MHz   e.g.  8 0.3 2501
+The tester log, one reading a line, '#' starts a comment, any order:
+    det  BAND CODE DET_MV            detector at 0.9 V       e.g.  det 8 4 171
+    freq BAND CODE VTUNE_V FREQ_MHZ  counter at 0.3 or 1.5 V e.g.  freq 8 4 0.3 2501
 
-Any missing, duplicate, garbled, non-numeric or out-of-range reading, or a best
-band margin below zero, raises TrimError with a message naming the bad line.
+Any duplicate, garbled, non-numeric or out-of-range reading, a reading that the procedure did not
+ask for, an incomplete set of detector readings, or a best band margin below zero raises
+TrimError with a message naming the bad line or reading.
+
+Command line: `python3 -m titlo.trim next LOG --temp T` prints the readings to take next, one a
+line ('det 8 0', 'freq 7 4 0.3'), or 'done'; `python3 -m titlo.trim codes LOG --temp T` prints
+the trimmed codes, and fails while readings are still wanted.
 """
 
 import argparse
@@ -47,6 +55,13 @@ from dataclasses import dataclass
 DAC_UNITS = (10, 11, 12, 13, 14, 15, 16, 17)
 DAC_CODE_TARGET = 4
 MIN_BIAS_CODES = 3
+# The detector readings that the procedure takes at a band: the DAC's whole span, two codes from
+# each end (the corners trim from code 0 to 7; three neighbouring codes gave the fit too short a
+# lever against the 1 mV readings: failure note 78).
+BIAS_CODES_READ = (0, 2, 5, 7)
+# The amplitude wanted: 0.60 V peak differential is 0.30 V on one side, in the detector's terms
+# (its gain refers to one side's peak).
+TARGET_SE_MV = 300.0
 
 # The core's amplitude over the DAC code, A(code) = A4 (AMP_LAW_BASE + code) / (AMP_LAW_BASE + 4):
 # the amplitudes that the trim bench reads at codes 2 to 6 at tt fit this law with a base of 9.19
@@ -163,9 +178,13 @@ def _vtune(token, where):
     raise TrimError(f"{where}: vtune {token} V is neither {VTUNE_LOW_V} nor {VTUNE_HIGH_V}")
 
 
-def _check_bias(code, det_mv, where):
+def _check_code(code, where):
     if not _is_int(code) or not 0 <= code < len(DAC_UNITS):
         raise TrimError(f"{where}: code {code} outside 0..{len(DAC_UNITS) - 1}")
+
+
+def _check_bias(code, det_mv, where):
+    _check_code(code, where)
     if not _is_int(det_mv) or not DET_MIN_MV <= det_mv <= DET_MAX_MV:
         raise TrimError(f"{where}: det {det_mv} mV is not an integer in {DET_MIN_MV}..{DET_MAX_MV}")
 
@@ -341,17 +360,19 @@ def band_predicted(readings):
     return min(N_BANDS - 1, max(0, predicted))
 
 
-def band_next(readings):
+def band_next(readings, start=BAND_START):
     """The bands that the band search reads next, given the readings so far; [] when done.
 
-    Nothing read: BAND_START and its two neighbours (a typical part ends there, and the step
-    between bands is measured from the first round on). Done once the best band read has both neighbours read (or is
+    Nothing read: the start band (BAND_START unless given) and its two neighbours (a typical part
+    ends at BAND_START, and the step between bands is measured from the first round on). Done once the best band read has both neighbours read (or is
     at an end of the code range). Otherwise the band predicted from the best band read (its
     centre brought to BAND_F_MID_MHZ at the step measured, or the nominal one) and its two
     neighbours, those not read yet; if all three were read, the best band's unread
     neighbours. Every band returned is to be read at both 0.3 and 1.5 V."""
     if not readings:
-        return [BAND_START - 1, BAND_START, BAND_START + 1]
+        if not _is_int(start) or not 0 <= start < N_BANDS:
+            raise TrimError(f"start band {start!r} outside 0..{N_BANDS - 1}")
+        return [b for b in (start - 1, start, start + 1) if 0 <= b < N_BANDS]
     result = band_margins(readings)
     best = result.code
     read = set(result.margins_mhz)
@@ -362,6 +383,160 @@ def band_next(readings):
     wanted = [b for b in (predicted - 1, predicted, predicted + 1)
               if 0 <= b < N_BANDS and b not in read]
     return wanted or unread_neighbours
+
+
+# ---------------------------------------------------------------- the procedure
+
+@dataclass(frozen=True)
+class Readings:
+    """A tester log: det {band: {code: det_mV}} at 0.9 V, freq {code: {(band, vtune): MHz}}."""
+    det: dict
+    freq: dict
+
+
+@dataclass(frozen=True)
+class ReadDetector:
+    """Next: the detector at these bias codes, at this band and 0.9 V."""
+    band: int
+    codes: tuple
+
+    def lines(self):
+        return [f"det {self.band} {c}" for c in self.codes]
+
+
+@dataclass(frozen=True)
+class ReadCounter:
+    """Next: the counter at these bands, each at 0.3 and 1.5 V, at this bias code."""
+    bias: int
+    bands: tuple
+
+    def lines(self):
+        return [f"freq {b} {self.bias} {v}" for b in self.bands for v in (VTUNE_LOW_V, VTUNE_HIGH_V)]
+
+
+@dataclass(frozen=True)
+class Trimmed:
+    """The trimmed codes, and the trims that gave them."""
+    bias: int             # bias code
+    band: int             # band code
+    bias_band: int        # the band at which the bias code was trimmed
+    bias_result: BiasTrim  # that bias trim
+    band_result: BandTrim  # the band trim at the bias code
+    passes: int           # bias trims made (each at its own band)
+
+
+class NoBandCovers(TrimError):
+    """The band search ended and no band read covers the band: the part is refused. bias is the
+    code it was read at, result the band margins (its best band and by how much it misses)."""
+
+    def __init__(self, message, bias, result):
+        super().__init__(message)
+        self.bias = bias
+        self.result = result
+
+
+def parse_log(text, source="tester log"):
+    """Tester log text -> Readings (the format in the module's description)."""
+    det, freq = {}, {}
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        where = f"{source} line {number}: '{raw.strip()}'"
+        fields = line.split()
+        if fields[0] == "det":
+            if len(fields) != 4:
+                raise TrimError(f"{where}: expected 4 fields (det BAND CODE DET_MV), got {len(fields)}")
+            band = _integer(fields[1], "band", where)
+            code = _integer(fields[2], "code", where)
+            det_mv = _integer(fields[3], "det_mV", where)
+            if not 0 <= band < N_BANDS:
+                raise TrimError(f"{where}: band {band} outside 0..{N_BANDS - 1}")
+            _check_bias(code, det_mv, where)
+            if code in det.get(band, {}):
+                raise TrimError(f"{where}: duplicate detector reading of band {band}, code {code}")
+            det.setdefault(band, {})[code] = det_mv
+        elif fields[0] == "freq":
+            if len(fields) != 5:
+                raise TrimError(f"{where}: expected 5 fields (freq BAND CODE VTUNE_V FREQ_MHZ), "
+                                f"got {len(fields)}")
+            band = _integer(fields[1], "band", where)
+            code = _integer(fields[2], "code", where)
+            vtune = _vtune(fields[3], where)
+            freq_mhz = _integer(fields[4], "freq_MHz", where)
+            _check_code(code, where)
+            _check_band(band, vtune, freq_mhz, where)
+            if (band, vtune) in freq.get(code, {}):
+                raise TrimError(f"{where}: duplicate counter reading of band {band} at {vtune} V, "
+                                f"code {code}")
+            freq.setdefault(code, {})[(band, vtune)] = freq_mhz
+        else:
+            raise TrimError(f"{where}: a reading starts with 'det' or 'freq', not '{fields[0]}'")
+    return Readings(det=det, freq=freq)
+
+
+def format_det_readings(band, det_mv):
+    """{code: det in mV (float)} at a band -> tester log lines, quantised to 1 mV."""
+    return "".join(f"det {band} {code} {_tester_round(d)}\n" for code, d in det_mv.items())
+
+
+def format_freq_readings(code, freq_mhz):
+    """{(band, vtune): MHz (float)} at a bias code -> tester log lines, quantised to 1 MHz."""
+    return "".join(f"freq {band} {code} {vtune} {_tester_round(f)}\n"
+                   for (band, vtune), f in freq_mhz.items())
+
+
+def _detector_set(readings, band):
+    """The detector readings at a band: None if none was taken, else all of BIAS_CODES_READ."""
+    det = readings.det.get(band)
+    if not det:
+        return None
+    missing = [c for c in BIAS_CODES_READ if c not in det]
+    extra = sorted(c for c in det if c not in BIAS_CODES_READ)
+    if missing or extra:
+        raise TrimError(f"detector readings at band {band}: codes {sorted(det)} read, the procedure "
+                        f"reads {list(BIAS_CODES_READ)}"
+                        + (f" (missing {missing})" if missing else "")
+                        + (f" (not asked for: {extra})" if extra else ""))
+    return det
+
+
+def _not_asked(readings, bands, codes):
+    """Refuse readings outside the walk: detector readings at a band where no bias trim was made,
+    counter readings at a code that no bias trim chose."""
+    det = sorted(b for b in readings.det if b not in bands)
+    freq = sorted(c for c in readings.freq if c not in codes)
+    if det or freq:
+        raise TrimError("readings the procedure did not ask for:"
+                        + (f" detector readings at band {', '.join(map(str, det))}" if det else "")
+                        + (f" counter readings at code {', '.join(map(str, freq))}" if freq else ""))
+
+
+def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
+    """The production trim on a tester log (Readings): the readings to take next (ReadDetector or
+    ReadCounter), or the trimmed codes (Trimmed).
+
+    The bias code from the detector readings at band 8, then the band code from the counter
+    readings at that code. temp_c is the test temperature (the detector's gain g(T)), target_mv
+    the amplitude wanted in the detector's terms. A search that ends with no band covering raises
+    NoBandCovers."""
+    gain = detector_gain(temp_c)
+    band_at = BAND_START
+    det = _detector_set(readings, band_at)
+    if det is None:
+        return ReadDetector(band_at, BIAS_CODES_READ)
+    bias = bias_trim(det, gain, target_mv, law_base)
+    counts = readings.freq.get(bias.code, {})
+    wanted = band_next(counts, start=band_at)
+    if wanted:
+        return ReadCounter(bias.code, tuple(wanted))
+    _not_asked(readings, {band_at}, {bias.code})
+    try:
+        result = band_trim(counts)
+    except TrimError as e:
+        raise NoBandCovers(str(e), bias.code, band_margins(counts)) from e
+    return Trimmed(bias=bias.code, band=result.code, bias_band=band_at, bias_result=bias,
+                   band_result=result, passes=1)
 
 
 # ---------------------------------------------------------------- CLI
@@ -378,33 +553,31 @@ def _read(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m titlo.trim",
-                                     description="Titlo production trim from tester readings.")
+                                     description="Titlo production trim from a tester log.")
     sub = parser.add_subparsers(dest="step", required=True)
-    bias = sub.add_parser("bias", help="bias code from 'code det_mV' readings")
-    bias.add_argument("file", help="readings file, or - for stdin")
-    bias.add_argument("--gain", type=float, required=True, help="detector nominal gain d(det)/dA")
-    bias.add_argument("--target-mv", type=float, required=True, help="target amplitude, mV")
-    bias.add_argument("--law-base", type=float, default=AMP_LAW_BASE,
-                      help=f"the core's amplitude law base (default {AMP_LAW_BASE})")
-    band = sub.add_parser("band", help="band code from 'band vtune_V freq_MHz' readings")
-    band.add_argument("file", help="readings file, or - for stdin")
+    for name, text in (("next", "the readings to take next, one a line, or 'done'"),
+                       ("codes", "the trimmed codes (fails while readings are still wanted)")):
+        cmd = sub.add_parser(name, help=text)
+        cmd.add_argument("file", help="tester log, or - for stdin")
+        cmd.add_argument("--temp", type=float, required=True, help="test temperature, C")
+        cmd.add_argument("--target-mv", type=float, default=TARGET_SE_MV,
+                         help=f"target amplitude, one side's peak, mV (default {TARGET_SE_MV:g})")
     args = parser.parse_args(argv)
 
     try:
         text, source = _read(args.file)
-        if args.step == "bias":
-            result = bias_trim(parse_bias_readings(text, source), args.gain, args.target_mv,
-                               args.law_base)
-            print(f"code = {result.code}")
-            for c, a in result.amplitude_mv.items():
-                print(f"amp_mv_code{c} = {a:.2f}")
-            print(f"fit_residual_mv = {result.residual_mv:.3f}")
-            print(f"offset_mv = {result.offset_mv:.2f}")
-            print(f"amp_error_pct = {result.error_pct:.2f}")
+        answer = procedure(parse_log(text, source), args.temp, args.target_mv)
+        if args.step == "next":
+            print("done" if isinstance(answer, Trimmed) else "\n".join(answer.lines()))
+        elif not isinstance(answer, Trimmed):
+            raise TrimError("readings still wanted: " + ", ".join(answer.lines()))
         else:
-            result = band_trim(parse_band_readings(text, source))
-            print(f"code = {result.code}")
-            print(f"margin_mhz = {result.margin_mhz:g}")
+            print(f"bias_code = {answer.bias}")
+            print(f"band_code = {answer.band}")
+            print(f"bias_trim_band = {answer.bias_band}")
+            print(f"band_margin_mhz = {answer.band_result.margin_mhz:g}")
+            print(f"amp_error_pct = {answer.bias_result.error_pct:.2f}")
+            print(f"passes = {answer.passes}")
     except TrimError as e:
         print(f"trim failed: {e}", file=sys.stderr)
         return 1
