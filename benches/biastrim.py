@@ -3,6 +3,9 @@
 Run by signoff once per corner and mismatch sample (command bench; the cells come in
 $SIGNOFF_NETLIST). The detector is read at bias codes 2, 4 and 6 (rising, one transient); when the
 trim picks a code outside them, the core is run from enable at that code for its amplitude.
+This is the production trim's bias step alone, at band 8 (the band the procedure picks at tt: the
+trim bench), with the detector read at codes 2, 4 and 6 rather than the procedure's 0, 2, 5 and
+7, and with no band search: a mismatch sample keeps band 8 (signoff/pending, mismatch_trim_walk).
 Prints, as "name = number":
   amp_err_pct        core amplitude at the trimmed bias code (band 8, 0.9 V) against 0.60 V peak
                      differential, % (rows amp_error_mismatch; the amplitude is measured on the

@@ -28,6 +28,21 @@ adds capacitance, so both edges fall with the band code: the margin rises to one
 again, and a band whose neighbours were both read and are no better is the best of all sixteen.
 The trim picks the best band read and fails if one of its neighbours was not read.
 
+Passes: the core's amplitude at one bias code depends on the band (each bank unit adds its
+switch's loss, and each band runs at its own frequency; at the corners the trimmed band's
+amplitude differs from band 8's by 12 to 14%). A bias code trimmed at band 8 is therefore right
+only for a part whose band is 8. When the band search at a code leads away from the band at which
+that code was trimmed, the walk trims the bias again at the band the search leads to (the band it
+predicts once its first round is read, or the band it picks), and searches again at the new code
+from there. It ends when the search at a code picks the band at which that code was trimmed (see
+procedure() for the one other ending), so the bias code is always trimmed from detector readings,
+and the band code from counter readings at that bias code.
+
+When to trim: the tail current, hence the amplitude, follows the supply and temperature. The
+specification's after-trim rows hold with the codes (the bias code above all) trimmed at the
+supply and temperature of use; codes held from a trim at other conditions are not covered by
+them.
+
 The tester log, one reading a line, '#' starts a comment, any order:
     det  BAND CODE DET_MV            detector at 0.9 V       e.g.  det 8 4 171
     freq BAND CODE VTUNE_V FREQ_MHZ  counter at 0.3 or 1.5 V e.g.  freq 8 4 0.3 2501
@@ -62,6 +77,8 @@ BIAS_CODES_READ = (0, 2, 5, 7)
 # The amplitude wanted: 0.60 V peak differential is 0.30 V on one side, in the detector's terms
 # (its gain refers to one side's peak).
 TARGET_SE_MV = 300.0
+# Bias trims of one walk at most, each at its own band (a part needs one at tt, two at the corners).
+MAX_PASSES = 4
 
 # The core's amplitude over the DAC code, A(code) = A4 (AMP_LAW_BASE + code) / (AMP_LAW_BASE + 4):
 # the amplitudes that the trim bench reads at codes 2 to 6 at tt fit this law with a base of 9.19
@@ -516,27 +533,54 @@ def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
     """The production trim on a tester log (Readings): the readings to take next (ReadDetector or
     ReadCounter), or the trimmed codes (Trimmed).
 
-    The bias code from the detector readings at band 8, then the band code from the counter
-    readings at that code. temp_c is the test temperature (the detector's gain g(T)), target_mv
-    the amplitude wanted in the detector's terms. A search that ends with no band covering raises
+    A pass trims the bias code from the detector readings at one band (band 8 first), then
+    searches the band code from the counter readings at that code, starting at that band. The
+    core's amplitude at one code depends on the band (each band unit adds its switch's loss, and a
+    band runs at its own frequency: 12 to 14% over four to six bands at the corners), so a pass
+    whose search leads to another band ends there, and the next pass trims the bias again at that
+    band: at the band its search predicts once its first round (the start band and its neighbours)
+    is read, or at the band it picks. The codes are those of a pass whose search picks its own
+    band. A pass whose search picks a band that an earlier pass trimmed at (the two trims lead
+    each to the other's band) also ends the walk, with its code and the band it picks: its
+    amplitude then carries that band's move from the band it was trimmed at. At most
+    MAX_PASSES passes. temp_c is the test temperature (the detector's gain g(T)), target_mv the
+    amplitude wanted in the detector's terms. A search that ends with no band covering raises
     NoBandCovers."""
     gain = detector_gain(temp_c)
+    trims = {}                 # band -> BiasTrim, one a pass
     band_at = BAND_START
-    det = _detector_set(readings, band_at)
-    if det is None:
-        return ReadDetector(band_at, BIAS_CODES_READ)
-    bias = bias_trim(det, gain, target_mv, law_base)
-    counts = readings.freq.get(bias.code, {})
-    wanted = band_next(counts, start=band_at)
-    if wanted:
-        return ReadCounter(bias.code, tuple(wanted))
-    _not_asked(readings, {band_at}, {bias.code})
-    try:
-        result = band_trim(counts)
-    except TrimError as e:
-        raise NoBandCovers(str(e), bias.code, band_margins(counts)) from e
-    return Trimmed(bias=bias.code, band=result.code, bias_band=band_at, bias_result=bias,
-                   band_result=result, passes=1)
+    while True:
+        det = _detector_set(readings, band_at)
+        if det is None:
+            return ReadDetector(band_at, BIAS_CODES_READ)
+        bias = bias_trim(det, gain, target_mv, law_base)
+        trims[band_at] = bias
+        counts = readings.freq.get(bias.code, {})
+        wanted = band_next(counts, start=band_at)
+        if wanted:
+            predicted = band_predicted(counts) if counts else band_at
+            if predicted == band_at or predicted in trims:
+                return ReadCounter(bias.code, tuple(wanted))
+            band_at = _next_pass(trims, predicted)
+            continue
+        try:
+            result = band_trim(counts)
+        except TrimError as e:
+            _not_asked(readings, set(trims), {t.code for t in trims.values()})
+            raise NoBandCovers(str(e), bias.code, band_margins(counts)) from e
+        if result.code == band_at or result.code in trims:
+            _not_asked(readings, set(trims), {t.code for t in trims.values()})
+            return Trimmed(bias=bias.code, band=result.code, bias_band=band_at, bias_result=bias,
+                           band_result=result, passes=len(trims))
+        band_at = _next_pass(trims, result.code)
+
+
+def _next_pass(trims, band):
+    if len(trims) >= MAX_PASSES:
+        raise TrimError(f"the bias and band trims do not settle in {MAX_PASSES} passes "
+                        f"(bias trimmed at bands {list(trims)} to codes "
+                        f"{[t.code for t in trims.values()]}; next band {band})")
+    return band
 
 
 # ---------------------------------------------------------------- CLI

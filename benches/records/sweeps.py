@@ -1,8 +1,10 @@
 """Record sweeps (make sweeps, not CI): every band at both tuning ends, and full tuning curves.
 
 Run by `signoff sim records/titlo.records.toml sweeps --corner C` (command bench; the cells come
-in $SIGNOFF_NETLIST). The bias is trimmed at band 8 as in the trim bench; the counter's step
-correction is measured at band 8 (titlo.tester.step_correction). Prints, as "name = number":
+in $SIGNOFF_NETLIST). Every band is read at one bias code, trimmed from detector readings at
+codes 2 to 6 at band 8 (titlo.tester.bias_trim): a record of the band plan, not the production
+trim, whose walk trims the bias again at the band it leads to (titlo.trim.procedure); the
+counter's step correction is measured at band 8 (titlo.tester.step_correction). Prints, as "name = number":
   f_b<N>_v<V>_mhz      every band N at 0.3 and 1.5 V (corrected counter readings)
   lo_b<N>_v<V>_mvpp    the LO swing there
   fine_b<N>_mhz        each band's fine range, band_step_mhz the mean step between bands
