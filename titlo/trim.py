@@ -166,14 +166,17 @@ class BandTrim:
 
 # ---------------------------------------------------------------- parsing
 
-def _fields(text, source, n_fields, what):
+def _lines(text, source):
     """Yield (where, fields) for each reading line of a tester file."""
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.split("#", 1)[0].strip()
-        if not line:
-            continue
-        where = f"{source} line {number}: '{raw.strip()}'"
-        fields = line.split()
+        if line:
+            yield f"{source} line {number}: '{raw.strip()}'", line.split()
+
+
+def _fields(text, source, n_fields, what):
+    """Yield (where, fields) for each reading line of a tester file, of n_fields fields each."""
+    for where, fields in _lines(text, source):
         if len(fields) != n_fields:
             raise TrimError(f"{where}: expected {n_fields} fields ({what}), got {len(fields)}")
         yield where, fields
@@ -455,12 +458,7 @@ class NoBandCovers(TrimError):
 def parse_log(text, source="tester log"):
     """Tester log text -> Readings (the format in the module's description)."""
     det, freq = {}, {}
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split("#", 1)[0].strip()
-        if not line:
-            continue
-        where = f"{source} line {number}: '{raw.strip()}'"
-        fields = line.split()
+    for where, fields in _lines(text, source):
         if fields[0] == "det":
             if len(fields) != 4:
                 raise TrimError(f"{where}: expected 4 fields (det BAND CODE DET_MV), got {len(fields)}")

@@ -177,8 +177,21 @@ def main(root, run):
            "The control register titlo_ctrl (3-wire: sclk, sdi, sle, rst_n; frame en, band[3:0], "
            "bias[2:0], MSB first; reset to en 0, band 8, bias 4) drives en, b*, t*.", ""]
     md += rows_table(rows_csv, lim, run)
+    md += ["", "device_stress is met on the schematic (above) and fails on the extracted core: at "
+           "1.98 V, from enable, the tail's delay-chain node e1 (the output of MD3, the L = 1 um "
+           "inverter after the RD2/CD2 delay) is pushed above vdd by its wiring to preb, ld2, db "
+           "and e2 when they rise at the end of the precharge, and MD3's weak pfet is its only "
+           "pull-up: 2.140 V against vss at tt (hand runs on the extracted core and on the "
+           "extracted titlo_tail alone; signoff/pending, extracted_stress)."]
 
     md += ["", "## Production trim at each corner (trim bench)", "",
+           "The production trim (titlo/trim.py) sets the bias code from detector readings, then the "
+           "band code from counter readings at that code; when the band search leads away from the "
+           "band at which the bias was trimmed, it trims the bias again at that band. The after-trim "
+           "rows hold with the codes (the bias code above all) trimmed at the supply and "
+           "temperature of use: the tail current, hence the amplitude, follows the supply, and "
+           "codes held from a trim at other conditions are not covered by them. The table gives "
+           "each corner's codes, trimmed at its own supply and temperature.", "",
            "| corner | bias code | band | band margin MHz | fine range MHz | band step MHz | mean KVCO MHz/V | KVCO ratio | amplitude error after trim % | supply mA |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
@@ -224,13 +237,16 @@ def main(root, run):
     for r in rows_csv:
         by.setdefault(r["row"], {})[r["where"].split()[0]] = float(r["value"])
     md += ["## Start-up, supply pushing and the fixed tank capacitance", "",
-           "| corner | start-up from enable, t90 at bias code 0, ns | reference start-up current uA | supply pushing MHz/V | fixed tank capacitance, a side (model bench) fF | LO swing (top) mVpp |",
+           "| corner | start-up from enable, t90 at bias code 0, ns | reference start-up current uA | supply pushing, 50 ns after a supply step, MHz/V | fixed tank capacitance, a side (model bench) fF | LO swing (top) mVpp |",
            "|---|---|---|---|---|---|"]
     for c in CORNERS:
         md.append(f"| {c} | {by['startup_time'][c]:.1f} | {by['bias_startup'][c]:.2f} | "
                   f"{by['supply_pushing'][c]:.2f} | {model[c]['c_fixed_ff']:.1f} | "
                   f"{top[c]['lo_swing_mvpp']:.1f} |")
-    md += ["", "The fixed tank capacitance (the model bench's c_fixed_ff: the fixed MIM and the drawn "
+    md += ["", "Supply pushing is the pushing bench's figure: the frequency counted 50 ns after a "
+           "30 ns supply step from 0.97 to 1.03 vdd (band 8, bias 4, 0.9 V), over the step; a step "
+           "response, not the static pushing.", "",
+           "The fixed tank capacitance (the model bench's c_fixed_ff: the fixed MIM and the drawn "
            "core's tank wiring estimated in titlo_top, seen from one side with the "
            "tank driven differentially) is what a real transformer's own capacitance may take up: "
            "a winding capacitance up to that figure (less the wiring's share) is absorbed by "

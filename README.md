@@ -41,7 +41,8 @@ another run. The commits after 5e99998 change docs (the datasheet's generator's 
 is not met or not built stands in `signoff/pending`, which CI prints. docs/datasheet.md (generated
 from that run by docs/gen/datasheet.py) adds every row's margin, the trim's codes, the detector and
 amplitude errors before and after trim, every band's tuning curve, KVCO, LO swing and amplitude
-plots, the phase-noise terms, start-up, pushing and the fixed tank capacitance.
+plots, the phase-noise terms, start-up, supply pushing (50 ns after a supply step) and the fixed
+tank capacitance.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -50,7 +51,7 @@ plots, the phase-noise terms, start-up, pushing and the fixed tank capacitance.
 | startup_time (from enable, bias code 0) | <= 1000 ns | 84.5 | 119.8 | 55.6 | met |
 | bias_startup (100 us supply ramp) | >= 5 uA | 11.97 | 10.65 | 12.93 | met |
 | amp_error_mismatch (12 samples, tt) | <= 10% | worst 5.488, mean 2.298, sigma 1.942 | | | met (100 samples: docs/records.md) |
-| device_stress (1.98 V, from enable) | <= 2.0 V | 1.9956 | 1.9972 | 1.9970 | met (the tail's mirror devices, 2.8 to 4.4 mV under) |
+| device_stress (1.98 V, from enable) | <= 2.0 V | 1.9956 | 1.9972 | 1.9970 | met on the schematic (the tail's mirror devices, 2.8 to 4.4 mV under); fails on the extracted core: the tail's delay-chain node e1 is pushed above vdd by its wiring at the end of the precharge, 2.140 V at tt (pending: extracted_stress) |
 | tune_low_edge (trimmed band) | <= 2400 MHz | 2315.3 | 2292.8 | 2330.2 | met |
 | tune_high_edge | >= 2483.5 MHz | 2585.5 | 2574.3 | 2561.3 | met |
 | kvco_ratio (0.42 to 1.38 V) | <= 3 | 1.598 | 2.020 | 2.203 | met (read on the stepped sweep: trim_sweep_lag, pending) |
@@ -58,7 +59,7 @@ plots, the phase-noise terms, start-up, pushing and the fixed tank capacitance.
 | lo_swing_flatness | <= 3 dB | 0.435 | 0.288 | 0.796 | met |
 | amp_error (trimmed codes) | <= 10% | 0.934 | 4.15 | 0.935 | met (ss_cold at the DAC's top code 7) |
 | supply_current (trimmed codes, tt) | <= 8 mA | 2.547 | | | met |
-| supply_pushing (the project's own row, band 8, 0.9 V, vdd +-3%) | +-10 MHz/V | -2.84 | 3.14 | -0.68 | met |
+| supply_pushing (the project's own row, band 8, 0.9 V: the frequency 50 ns after a 30 ns supply step from 0.97 to 1.03 vdd, a step response, not the static figure) | +-10 MHz/V | -2.84 | 3.14 | -0.68 | met |
 | model_frequency (the model against the transistors at 0.4, 0.9, 1.4 V in the band the trim picks on the model; model bench) | <= 0.5% | 0.0538 | 0.0519 | 0.0479 | met |
 | phase_noise (stretch; a model estimate from .noise, 1 MHz, trimmed band, 0.9 V) | <= -110 dBc/Hz | -114.21 | | | met at tt |
 | logic_bench (titlo_ctrl, Icarus bench) | 0 failures | 0 | | | met |
@@ -106,6 +107,30 @@ alone; Ps 0.287 mW; Q_L 9.24), the FM terms of the taps, gate resistors and supp
 -119.29 dBc/Hz (the largest, vb3's tap and its gate resistors, -124.88 and -124.24), sum
 -114.21 dBc/Hz.
 
+## Production trim
+
+titlo/trim.py is the tester's procedure. It sets the bias code from detector readings (det_p -
+det_n at codes 0, 2, 5, 7, 0.9 V), then the band code from counter readings at that code (0.3 and
+1.5 V, only the bands its search needs). At one bias code the core's amplitude depends on the band
+(about 3% a band), so when the band search leads away from the band at which the bias was
+trimmed (band 8 first), the procedure trims the bias again at that band and searches again from
+there; it ends when the search at a code picks the band where that code was trimmed. The tester
+keeps one log of readings and asks the procedure what to read next:
+
+```
+python3 -m titlo.trim next LOG --temp T    # the readings to take next ('det 8 0', 'freq 7 4 0.3'), or 'done'
+python3 -m titlo.trim codes LOG --temp T   # bias_code, band_code and the trim's figures
+```
+
+The after-trim rows hold with the codes (the bias code above all) trimmed at the supply and
+temperature of use: the tail current, hence the amplitude, follows the supply, and codes held
+from a trim at other conditions are not covered by them. The trim bench runs this procedure as it
+ships, taking the readings that it asks for and nothing else. `make trimcrossings` runs the trim
+bench at ss -40 C 1.98 V (passives high) and ff 85 C 1.62 V (passives low), the crossings where
+the trimmed band lies farthest from band 8 (records rows amp_error_trim_crossings,
+lo_swing_trim_crossings); on commit aa8fac1: amp_error 2.11% and 3.13%, LO swing 546.8 and
+467.2 mVpp, bias 4 and band 4, bias 4 and band 14 (docs/records.md).
+
 ## The drawn core
 
 titlo_core (layout/titlo.tcl, titlo::core; docs/titlo_core_layout.png) is 292.8 x 340 um (99542 um2): the pair,
@@ -131,7 +156,7 @@ MIM: the MIM was re-centred to 11.85 um (failure note 82). `signoff sim signoff/
 | supply current | 2.657 mA | 3.487 mA (the tail's precharge still on: failure note 83) |
 | top bench's run time (one core) | 1.6 min | 17.3 min |
 | startup_time (startup bench) | 84.7 ns | 91.96 ns (7.7 min) |
-| supply_pushing (pushing bench) | -2.44 MHz/V | 0.70 MHz/V (12.8 min) |
+| supply_pushing (pushing bench: 50 ns after a supply step) | -2.44 MHz/V | 0.70 MHz/V (12.8 min) |
 
 The same top deck run by hand to 800 ns on the extracted core reads 2443.46 MHz, 544.3 mVpp and
 2.566 mA from 700 to 800 ns, after the tail's precharge has ended (about 150 ns later than on the
@@ -193,6 +218,7 @@ make convergence  # records, not CI (docs/records.md): the transient step at 10,
 make crossings    # each block's shortest bench at the crossings of the ranges
 make sweeps       # every band at both tuning ends and tuning curves, at each corner
 make montecarlo   # the bias trim on 100 mismatch samples at tt, band 8 (R-6; record in docs/records.md)
+make trimcrossings # the production trim at ss -40 C 1.98 V and ff 85 C 1.62 V (records rows)
 ```
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints `signoff/pending` and its own
@@ -225,17 +251,17 @@ on the core's extraction would cost about ten times as much (extracted_core).
 | spice/titlo_core.sp, titlo_top.sp | the levels above the leaves (hand-written; the core without estimated wire loads, as LVS needs it; the top with the transformer, the feed and the LO and detector outputs' estimated loads) |
 | benches/top.py, ctrl.sp, ctrl_cosim.v | command bench top: the whole circuit from enable, its enable and codes loaded through titlo_ctrl co-simulated in Icarus (d_cosim) |
 | benches/startup.sp, biasup.sp | plain decks; benches/fixture.sp and codes.sp hold the shared sources and loads |
-| benches/biastrim.py, trim.py | command benches: the production trim stepped inside one transient, stress, tuning sweeps |
+| benches/biastrim.py, trim.py | command benches: the production trim's readings stepped inside transients (trim: the whole procedure; biastrim: its bias step at band 8), stress, tuning sweeps |
 | benches/logic_sim.py, logic_flow.sh | command benches of the control register: its Icarus bench; the stock OpenROAD flow, then OpenSTA at slow and fast corners |
 | rtl/titlo_ctrl.sv | the control register, synthesisable SystemVerilog (3-wire serial frame, reset to en 0, band 8, bias 4) |
 | tb/titlo_ctrl_tb.sv | its self-checking Icarus bench around a reference model, directed and seeded random frames |
 | flow/ | config.mk and titlo_ctrl.sdc for the stock OpenROAD-flow-scripts flow (sky130hd, sclk 20 MHz); docs/titlo_ctrl_layout.png is the flow's own picture of the routed register, scaled down |
 | benches/blocks/ | block benches of the varactor, bank, tail ladder, pair, buffer and detector, and the drawn core's tank capacitance (core_cdiff) |
-| benches/pushing.sp | supply pushing (the project's own row supply_pushing) |
+| benches/pushing.sp | supply pushing, the frequency 50 ns after a 30 ns supply step (the project's own row supply_pushing) |
 | benches/noise_burst.sp | the seeded tank-noise waveform (generated by benches/gen/noise_burst.py) |
 | benches/records/, records/titlo.records.toml | benches and configuration of the records too long for CI (make convergence, crossings, sweeps, montecarlo) |
 | layout/titlo.tcl | the one Magic script: titlo_pair, titlo_bank, titlo_var, titlo_tail and titlo_core (layout/render_png.py renders the PNGs in docs/) |
-| titlo/trim.py | the production-trim procedure (bias, then band) on tester readings |
+| titlo/trim.py | the production-trim procedure (bias, then band, the bias again at the band the search leads to) on a tester log, and its command line |
 | titlo/model.py | the model: frequency (the transformer loop's phase condition), KVCO, amplitude, Leeson's phase noise and the FM terms, one function an equation |
 | benches/model.py, benches/model/ | the model bench (command bench model, rows model_frequency and phase_noise) and its block decks |
 | titlo/measure.py, bench.py, tester.py, stress.py | measurements and the command benches' plumbing |

@@ -495,3 +495,20 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     model_frequency_tt read 0.0538% with and without it. Fix: a slip that moves every band but 0
     and 15, the bit lines shifted by one (bank_bus_shifted: model_frequency_tt 6.6356% at tt in a
     patched copy, `signoff sim ... model --corner tt`).
+
+## The production trim at the crossings (make trimcrossings)
+
+86. **The shipped procedure trimmed the bias at band 8 only, so its codes missed amp_error at the
+    crossings** (`make trimcrossings`, the trim bench on commit 16e44ce, which runs
+    titlo/trim.py's walk as it shipped and nothing of its own): amp_error 16.85% at ss -40 C
+    1.98 V, passives high (bias 6 at band 8, band 4: 0.7011 V against 0.60), and 19.11% at ff 85 C
+    1.62 V, passives low (bias 2, band 14: 0.4853 V; LO swing 405.0 mVpp). Cause: at one bias code
+    the core's amplitude depends on the band (each bank unit adds its switch's loss, and a band
+    runs at its own frequency; about 3% a band), and the bias code was chosen before the band was
+    known. The trim bench had hidden it: it trimmed the bias again at the predicted band itself,
+    a step that titlo/trim.py did not have. Fix (commit aa8fac1): the procedure trims the bias
+    again, from the detector at codes 0, 2, 5, 7, at the band its search leads to, and ends when
+    the search at a code picks the band where that code was trimmed; the benches only take the
+    readings it asks for. make trimcrossings then reads 2.11% (bias 4, band 4; LO swing 546.8
+    mVpp) and 3.13% (bias 4, band 14, three passes; 467.2 mVpp); about 8 more core-minutes for the
+    two corners (34 against 26). Not rerun on the extracted core.

@@ -151,6 +151,33 @@ Findings (listed in signoff/pending under crossings until mended):
 - main_fosc_tt prints as missed at the crossings: it is the untrimmed frequency, judged at the
   locked tt corner only.
 
+## The production trim at the crossings: `make trimcrossings`
+
+The trim bench (CI's, which runs titlo/trim.py's procedure as it ships and takes only the readings
+that it asks for) at the crossings, schematic, from the records configuration. `make
+trimcrossings` runs ss_cold_hv and ff_hot_lv, the crossings where the trimmed band lies farthest
+from band 8 (its rows amp_error_trim_crossings and lo_swing_trim_crossings); the other four ran
+once by hand with the same bench (`signoff sim records/titlo.records.toml trim --corner
+ss_hot_lv,ff_cold_hv,tt_rc_high,tt_rc_low`, commit aa8fac1's procedure). Bias code (with the band
+at which it was trimmed), band, passes, amp_error (limit 10%) and the least LO swing over the
+trimmed band and its neighbours (limit 400 mVpp):
+
+| corner | procedure | bias (trimmed at band) | band | passes | amp_error % | LO swing min mVpp |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | as shipped, band 8 only (commit 16e44ce) | 6 (8) | 4 | 1 | 16.846 (missed) | 584.0 |
+| ff_hot_lv | as shipped, band 8 only (commit 16e44ce) | 2 (8) | 14 | 1 | 19.113 (missed) | 405.0 |
+| ss_cold_hv | trims again at the band (commit aa8fac1) | 4 (4) | 4 | 2 | 2.106 | 546.8 |
+| ff_hot_lv | trims again at the band (commit aa8fac1) | 4 (14) | 14 | 3 | 3.128 | 467.2 |
+| ss_hot_lv | commit aa8fac1 | 7 (5) | 5 | 2 | 1.490 | 437.1 |
+| ff_cold_hv | commit aa8fac1 | 2 (13) | 13 | 2 | 4.779 | 584.1 |
+| tt_rc_high | commit aa8fac1 | 6 (5) | 5 | 2 | 1.827 | 452.8 |
+| tt_rc_low | commit aa8fac1 | 2 (13) | 13 | 2 | 2.899 | 557.2 |
+
+Every other row of the bench (band edges, KVCO ratio, LO swing flatness, supply current) was met at
+all six crossings in the runs of commit aa8fac1. Cost on 8 cores: make trimcrossings 9.9 minutes,
+33.9 core-minutes (26 core-minutes before the change); the four other crossings 8.8 minutes,
+62.3 core-minutes. Not run on the extracted core.
+
 ## Monte Carlo: `make montecarlo`
 
 The bias-trim bench (CI's biastrim) at tt, band 8, on 100 mismatch samples with signoff's fixed
