@@ -29,9 +29,9 @@ again, and a band whose neighbours were both read and are no better is the best 
 The trim picks the best band read and fails if one of its neighbours was not read.
 
 Passes: the core's amplitude at one bias code depends on the band (each bank unit adds its
-switch's loss, and each band runs at its own frequency; at the corners the trimmed band's
-amplitude differs from band 8's by 12 to 14%). A bias code trimmed at band 8 is therefore right
-only for a part whose band is 8. When the band search at a code leads away from the band at which
+switch's loss, and each band runs at its own frequency; at the crossings the trimmed band's
+detector readings differ from band 8's by 12 to 15%: make trimcrossings). A bias code trimmed at
+band 8 is therefore right only for a part whose band is 8. When the band search at a code leads away from the band at which
 that code was trimmed, the walk trims the bias again at the band the search leads to (the band it
 predicts once its first round is read, or the band it picks), and searches again at the new code
 from there. It ends when the search at a code picks the band at which that code was trimmed (see
@@ -534,7 +534,7 @@ def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
     A pass trims the bias code from the detector readings at one band (band 8 first), then
     searches the band code from the counter readings at that code, starting at that band. The
     core's amplitude at one code depends on the band (each band unit adds its switch's loss, and a
-    band runs at its own frequency: 12 to 14% over four to six bands at the corners), so a pass
+    band runs at its own frequency: 12 to 15% over four to six bands at the crossings), so a pass
     whose search leads to another band ends there, and the next pass trims the bias again at that
     band: at the band its search predicts once its first round (the start band and its neighbours)
     is read, or at the band it picks. The codes are those of a pass whose search picks its own
