@@ -54,13 +54,13 @@ def main():
     # 1 MHz).
     readings = {(s.band, s.vtune): measure.corrected(s.freq_mhz, K_STEP)
                 for s in run.counter_steps if s.bias == bias}
-    print(f"bias_trim_band = {trim.BAND_START if refused else run.answer.bias_band}")
+    print(f"bias_trim_band = {run.answer.bias_band}")
     print(f"bias_code = {bias}")
     print(f"band_code = {band}")
     print(f"band_margin_mhz = {band_result.margin_mhz:.1f}")
     print(f"bands_read = {len({b for b, _ in readings})}")
     print(f"band_step_mhz = {abs(trim.band_step_mhz(band_result)):.1f}")
-    print(f"trim_passes = {1 if refused else run.answer.passes}")
+    print(f"trim_passes = {run.answer.passes}")
     # A part that no band covers is refused by the production trim; the rows below are then
     # measured at its best band, so they show by how much it misses (they do not pass for it).
     print(f"band_trim_refused = {1 if refused else 0}")

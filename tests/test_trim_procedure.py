@@ -166,6 +166,15 @@ def test_no_band_covers_is_refused_with_the_best_band():
     with pytest.raises(NoBandCovers, match="no band covers") as e:
         walk(narrow)
     assert e.value.bias == 4 and e.value.result.code == 8 and e.value.result.margin_mhz < 0
+    assert (e.value.bias_band, e.value.passes) == (8, 1)
+
+
+def test_no_band_covers_after_a_second_pass_names_that_pass():
+    narrow_slow = Part(265, -0.03, 2342, kvco=50)   # band 4's part, 60 MHz of fine range
+    with pytest.raises(NoBandCovers) as e:
+        walk(narrow_slow)
+    assert (e.value.bias_band, e.value.passes) == (e.value.result.code, 2)
+    assert e.value.bias == narrow_slow.code_at(e.value.bias_band)
 
 
 # ---------------------------------------------------------------- missing and garbled readings
@@ -220,7 +229,7 @@ def test_readings_not_asked_for_fail(extra, words):
     ("freq 8 4 low 2400", "not a number"),
     ("freq 8 4 0.3 2.4e3", "not an integer"),
     ("freq 8 8 0.3 2400", "code 8"),
-    ("freq -1 4 0.3 2400", "not an integer|band -1"),
+    ("freq -1 4 0.3 2400", "band -1"),
     ("freq 8 4 0.3 999", "999"),
     ("freq 4 4 0.30 2500", "duplicate counter reading of band 4 at 0.3 V, code 4"),
     ("fr 8 4 0.3 2400", "starts with 'det' or 'freq'"),

@@ -181,10 +181,6 @@ class TrimRun:
             return self.answer.band_result
         return self.answer.result
 
-    def counter_readings(self, code):
-        """{(band, vtune): MHz} of the log's counter readings at a bias code."""
-        return trim.parse_log(self.log).freq.get(code, {})
-
 
 def run_trim(ctx, sigma, k, max_rounds=MAX_TRIM_ROUNDS):
     """The production trim (trim.procedure) on the transistors: each answer's readings are taken

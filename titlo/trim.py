@@ -31,10 +31,10 @@ The trim picks the best band read and fails if one of its neighbours was not rea
 Passes: the core's amplitude at one bias code depends on the band (each bank unit adds its
 switch's loss, and each band runs at its own frequency; at the crossings the trimmed band's
 detector readings differ from band 8's by 12 to 15%: make trimcrossings). A bias code trimmed at
-band 8 is therefore right only for a part whose band is 8. When the band search at a code leads away from the band at which
-that code was trimmed, the walk trims the bias again at the band the search leads to (the band it
-predicts once its first round is read, or the band it picks), and searches again at the new code
-from there. It ends when the search at a code picks the band at which that code was trimmed (see
+band 8 is therefore right only for a part whose band is 8. When the band search at a code leads
+away from the band at which that code was trimmed, the walk trims the bias again at the band the
+search leads to (the band it predicts once its first round is read, or the band it picks), and
+searches again at the new code from there. It ends when the search at a code picks the band at which that code was trimmed (see
 procedure() for the one other ending), so the bias code is always trimmed from detector readings,
 and the band code from counter readings at that bias code.
 
@@ -447,11 +447,14 @@ class Trimmed:
 
 class NoBandCovers(TrimError):
     """The band search ended and no band read covers the band: the part is refused. bias is the
-    code it was read at, result the band margins (its best band and by how much it misses)."""
+    code it was read at, bias_band the band at which that code was trimmed, passes the bias trims
+    made, result the band margins (its best band and by how much it misses)."""
 
-    def __init__(self, message, bias, result):
+    def __init__(self, message, bias, bias_band, passes, result):
         super().__init__(message)
         self.bias = bias
+        self.bias_band = bias_band
+        self.passes = passes
         self.result = result
 
 
@@ -561,11 +564,14 @@ def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
                 return ReadCounter(bias.code, tuple(wanted))
             band_at = _next_pass(trims, predicted)
             continue
-        try:
-            result = band_trim(counts)
-        except TrimError as e:
+        best = band_margins(counts)
+        if best.margin_mhz < 0:
             _not_asked(readings, set(trims), {t.code for t in trims.values()})
-            raise NoBandCovers(str(e), bias.code, band_margins(counts)) from e
+            raise NoBandCovers(f"no band covers {BAND_F_LOW_MHZ:g}..{BAND_F_HIGH_MHZ:g} MHz over "
+                               f"{VTUNE_LOW_V}..{VTUNE_HIGH_V} V at bias code {bias.code}: best is "
+                               f"band {best.code}, margin {best.margin_mhz:g} MHz",
+                               bias.code, band_at, len(trims), best)
+        result = band_trim(counts)
         if result.code == band_at or result.code in trims:
             _not_asked(readings, set(trims), {t.code for t in trims.values()})
             return Trimmed(bias=bias.code, band=result.code, bias_band=band_at, bias_result=bias,

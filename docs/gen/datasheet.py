@@ -181,8 +181,9 @@ def main(root, run):
            "1.98 V, from enable, the tail's delay-chain node e1 (the output of MD3, the L = 1 um "
            "inverter after the RD2/CD2 delay) is pushed above vdd by its wiring to preb, ld2, db "
            "and e2 when they rise at the end of the precharge, and MD3's weak pfet is its only "
-           "pull-up: 2.140 V against vss at tt (hand runs on the extracted core and on the "
-           "extracted titlo_tail alone; signoff/pending, extracted_stress)."]
+           "pull-up, so e1 exceeds the 2.0 V limit (hand runs on the extracted core and on the "
+           "extracted titlo_tail alone, not part of this run; their figures are in "
+           "signoff/pending, extracted_stress)."]
 
     md += ["", "## Production trim at each corner (trim bench)", "",
            "The production trim (titlo/trim.py) sets the bias code from detector readings, then the "
