@@ -34,9 +34,9 @@ whole-circuit transient on the extraction takes about ten times as long, which C
 
 Every figure in the table is **schematic** (the core with its extraction's tank capacitance as a
 lumped estimate in titlo_top; the drawn blocks' own rows are on their extractions) and comes from
-one run of `.ci/run` on a clean clone of commit 4c7c010 ("CI run" below; SIGNOFF PASS for titlo,
+one run of `.ci/run` on a clean clone of commit f2b5450 ("CI run" below; SIGNOFF PASS for titlo,
 with its three planted faults caught, titlo_bank, titlo_core, titlo_tail and titlo_var, SIGNOFF
-OPEN for titlo_pair, whose pair_gm row is pending; 258 Python tests passed; its table is
+OPEN for titlo_pair, whose pair_gm row is pending; 259 Python tests passed; its table is
 `build/signoff/titlo/spec/table.md`), unless it names another run. The trim bench in that run runs
 the production trim's whole walk (titlo/trim.py); at the three corners it reads the same codes and
 figures as the earlier runs, whose bench made the second bias pass itself. What
@@ -228,11 +228,12 @@ elapsed and CPU time, and fails on SIGNOFF FAIL or ERROR.
 
 ### CI cost (R-4)
 
-The CI run of commit 4c7c010 on a clean clone (8 cores, nothing else running) took 22.8 minutes
-and 145.2 CPU-minutes (its own `== CI time` line: 1367.2 s elapsed, 8710.6 s user), inside the 30
+The CI run of commit f2b5450 on a clean clone (8 cores, nothing else running) took 22.9 minutes
+and 136.4 CPU-minutes (its own `== CI time` line: 1375.1 s elapsed, 8184.2 s user), inside the 30
 minutes and about 200 CPU-minutes that CI is budgeted; on 2 cores the same work needs at least
-73 minutes (145 CPU-minutes over two; not run on 2 cores). Its spec group took 953 s, its three
-planted faults 391 s. The CI run of commit 5e99998, with the same benches but for the trim bench's
+68 minutes (136 CPU-minutes over two; not run on 2 cores). Its spec group took 872 s, its three
+planted faults 482 s; an earlier run of the same benches (commit 4c7c010): 22.8 minutes, 145.2
+CPU-minutes, spec 953 s, faults 391 s. The CI run of commit 5e99998, with the same benches but for the trim bench's
 walk: 23.6 minutes, 140.0 CPU-minutes; spec 901 s, faults 485 s (the top bench at tt with the
 swapped secondary, whose tank rings at about 9 GHz, the longest); the drawn cells' configurations
 start when the faults do and ran in their shadow (titlo_var's var_cv at three corners the longest,
