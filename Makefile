@@ -30,8 +30,8 @@ RECORDS  := records/titlo.records.toml
 all: deps netlists main
 
 deps:
-	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet numpy pytest matplotlib
+	@$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet numpy pytest matplotlib klayout
 	@for t in xschem ngspice magic signoff iverilog vvp; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -n "$(PDK_ROOT)" && test -f "$(XSCHEMRC)" || { echo "PDK_ROOT does not hold sky130A's xschemrc"; exit 1; }
 

@@ -448,11 +448,10 @@ proc titlo::bank {} {
     select clear
 }
 
-# One n-well tap beside a finger: n+ diffusion 0.50 um wide (the least that keeps its m1 stripe
-# 0.14 um from the source's where both widen for via1), butted on the outer sources, from y0 to y1,
-# contacted along its length up to an m1 stripe.
-proc titlo::ntap {xc y0 y1} {
-    titlo::rect nsd [expr {$xc - 0.25}] $y0 [expr {$xc + 0.25}] $y1
+# One n-well tap: n+ diffusion w wide (0.50 um unless given; 0.25 um is the least about its 0.17 um
+# contact), from y0 to y1, contacted along its length up to an m1 stripe.
+proc titlo::ntap {xc y0 y1 {w 0.5}} {
+    titlo::rect nsd [expr {$xc - $w / 2.0}] $y0 [expr {$xc + $w / 2.0}] $y1
     titlo::rect li [expr {$xc - 0.085}] [expr {$y0 + 0.04}] [expr {$xc + 0.085}] [expr {$y1 - 0.04}]
     titlo::rect nsc [expr {$xc - 0.085}] [expr {$y0 + 0.12}] [expr {$xc + 0.085}] [expr {$y1 - 0.12}]
     titlo::rect mcon [expr {$xc - 0.085}] [expr {$y0 + 0.12}] [expr {$xc + 0.085}] [expr {$y1 - 0.12}]
@@ -464,11 +463,10 @@ proc titlo::ntap {xc y0 y1} {
 # A half band, from the axis out: the segment's poly bias resistor (vertical), its pfet block, its
 # MIM (bottom plate on the tank, as in the schematic), the tank bus (m3, the cell's outer edge). A
 # block is rows of instances (W 8 = two 4 um fingers, L 0.5: S G D G S), each between two n+ taps
-# butted on its outer sources: a tap beside every finger. The well path is the one the schematic's
-# RW assumes (cells/gen/gen_var.py): 0.30 um under the outer source (the generator draws 0.29; a
-# butted tap keeps 0.3 um from the gate, poly.6) + L/3 to the gate's centroid, 4 um wide a finger.
-# The butted p+/n+ edge lies between vb1 (0.20 V) and vtune (0.3 to 1.5 V), reverse-biased up to
-# 1.3 V: the kit models a source's junction to the well, not to an n+ tap beside it.
+# 0.25 um wide, 0.27 um from its outer sources (diff/tap.3): a tap beside every finger. Not butted:
+# the sources are on vb1 and the taps on vtune, and the silicide over a butted p+/n+ edge would
+# join the two. The well path is the one the schematic's RW assumes (cells/gen/gen_var.py): 0.29 um
+# under the outer source + the 0.27 um gap + L/3 to the gate's centroid, 4 um wide a finger.
 # Rows share their gate-contact rows (poly heads 0.32 um from either diffusion edge), so every
 # finger is contacted at both ends: about 32 Ohm a finger (48 Ohm/sq, 8 squares, R/12), 0.7 Ohm a
 # 22-instance half segment. Per row: sources and drains (vb1) by via1 to an m2 strap at the row's
@@ -481,16 +479,16 @@ proc titlo::ntap {xc y0 y1} {
 # capacitance-only extraction. Bias lines (m1) run up the axis in mirrored pairs, the one that ends
 # lowest outermost, so each resistor reaches its own with a straight m1 stub; vtune on the axis;
 # the pairs meet on m2 at the bottom edge, where the ports are.
-# Extracted (signoff run signoff/titlo_var.toml, bench var_cv, per side): C at 0.3 / 0.9 / 1.5 V
-# 892 / 658 / 454 fF at tt (schematic 816 / 571 / 356), KVCO ratio 1.77 / 1.64 / 2.24 at tt /
-# ss_cold / ff_hot (schematic 1.73 / 1.61 / 2.17). The wiring a side: 111 fF from the gates to vtune,
-# vb1 and the substrate (g2p 45: the generator's contacts beside the gates 20 fF to vb1, the poly
-# heads and straps over the well 22 fF to vtune), 80 fF from the gates to the tank (the MIMs' own
-# m4), 27 fF from the tank to the substrate and vtune. The extraction has no well resistance, so
-# its branch Q (36 to 112 at tt) is not the schematic's (21 to 29); with the schematic's RW put back
-# by hand into the extracted netlist it reads 30 to 36.
+# Extracted (signoff sim signoff/titlo_var.toml var_cv, and with --schematic, per side): C at 0.3 /
+# 0.9 / 1.5 V 893 / 659 / 457 fF at tt (schematic 816 / 571 / 356), KVCO ratio 1.77 / 1.64 / 2.24
+# at tt / ss_cold / ff_hot (schematic 1.73 / 1.61 / 2.17). The wiring a side: 115 fF from the gates
+# to vtune, vb1 and the substrate (g2p 47: the generator's contacts beside the gates 20 fF to vb1,
+# the poly heads and straps over the well 23 fF to vtune), 80 fF from the gates to the tank (the
+# MIMs' own m4), 27 fF from the tank to the substrate and vtune. The extraction has no well
+# resistance, so its branch Q (36 to 113 at tt) is not the schematic's with RW (19 to 22 at tt, 18
+# to 26 over the three corners: var_cv's deck on build/sch/titlo_var.spice).
 proc titlo::var {} {
-    set P 2.39              ;# instance pitch: 1.89 um of diffusion + 0.50 um tap
+    set P 2.66              ;# instance pitch: 1.87 um of diffusion, 0.27 um either side, a 0.25 um tap
     set RP 4.64             ;# row pitch: 4 um fingers + the shared gate-contact row (2 x 0.32)
     set xt0 4.75            ;# first tap's inner edge, from the axis
     set fet {w 4 l 0.5 nf 2 m 1 guard 0 topc 1 botc 1 viasrc 100 viadrn 100 viagate 100}
@@ -515,11 +513,11 @@ proc titlo::var {} {
         set nmax [tcl::mathfunc::max {*}$rows]
         set yd0 [expr {$y0 + 1.12}]                ;# row 0's diffusion bottom
         set y1 [expr {$yd0 - 0.32 + $nr * $RP + 0.8}]    ;# band top
-        set xbo [expr {$xt0 + $nmax * $P + 0.5}]    ;# block's outer tap edge
+        set xbo [expr {$xt0 + $nmax * $P + 0.25}]   ;# block's outer tap edge
         # rows: straps across the axis (vb1 m2 at the bottom, vtune m2 and m3 over the rest)
         for {set r 0} {$r < $nr} {incr r} {
             set yb [expr {$yd0 + $r * $RP}]
-            set xo [expr {$xt0 + [lindex $rows $r] * $P + 0.5}]
+            set xo [expr {$xt0 + [lindex $rows $r] * $P + 0.34}]   ;# covers the outer tap's via1
             titlo::rect m2 [expr {-$xo}] [expr {$yb + 0.35}] $xo [expr {$yb + 0.95}]
             titlo::rect m2 [expr {-$xo}] [expr {$yb + 1.25}] $xo [expr {$yb + 3.65}]
             titlo::rect m3 [expr {-$xo}] [expr {$yb + 0.6}] $xo [expr {$yb + 3.4}]
@@ -534,23 +532,18 @@ proc titlo::var {} {
                 set yb [expr {$yd0 + $r * $RP}]
                 set n [lindex $rows $r]
                 for {set j 0} {$j <= $n} {incr j} {
-                    titlo::ntap [expr {$sx * ($xt0 + 0.25 + $j * $P)}] $yb [expr {$yb + 4.0}]
-                    titlo::rr via1 [expr {$sx * ($xt0 + 0.12 + $j * $P)}] [expr {$yb + 1.35}] \
-                        [expr {$sx * ($xt0 + 0.38 + $j * $P)}] [expr {$yb + 3.55}]
+                    titlo::ntap [expr {$sx * ($xt0 + 0.125 + $j * $P)}] $yb [expr {$yb + 4.0}] 0.25
+                    titlo::rr via1 [expr {$sx * ($xt0 - 0.005 + $j * $P)}] [expr {$yb + 1.35}] \
+                        [expr {$sx * ($xt0 + 0.255 + $j * $P)}] [expr {$yb + 3.55}]
                 }
                 for {set j 0} {$j < $n} {incr j} {
-                    set cx [expr {$xt0 + 1.445 + $j * $P}]
+                    set cx [expr {$xt0 + 1.455 + $j * $P}]
                     # the generator's box corner lies 1.115 (x) and 2.5 (y) from the centre, plus
                     # the 0.265 that titlo::dev adds for a pfet
                     titlo::dev pfet_01v8 v${k}${side}${r}_$j [expr {$sx * $cx - 1.38}] [expr {$yb - 0.765}] "" {*}$fet
-                    # flattened in place: Magic writes each cell's implants on its own, and a tap
-                    # butted across the hierarchy would get both
+                    # flattened in place: Magic then writes the implants of the taps and the
+                    # sources 0.27 um beside them from one cell's paint
                     flatten -doinplace v${k}${side}${r}_$j
-                    # outer sources 0.30 um, not the generator's 0.29: a butted tap keeps 0.3 um
-                    # from the gate (poly.6)
-                    foreach e {-1 1} {
-                        titlo::rr pdiff [expr {$sx * ($cx + $e * 0.645)}] $yb [expr {$sx * ($cx + $e * 0.945)}] [expr {$yb + 4.0}]
-                    }
                     foreach dx {-0.79 0 0.79} {
                         set x [expr {$sx * ($cx + $dx)}]
                         titlo::rect m1 [expr {$x - 0.13}] [expr {$yb + 0.35}] [expr {$x + 0.13}] [expr {$yb + 0.95}]
@@ -563,12 +556,12 @@ proc titlo::var {} {
             for {set i 0} {$i <= $nr} {incr i} {
                 set yh [expr {$yd0 - 0.32 + $i * $RP}]
                 set n [tcl::mathfunc::max [lindex $rows [expr {max($i - 1, 0)}]] [lindex $rows [expr {min($i, $nr - 1)}]]]
-                set xo [expr {$xt0 + $n * $P + 0.5}]
+                set xo [expr {$xt0 + $n * $P + 0.25}]
                 set xi [expr {$i == $ig ? 3.425 : $xt0}]
                 titlo::rr m1 [expr {$sx * $xi}] [expr {$yh - 0.165}] [expr {$sx * $xo}] [expr {$yh + 0.165}]
                 titlo::rr m4 [expr {$sx * $xt0}] [expr {$yh - 0.25}] [expr {$sx * $xbo}] [expr {$yh + 0.25}]
                 for {set j 0} {$j < $n} {incr j} {
-                    set cx [expr {$xt0 + 1.445 + $j * $P}]
+                    set cx [expr {$xt0 + 1.455 + $j * $P}]
                     titlo::rr m2 [expr {$sx * ($cx - 0.62)}] [expr {$yh - 0.165}] [expr {$sx * ($cx + 0.24)}] [expr {$yh + 0.165}]
                     titlo::rr m3 [expr {$sx * ($cx - 0.24)}] [expr {$yh - 0.165}] [expr {$sx * ($cx + 0.66)}] [expr {$yh + 0.165}]
                     foreach v {via1 via2 via3} dx {-0.45 0 0.45} h {0.13 0.14 0.16} {
@@ -579,7 +572,7 @@ proc titlo::var {} {
             }
             # MIM (bottom plate on the tank bus, top plate by an m4 bridge to the gate rows)
             set yc [expr {($y0 + $y1) / 2.0}]
-            set xm [expr {$xbo + 1.2}]
+            set xm [expr {$xbo + 1.3}]     ;# the MIM 1.34 um clear of the row straps (capm.11)
             set bw [expr {$cc + 1.86}]
             titlo::dev cap_mim_m3_1 c${k}$side [expr {$sx > 0 ? $xm : -$xm - $bw}] [expr {$yc - $cc / 2.0 - 0.2}] \
                 [expr {$sx < 0 ? "sideways" : ""}] w $cc l $cc
@@ -678,8 +671,11 @@ proc titlo::core {} {
     set cx 0.73             ;# xcfix's cell centre: its plate (capm) centred on the axis
     set cy -98.5            ;# xcfix's centre row, between the varactor and the bank
     set wf 11.85            ;# xcfix's side (spice/titlo_core.sp)
-    set ti 40.2             ;# tank tracks' inner edge (the varactor's gate m4 ends by 39.4)
-    set to 46.2             ;# and outer edge
+    # the varactor's tank buses (m3, 3 um, its outer edges; t_n's pin spans the right one): the
+    # tank tracks' inner edge 1.05 um inside them (the varactor's gate m4 ends 1.86 um inside)
+    lassign [dict get [titlo::ports titlo_var] t_n] xv0 yv0 xv1 yv1
+    set ti [expr {$xv0 - 1.05}]   ;# tank tracks' inner edge (41.67)
+    set to [expr {$ti + 6.0}]     ;# and outer edge
     set xl -50.0            ;# the channel's left end: the tail's reserved place is left of it
     set ybot -340.0         ;# bottom edge (under the tail)
 
@@ -745,8 +741,8 @@ proc titlo::core {} {
         titlo::rr m5 [expr {$sx * $ti}] $yj1 [expr {$sx * $to}] 0.0
         titlo::rr via4 [expr {$sx * ($ti + 0.2)}] [expr {$yd1 + 0.5}] [expr {$sx * ($to - 0.2)}] -0.3
         titlo::rr via4 [expr {$sx * ($ti + 0.2)}] -29.5 [expr {$sx * ($to - 0.2)}] [expr {$yd0 - 0.5}]
-        # over the varactor's tank bus (m3, 41.25 to 44.25 from the axis)
-        titlo::rr via3 [expr {$sx * 41.45}] [expr {$yV + 2.7}] [expr {$sx * 44.05}] [expr {$yV - 55.8}]
+        # over the varactor's tank bus (m3, 42.72 to 45.72 from the axis)
+        titlo::rr via3 [expr {$sx * ($xv0 + 0.2)}] [expr {$yV + 2.7}] [expr {$sx * ($xv1 - 0.2)}] [expr {$yV - 55.8}]
         # jogs: m4 (and m5 outside xcfix) to the bank's buses, extended up on m3 (via3 on them)
         if {$sx < 0} {
             titlo::rr m4 [expr {-$to}] $yj0 [expr {$cx - $wf / 2.0}] $yj1

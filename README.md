@@ -184,12 +184,15 @@ not run on the extraction; the project's own extraction with the fingers merged 
   compared and rejected (design review R-3, docs/review.md). Listed in signoff/pending
   (varactor_inversion_mode); it needs the specification owner's agreement.
 - **Varactor n-well resistance.** The schematic carries the kit's rnwell model per varactor
-  instance (about 99 ohm at tt), the drawn well's own path from the tap beside every finger (0.30 um
-  under the outer source + L/3). It is an estimate, not a device: marked lvs_ignore=short, so LVS
+  instance (about 154 ohm at tt), the drawn well's own path from the tap beside every finger (0.29 um
+  under the outer source, the 0.27 um gap to the tap, + L/3; the tap is not butted on the source,
+  which is on vb1: the silicide would join the two). It is an estimate, not a device: marked
+  lvs_ignore=short, so LVS
   compares the layout with the netlist that xschem writes with lvs_ignore set
   (build/sch/lvs/titlo_var.spice, the bodies on vtune as drawn), and every simulation of the
   schematic keeps it. The capacitance-only extraction does not see it: the extracted varactor's
-  branch Q (36 to 112 at tt) is not the schematic's (21 to 29; 30 to 36 with RW put back by hand).
+  branch Q (36 to 113 at tt) is not the schematic's (19 to 22 at tt, 18 to 26 over the three
+  corners).
   The locked rows run on the schematic and keep it; signoff/titlo_core.toml, whose LVS needs the
   netlist without it, simulates its one row without it (signoff/pending, extracted_core).
 - **Reference.** The Vgs/R reference uses a level-shifted diode for its pfet mirror (pfet |Vtp|

@@ -512,3 +512,19 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     readings it asks for. make trimcrossings then reads 2.11% (bias 4, band 4; LO swing 546.8
     mVpp) and 3.13% (bias 4, band 14, three passes; 467.2 mVpp); about 8 more core-minutes for the
     two corners (34 against 26). Not rerun on the extracted core.
+
+## The varactor's taps and the silicide (titlo_var, layout/titlo.tcl)
+
+87. **The varactor's n+ taps, butted on its outer sources, joined vb1 to vtune** (reported against
+    commit ed4ccd7 as titlo_var:lvs:titlo_var; reproduced here by the extraction that
+    tests/test_layout_shorts.py runs: vb1 and vtune one net in titlo_var and in titlo_core, and on
+    no other drawn cell). Cause: the sources are on vb1 and the taps on vtune, and the silicide over
+    the diffusion shorts a butted p+/n+ edge; Magic's extraction keeps p+ and n+ apart, so its LVS
+    passed. A butted tap is right only where source and body share a net. Fix: each tap 0.25 um
+    wide and 0.27 um from the sources (diff/tap.3), the instance pitch 2.39 to 2.66 um; the well
+    path that RW models grows from 0.467 to 0.727 um (0.29 under the source + 0.27 + L/3), about
+    154 ohm an instance at tt; the schematic's branch Q from 20 to 34 to 18 to 26 over the three
+    corners (var_cv's deck on build/sch/titlo_var.spice), C unchanged; the whole circuit's LO swing
+    at tt 525.5 to 519.2 mVpp (top bench). The varactor is 1.47 um wider a side, and the core's tank
+    tracks follow its tank buses. tests/test_layout_shorts.py now extracts every drawn cell with the
+    diffusion silicided and the wells joined to their taps, and asks that no net carries two ports.
