@@ -155,6 +155,57 @@ def test_alternating_trims_end_with_the_code_and_the_band_it_picks():
     assert answer.bias == part.code_at(answer.bias_band)
 
 
+class RecordedPart:
+    """A part that answers from recorded readings (a KeyError for any other)."""
+    def __init__(self, det_mv, freq_mhz):
+        self.det_mv, self.freq_mhz = det_mv, freq_mhz
+
+    def det(self, band, code):
+        return self.det_mv[band][code]
+
+    def freq(self, band, code, vtune):
+        return self.freq_mhz[code][(band, vtune)]
+
+
+# The trim bench's readings at ss_cold in the CI run of commit 70395bf, measured again by
+# titlo.tester (bias_steps, band_round) on that run's transients. Every pass there trims code 7:
+# band 8's first round predicts band 3, band 3's search reads bands 2 to 4 and picks 4, band 4's
+# reads band 5. With the readings of bands 2 to 4 in the log, a search from band 8 on all of
+# them predicted band 4, not 3, and the walk refused its own band-3 detector readings.
+SS_COLD_70395BF = RecordedPart(
+    {8: {0: 71, 2: 85, 5: 114, 7: 126}, 3: {0: 84, 2: 100, 5: 132, 7: 146},
+     4: {0: 81, 2: 96, 5: 128, 7: 141}},
+    {7: {(9, 0.3): 2180, (8, 0.3): 2200, (7, 0.3): 2223, (9, 1.5): 2426, (8, 1.5): 2452,
+         (7, 1.5): 2483, (4, 0.3): 2289, (3, 0.3): 2316, (2, 0.3): 2340, (4, 1.5): 2573,
+         (3, 1.5): 2606, (2, 1.5): 2640, (5, 0.3): 2267, (5, 1.5): 2543}})
+
+
+def test_passes_at_one_code_keep_their_paths():
+    answer, log, rounds = walk(SS_COLD_70395BF)
+    assert [r.band for r in rounds if isinstance(r, ReadDetector)] == [8, 3, 4]
+    assert (answer.bias, answer.band, answer.bias_band, answer.passes) == (7, 4, 4, 3)
+    assert procedure(parse_log("\n".join(reversed(lines_of(log)))), TEMP) == answer
+
+
+@pytest.mark.parametrize("seed", range(4))
+def test_every_walk_uses_what_it_asked_for(seed):
+    # Made-up parts over the range of the corners (band-8 frequency 2300 to 2600 MHz, amplitude
+    # slope -2 to -4% a band, bias codes moving the frequency by up to 4 MHz a code): each walk,
+    # driven by its own asks, ends in codes or a refusal, never in a refusal of its own readings.
+    rng = random.Random(seed)
+    for _ in range(60):
+        part = Part(rng.uniform(220, 380), -rng.uniform(0.02, 0.04), rng.uniform(2300, 2600),
+                    step=-rng.uniform(20, 30), df_per_code=rng.uniform(-4, 4))
+        try:
+            answer, log, _ = walk(part)
+        except NoBandCovers:
+            continue
+        except TrimError as e:
+            assert "do not settle" in str(e), e
+            continue
+        assert procedure(parse_log("\n".join(sorted(lines_of(log)))), TEMP) == answer
+
+
 def test_too_many_passes_fail(monkeypatch):
     monkeypatch.setattr(trim, "MAX_PASSES", 1)
     with pytest.raises(TrimError, match="do not settle in 1 passes"):

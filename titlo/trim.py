@@ -33,10 +33,13 @@ switch's loss, and each band runs at its own frequency; at the crossings the tri
 detector readings differ from band 8's by 12 to 15%: make trimcrossings). A bias code trimmed at
 band 8 is therefore right only for a part whose band is 8. When the band search at a code leads
 away from the band at which that code was trimmed, the walk trims the bias again at the band the
-search leads to (the band it predicts once its first round is read, or the band it picks), and
-searches again at the new code from there. It ends when the search at a code picks the band at which that code was trimmed (see
-procedure() for the one other ending), so the bias code is always trimmed from detector readings,
-and the band code from counter readings at that bias code.
+search leads to (the band it predicts once a round is read, or the band it picks), and searches
+again at the new code from there. It ends when the search at a code picks the band at which that
+code was trimmed (see procedure() for the one other ending), so the bias code is always trimmed
+from detector readings, and the band code from counter readings at that bias code. Two passes
+may trim the same code; each pass's search then takes, of the counter readings at that code,
+only those that its own rounds ask for, so that a longer log walks the path of the shorter one it
+grew from.
 
 When to trim: the tail current, hence the amplitude, follows the supply and temperature. The
 specification's after-trim rows hold with the codes (the bias code above all) trimmed at the
@@ -543,8 +546,9 @@ def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
     is read, or at the band it picks. The codes are those of a pass whose search picks its own
     band. A pass whose search picks a band that an earlier pass trimmed at (the two trims lead
     each to the other's band) also ends the walk, with its code and the band it picks: its
-    amplitude then carries that band's move from the band it was trimmed at. At most
-    MAX_PASSES passes. temp_c is the test temperature (the detector's gain g(T)), target_mv the
+    amplitude then carries that band's move from the band it was trimmed at. A pass's search
+    takes only the counter readings that its own rounds ask for (_pass_search), so that readings
+    taken for a later pass at the same code do not move it. At most MAX_PASSES passes. temp_c is the test temperature (the detector's gain g(T)), target_mv the
     amplitude wanted in the detector's terms. A search that ends with no band covering raises
     NoBandCovers."""
     gain = detector_gain(temp_c)
@@ -556,14 +560,13 @@ def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
             return ReadDetector(band_at, BIAS_CODES_READ)
         bias = bias_trim(det, gain, target_mv, law_base)
         trims[band_at] = bias
-        counts = readings.freq.get(bias.code, {})
-        wanted = band_next(counts, start=band_at)
-        if wanted:
-            predicted = band_predicted(counts) if counts else band_at
-            if predicted == band_at or predicted in trims:
-                return ReadCounter(bias.code, tuple(wanted))
-            band_at = _next_pass(trims, predicted)
+        step, value = _pass_search(readings.freq.get(bias.code, {}), band_at, trims)
+        if step == "read":
+            return ReadCounter(bias.code, tuple(value))
+        if step == "jump":
+            band_at = _next_pass(trims, value)
             continue
+        counts = value
         best = band_margins(counts)
         if best.margin_mhz < 0:
             _not_asked(readings, set(trims), {t.code for t in trims.values()})
@@ -577,6 +580,31 @@ def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
             return Trimmed(bias=bias.code, band=result.code, bias_band=band_at, bias_result=bias,
                            band_result=result, passes=len(trims))
         band_at = _next_pass(trims, result.code)
+
+
+def _pass_search(counts, start, trims):
+    """One pass's band search from start, round by round as band_next asks, on the counter readings
+    at the pass's code (counts). A round is taken from counts only when the search reaches it:
+    when two passes trim the same code, the readings that a later pass's search asked for do not
+    enter an earlier pass's search, so that a longer log walks the same path as the shorter one
+    it grew from. Returns ("jump", band) when, after a round, the search predicts a band at which
+    no pass has trimmed yet; ("read", bands), the next round's bands not read yet; or ("done",
+    readings), the readings of the finished search."""
+    own = {}
+    while True:
+        wanted = band_next(own, start=start)
+        if not wanted:
+            return "done", own
+        if own:
+            predicted = band_predicted(own)
+            if predicted != start and predicted not in trims:
+                return "jump", predicted
+        volts = (VTUNE_LOW_V, VTUNE_HIGH_V)
+        missing = [b for b in wanted if all((b, v) not in counts for v in volts)]
+        if missing:
+            return "read", missing
+        # a band read at one voltage only is taken as it is: band_margins refuses it
+        own.update({(b, v): counts[(b, v)] for b in wanted for v in volts if (b, v) in counts})
 
 
 def _next_pass(trims, band):

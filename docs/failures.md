@@ -528,3 +528,16 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     at tt 525.5 to 519.2 mVpp (top bench). The varactor is 1.47 um wider a side, and the core's tank
     tracks follow its tank buses. tests/test_layout_shorts.py now extracts every drawn cell with the
     diffusion silicided and the wells joined to their taps, and asks that no net carries two ports.
+
+## The production trim with two passes at one code
+
+88. **The trim at ss_cold refused its own detector readings** (`.ci/run` on commit 70395bf: "trim
+    failed: readings the procedure did not ask for: detector readings at band 3"). Every pass
+    trimmed bias code 7: band 8's first round (bands 7 to 9) predicted band 3, band 3's search read
+    bands 2 to 4 and asked for band 4's detector readings, band 4's search read band 5. Cause: a
+    pass's search took every counter reading at its code, so on the longer log band 8's search,
+    with bands 2 to 4 in it, predicted band 4 instead of 3, and the walk no longer passed through
+    band 3. Fix: a pass's search takes, round by round, only the readings that its own rounds ask
+    for (titlo/trim.py, _pass_search). The readings of that run, walked again: bias 7, band 4,
+    three passes (tests/test_trim_procedure.py, with a sweep of 240 made-up parts, which the old
+    walk failed on too).
