@@ -12,7 +12,9 @@ res_high_po, cap_mim_m3_1); the transformer is a lumped model of a symmetric cen
 transformer (all four halves coupled; Q 10 a winding at 2.44 GHz, whole-winding k 0.7, turns ratio
 1) outside the drawn core. Supply 1.62 to 1.98 V, -40 to 85 C. Drawn: titlo_pair, titlo_bank,
 titlo_var, titlo_tail and the assembled titlo_core (layout/titlo.tcl), each DRC and LVS clean in its
-own analog configuration. The locked rows still run on the schematic core, with the drawn core's
+own analog configuration; tests/test_layout_shorts.py extracts each one's GDS with KLayout with the
+silicide counted (a butted p+/n+ edge conducts, a well joins its taps) and finds no two ports on
+one net, a short that Magic's extraction, and so LVS, does not see. The locked rows still run on the schematic core, with the drawn core's
 tank wiring as a lumped estimate taken from its extraction (see "The drawn core" below: a
 whole-circuit transient on the extraction takes about ten times as long, which CI cannot hold).
 
@@ -34,12 +36,12 @@ whole-circuit transient on the extraction takes about ten times as long, which C
 
 Every figure in the table is **schematic** (the core with its extraction's tank capacitance as a
 lumped estimate in titlo_top; the drawn blocks' own rows are on their extractions) and comes from
-one run of `.ci/run` on a clean clone of commit f2b5450 ("CI run" below; SIGNOFF PASS for titlo,
+one run of `.ci/run` on a clean clone of commit 2fa3828 ("CI run" below; SIGNOFF PASS for titlo,
 with its three planted faults caught, titlo_bank, titlo_core, titlo_tail and titlo_var, SIGNOFF
-OPEN for titlo_pair, whose pair_gm row is pending; 259 Python tests passed; its table is
+OPEN for titlo_pair, whose pair_gm row is pending; 272 Python tests passed; its table is
 `build/signoff/titlo/spec/table.md`), unless it names another run. The trim bench in that run runs
-the production trim's whole walk (titlo/trim.py); at the three corners it reads the same codes and
-figures as the earlier runs, whose bench made the second bias pass itself. What
+the production trim's whole walk (titlo/trim.py); at the three corners it picks the same codes as
+the earlier runs. What
 is not met or not built stands in `signoff/pending`, which CI prints. docs/datasheet.md (generated
 from that run by docs/gen/datasheet.py) adds every row's margin, the trim's codes, the detector and
 amplitude errors before and after trim, every band's tuning curve, KVCO, LO swing and amplitude
@@ -48,22 +50,22 @@ tank capacitance.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| main_fosc_tt (top, band 8, bias 4, 0.9 V, codes loaded through titlo_ctrl; 10 ps corrected by the convergence record's k) | 2400 to 2483.5 MHz | 2452.79 | | | met |
-| main_lo_swing (top) | >= 400 mVpp | 525.5 | 470.0 | 627.0 | met |
-| startup_time (from enable, bias code 0) | <= 1000 ns | 84.5 | 119.8 | 55.6 | met |
+| main_fosc_tt (top, band 8, bias 4, 0.9 V, codes loaded through titlo_ctrl; 10 ps corrected by the convergence record's k) | 2400 to 2483.5 MHz | 2451.13 | | | met |
+| main_lo_swing (top) | >= 400 mVpp | 519.2 | 459.4 | 624.1 | met |
+| startup_time (from enable, bias code 0) | <= 1000 ns | 84.5 | 119.8 | 55.2 | met |
 | bias_startup (100 us supply ramp) | >= 5 uA | 11.97 | 10.65 | 12.93 | met |
-| amp_error_mismatch (12 samples, tt) | <= 10% | worst 5.488, mean 2.298, sigma 1.942 | | | met (100 samples: docs/records.md) |
+| amp_error_mismatch (12 samples, tt) | <= 10% | worst 5.226, mean 2.519, sample sigma 1.788 | | | met (100 samples: docs/records.md) |
 | device_stress (1.98 V, from enable) | <= 2.0 V | 1.9956 | 1.9972 | 1.9970 | met on the schematic (the tail's mirror devices, 2.8 to 4.4 mV under); fails on the extracted core: the tail's delay-chain node e1 is pushed above vdd by its wiring at the end of the precharge, 2.140 V at tt (pending: extracted_stress) |
-| tune_low_edge (trimmed band) | <= 2400 MHz | 2315.3 | 2292.8 | 2330.2 | met |
-| tune_high_edge | >= 2483.5 MHz | 2585.5 | 2574.3 | 2561.3 | met |
-| kvco_ratio (0.42 to 1.38 V) | <= 3 | 1.598 | 2.020 | 2.203 | met (read on the stepped sweep: trim_sweep_lag, pending) |
-| lo_swing_min (trimmed band and neighbours) | >= 400 mVpp | 503.3 | 517.9 | 523.9 | met |
-| lo_swing_flatness | <= 3 dB | 0.435 | 0.288 | 0.796 | met |
-| amp_error (trimmed codes) | <= 10% | 0.934 | 4.15 | 0.935 | met (ss_cold at the DAC's top code 7) |
-| supply_current (trimmed codes, tt) | <= 8 mA | 2.547 | | | met |
-| supply_pushing (the project's own row, band 8, 0.9 V: the frequency 50 ns after a 30 ns supply step from 0.97 to 1.03 vdd, a step response, not the static figure) | +-10 MHz/V | -2.84 | 3.14 | -0.68 | met |
-| model_frequency (the model against the transistors at 0.4, 0.9, 1.4 V in the band the trim picks on the model; model bench) | <= 0.5% | 0.0538 | 0.0519 | 0.0479 | met |
-| phase_noise (stretch; a model estimate from .noise, 1 MHz, trimmed band, 0.9 V) | <= -110 dBc/Hz | -114.21 | | | met at tt |
+| tune_low_edge (trimmed band) | <= 2400 MHz | 2313.6 | 2289.3 | 2328.7 | met |
+| tune_high_edge | >= 2483.5 MHz | 2583.5 | 2572.6 | 2559.2 | met |
+| kvco_ratio (0.42 to 1.38 V) | <= 3 | 1.583 | 1.887 | 2.209 | met (read on the stepped sweep: trim_sweep_lag, pending) |
+| lo_swing_min (trimmed band and neighbours) | >= 400 mVpp | 487.2 | 497.9 | 512.3 | met |
+| lo_swing_flatness | <= 3 dB | 0.688 | 0.585 | 0.960 | met |
+| amp_error (trimmed codes) | <= 10% | 1.973 | 0.069 | 2.853 | met (ss_cold at the DAC's top code 7) |
+| supply_current (trimmed codes, tt) | <= 8 mA | 2.545 | | | met |
+| supply_pushing (the project's own row, band 8, 0.9 V: the frequency 50 ns after a 30 ns supply step from 0.97 to 1.03 vdd, a step response, not the static figure) | +-10 MHz/V | -2.66 | 3.62 | -0.36 | met |
+| model_frequency (the model against the transistors at 0.4, 0.9, 1.4 V in the band the trim picks on the model; model bench) | <= 0.5% | 0.0385 | 0.0335 | 0.0437 | met |
+| phase_noise (stretch; a model estimate from .noise, 1 MHz, trimmed band, 0.9 V) | <= -110 dBc/Hz | -114.03 | | | met at tt |
 | logic_bench (titlo_ctrl, Icarus bench) | 0 failures | 0 | | | met |
 | logic_reset (unknown outputs from reset on) | 0 | 0 | | | met |
 | logic_setup_slack (routed, ss -40 C 1.60 V and ff -40 C 1.95 V, 5% derate) | >= 0 ns | 7.266 (ss) | | | met |
@@ -71,9 +73,9 @@ tank capacitance.
 | logic_route (detailed router) | 0 violations | 0 | | | met |
 | titlo_pair: pair_gm (drawn pair, extracted) | >= 16.6 mS | 15.42 | 17.37 | 13.90 | missed, pending (a wider pair that met it was not taken: failure note 72) |
 | titlo_bank: bank_q15 (drawn bank, extracted) | >= 30 | 51.4 | 43.8 | 60.2 | met |
-| titlo_var: var_kvco_ratio (drawn varactor, extracted) | <= 3 | 1.768 | 1.635 | 2.236 | met |
+| titlo_var: var_kvco_ratio (drawn varactor, extracted) | <= 3 | 1.769 | 1.636 | 2.237 | met |
 | titlo_tail: tail_span (drawn tail, extracted) | >= 20% | 21.40 | 21.43 | 21.44 | met |
-| titlo_core: core_tank_cdiff (drawn core, extracted; band 8, 0.9 V; tt only, the band plan's corner) | 989 to 1029 fF | 1002.4 | | | met |
+| titlo_core: core_tank_cdiff (drawn core, extracted; band 8, 0.9 V; tt only, the band plan's corner) | 989 to 1029 fF | 1003.98 | | | met |
 
 The four planted faults were caught in the CI run: secondary_swapped (the secondary's ends
 swapped at the top level; main_fosc_tt), bank_bus_shifted (the core's bank bit lines shifted by one
@@ -82,9 +84,10 @@ tt copy of model_frequency), logic_falling_sle (titlo_ctrl's output register on 
 edge; logic_bench) and, in the layout, bank_slot_typo (a typo in the bank's row list of the Magic
 script; titlo_bank's LVS).
 
-The trim picked bias code 4 and band 8 at tt (margin 85.0 MHz, fine range 270.2 MHz, band step
-25.2 MHz, mean KVCO 231.5 MHz/V), 7 and 4 at ss_cold (90.5 MHz), 1 and 14 at ff_hot (70.0 MHz).
-The mismatch samples' worst, mean and sigma are over the 12 figures of the CI run (0.04 to 5.49%);
+The trim picked bias code 4 and band 8 at tt in one pass (margin 86.0 MHz, fine range 269.9 MHz,
+band step 25.2 MHz, mean KVCO 231.0 MHz/V), 7 and 4 at ss_cold in three passes (89.5 MHz), 1 and 14
+at ff_hot in two (71.0 MHz).
+The mismatch samples' worst, mean and sigma are over the 12 figures of the CI run (0.14 to 5.23%);
 `make montecarlo` on 100 samples (commit b3ef128, docs/records.md): worst 9.764%, mean 3.971%,
 sigma 2.538%. The before-and-after figures of R-1 (pushing) and R-3 (the varactor) are in
 docs/review.md; the transient step's record (R-7), the crossings, the Monte Carlo and the sweeps
@@ -94,20 +97,20 @@ Model against transistors (model bench, CI run; one run a tuning voltage from th
 operating point, not from enable, whose taps settle too slowly for the bench's 1.0 us cap:
 failure note 64; 10 ps readings corrected by k from the convergence record), MHz. The model
 (titlo/model.py) takes every parameter from block simulations that the bench makes at the corner;
-the trim on its frequencies picked band 9 at tt (the transistors' trim picked 8), 4 at ss_cold and
+the trim on its frequencies picked band 8 at tt (as the transistors' trim did), 4 at ss_cold and
 14 at ff_hot:
 
 | corner | 0.4 V model / transistors | 0.9 V | 1.4 V | worst error |
 |---|---|---|---|---|
-| tt, band 9 | 2317.93 / 2319.17 | 2427.79 / 2429.01 | 2549.43 / 2550.18 | 0.054% |
-| ss_cold, band 4 | 2302.36 / 2303.32 | 2421.55 / 2422.81 | 2556.44 / 2556.89 | 0.052% |
-| ff_hot, band 14 | 2354.93 / 2355.94 | 2457.94 / 2459.11 | 2557.08 / 2557.37 | 0.048% |
+| tt, band 8 | 2338.04 / 2338.82 | 2450.55 / 2451.50 | 2575.46 / 2575.98 | 0.039% |
+| ss_cold, band 4 | 2301.72 / 2301.88 | 2420.55 / 2421.36 | 2554.78 / 2555.14 | 0.034% |
+| ff_hot, band 14 | 2353.82 / 2354.53 | 2456.30 / 2457.37 | 2555.16 / 2555.44 | 0.044% |
 
-Phase noise at 1 MHz at tt (a model estimate from .noise, CI run): Leeson's term -115.82 dBc/Hz
-(F 7.20 dB from .noise on the pair and tail averaged over the cycle, 10.11 dB at the balanced point
-alone; Ps 0.287 mW; Q_L 9.24), the FM terms of the taps, gate resistors and supply together
--119.29 dBc/Hz (the largest, vb3's tap and its gate resistors, -124.88 and -124.24), sum
--114.21 dBc/Hz.
+Phase noise at 1 MHz at tt (a model estimate from .noise, CI run): Leeson's term -115.65 dBc/Hz
+(F 7.19 dB from .noise on the pair and tail averaged over the cycle, 10.11 dB at the balanced point
+alone; Ps 0.287 mW; Q_L 9.15), the FM terms of the taps, gate resistors and supply together
+-119.08 dBc/Hz (the largest, vb3's tap and its gate resistors, -124.66 and -124.02), sum
+-114.03 dBc/Hz.
 
 ## Production trim
 
@@ -141,7 +144,7 @@ tank_n, g_p, g_n, vgb, ct on the top edge), the fixed MIM between the varactor a
 to their left; tank tracks of m4 and m5, 6 um wide; logic pins b3..b0 on the bottom edge, the
 tail's pins and the supplies on the left edge. `signoff run signoff/titlo_core.toml`: SIGNOFF PASS
 (DRC Magic and KLayout, LVS, pex; core_tank_cdiff, the differential tank capacitance at band 8,
-0.9 V, 1002.4 fF at tt against the band plan's 989 to 1029). The core's schematic
+0.9 V, 1003.98 fF at tt against the band plan's 989 to 1029). The core's schematic
 (spice/titlo_core.sp) has no estimated wire loads: the transformer and the feed sit in titlo_top,
 and the core's ports include tank_p, tank_n, ct, g_p, g_n, vgb and the tail node s.
 
@@ -167,10 +170,10 @@ schematic core; failure note 83).
 On the extraction a whole-circuit transient takes about ten times as long (Magic splits the
 fingers: 648 transistors against about 200, and 2046 capacitors), which CI's budget cannot hold, so
 signoff/titlo.toml runs the locked rows on the schematic core, and titlo_top carries the
-extraction's tank capacitance as a lumped estimate: 296 fF from each tank net to vss, the 146.6 to
-149.1 fF of differential capacitance that the extraction adds at band 8, 0.9 V at the three
-corners (core_cdiff, extracted against `--schematic`). With it the schematic reads 2452.8 MHz at
-tt (the extraction 2443.9). The other locked rows, the other corners and the planted faults have
+extraction's tank capacitance as a lumped estimate: 299 fF from each tank net to vss, the 148.2 to
+150.7 fF of differential capacitance that the extraction adds at band 8, 0.9 V at the three
+corners (core_cdiff, extracted against `--schematic`). With it the schematic reads 2451.1 MHz at
+tt (CI run; the extraction of commit d340915's tree read 2443.9). The other locked rows, the other corners and the planted faults have
 not run on the extraction; the project's own extraction with the fingers merged (signoff's
 `extracted`) is the next step (signoff/pending, extracted_core).
 
@@ -231,16 +234,16 @@ elapsed and CPU time, and fails on SIGNOFF FAIL or ERROR.
 
 ### CI cost (R-4)
 
-The CI run of commit f2b5450 on a clean clone (8 cores, nothing else running) took 22.9 minutes
-and 136.4 CPU-minutes (its own `== CI time` line: 1375.1 s elapsed, 8184.2 s user), inside the 30
+The CI run of commit 2fa3828 on a clean clone (8 cores, nothing else running) took 27.2 minutes
+and 162.2 CPU-minutes (its own `== CI time` line: 1631.3 s elapsed, 9732.6 s user), inside the 30
 minutes and about 200 CPU-minutes that CI is budgeted; on 2 cores the same work needs at least
-68 minutes (136 CPU-minutes over two; not run on 2 cores). Its spec group took 872 s, its three
-planted faults 482 s; an earlier run of the same benches (commit 4c7c010): 22.8 minutes, 145.2
-CPU-minutes, spec 953 s, faults 391 s. The CI run of commit 5e99998, with the same benches but for the trim bench's
-walk: 23.6 minutes, 140.0 CPU-minutes; spec 901 s, faults 485 s (the top bench at tt with the
-swapped secondary, whose tank rings at about 9 GHz, the longest); the drawn cells' configurations
-start when the faults do and ran in their shadow (titlo_var's var_cv at three corners the longest,
-185 s). Since the run of 6c93ee8 (41.6 minutes, 210.8 CPU-minutes, with two other ngspice
+81 minutes (162 CPU-minutes over two; not run on 2 cores). Its spec group took 1051 s, its three
+planted faults 553 s; the trim bench at ss_cold made three passes there (the bench alone at
+ss_cold, `signoff sim` on the same tree: 10.1 minutes, 19.2 CPU-minutes). The CI run of commit
+f2b5450: 22.9 minutes, 136.4 CPU-minutes, spec 872 s, faults 482 s (the top bench at tt with the
+swapped secondary, whose tank rings at about 9 GHz, the longest fault); the drawn cells' configurations start when the faults
+do and ran in their shadow (titlo_var's var_cv at three corners the longest, 207 s in the run of
+2fa3828). Since the run of 6c93ee8 (41.6 minutes, 210.8 CPU-minutes, with two other ngspice
 processes beside it): every whole-circuit transient runs on KLU, ngspice's sparse solver (the same
 figures, 17% less time); the bias trim's detector readings run at a 20 ps step, every frequency
 and stress run at 10 ps (docs/records.md, run cost); the model bench's three whole-circuit runs run
