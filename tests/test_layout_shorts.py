@@ -1,11 +1,12 @@
-"""No two ports of a drawn cell share one conductor once the silicide is counted.
+"""No two named nets of a drawn cell share one conductor once the silicide is counted.
 
 Magic's extraction, and LVS on it, treats a p+ diffusion butted on an n+ tap as two regions; on
 SKY130 the silicide over the diffusion joins them. This test extracts each drawn cell's GDS
 (build/layout, `make layout`) with KLayout, with every diffusion and tap region a conductor (poly
 gates cut it, butted edges do not), each n-well joined to its n+ taps, poly resistor bodies and the
-MIM's dielectric left open, and asks that no extracted net carries two port labels. Two ports on one
-n-well through their taps count as shorted too: the well joins them.
+MIM's dielectric left open, and asks that no extracted net carries two labels (the cell's ports and
+the nets the Magic script names). Two nets on one n-well through their taps count as shorted too:
+the well joins them.
 """
 import os
 
@@ -25,13 +26,13 @@ LABELS = {(67, 5): "li", (68, 5): "m1", (69, 5): "m2", (70, 5): "m3", (71, 5): "
 
 
 def shorted_ports(gds):
-    """Extracted nets of gds's top cell that carry more than one port label, as sorted name lists."""
+    """Extracted nets of gds's top cell that carry more than one label, as sorted name lists."""
     ly = db.Layout()
     ly.read(gds)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, ly.top_cell(), []))
     lay = {}
-    for spec in [NWELL, DIFF, TAP, NSDM, POLY, POLYRES, LICON, LI, MCON, M1, VIA, M2, VIA2, M3, VIA3,
-                 M4, VIA4, M5, CAPM]:
+    for spec in [NWELL, DIFF, TAP, NSDM, POLY, POLYRES, LICON, LI, MCON, M1, VIA, M2, VIA2, M3,
+                 VIA3, M4, VIA4, M5, CAPM]:
         lay[spec] = l2n.make_layer(ly.layer(*spec), "l%d_%d" % spec)
     act = (lay[DIFF] - lay[POLY]) + lay[TAP]      # silicided diffusion: a butted edge conducts
     pc = lay[POLY] - lay[POLYRES]                 # poly, resistor bodies open
@@ -58,7 +59,7 @@ def shorted_ports(gds):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_no_port_shorted(cell):
+def test_no_two_named_nets_shorted(cell):
     gds = os.path.join(ROOT, "build", "layout", cell + ".gds")
     assert os.path.isfile(gds), "%s is missing: run make layout" % gds
     assert shorted_ports(gds) == []

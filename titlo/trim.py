@@ -548,8 +548,9 @@ def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
     each to the other's band) also ends the walk, with its code and the band it picks: its
     amplitude then carries that band's move from the band it was trimmed at. A pass's search
     takes only the counter readings that its own rounds ask for (_pass_search), so that readings
-    taken for a later pass at the same code do not move it. At most MAX_PASSES passes. temp_c is the test temperature (the detector's gain g(T)), target_mv the
-    amplitude wanted in the detector's terms. A search that ends with no band covering raises
+    taken for a later pass at the same code do not move it. At most MAX_PASSES passes. temp_c is
+    the test temperature (the detector's gain g(T)), target_mv the amplitude wanted in the
+    detector's terms. A search that ends with no band covering raises
     NoBandCovers."""
     gain = detector_gain(temp_c)
     trims = {}                 # band -> BiasTrim, one a pass

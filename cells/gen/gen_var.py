@@ -11,8 +11,9 @@ SEGS = (('vb2', 22), ('vb3', 12), ('vb4', 20))   # gate tap and pfet instances p
 W, L, NF = 8, 0.5, 2              # each instance: two 4 um fingers
 CC = {n: round(11.9 * math.sqrt(n / 9), 1) for _, n in SEGS}   # MIM side (um), ~Cv,max of the segment
 RL = {n: round(16.5 * 9 / n, 1) for _, n in SEGS}              # res_high_po length (um) at w=0.35
-RWL = round(0.29 + 0.27 + L / 3, 3)   # n-well path (um): under the 0.29 um outer source, the 0.27 um gap to
-                                      # its own n+ tap (diff/tap.3), along L
+# n-well path (um): under the 0.29 um outer source, the 0.27 um gap to its n+ tap (diff/tap.3),
+# L/3 along the gate
+RWL = round(0.29 + 0.27 + L / 3, 3)
 PF = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
       'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
       'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')

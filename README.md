@@ -13,10 +13,11 @@ transformer (all four halves coupled; Q 10 a winding at 2.44 GHz, whole-winding 
 1) outside the drawn core. Supply 1.62 to 1.98 V, -40 to 85 C. Drawn: titlo_pair, titlo_bank,
 titlo_var, titlo_tail and the assembled titlo_core (layout/titlo.tcl), each DRC and LVS clean in its
 own analog configuration; tests/test_layout_shorts.py extracts each one's GDS with KLayout with the
-silicide counted (a butted p+/n+ edge conducts, a well joins its taps) and finds no two ports on
-one net, a short that Magic's extraction, and so LVS, does not see. The locked rows still run on the schematic core, with the drawn core's
-tank wiring as a lumped estimate taken from its extraction (see "The drawn core" below: a
-whole-circuit transient on the extraction takes about ten times as long, which CI cannot hold).
+silicide counted (a butted p+/n+ edge conducts, a well joins its taps) and finds no two named nets
+(ports and the nets the script labels) on one net, a short that Magic's extraction, and so LVS,
+does not see. The locked rows still run on the schematic core, with the drawn core's tank wiring
+as a lumped estimate taken from its extraction (see "The drawn core" below: a whole-circuit
+transient on the extraction takes about ten times as long, which CI cannot hold).
 
 ```
  vdd - titlo_feed -+- ct (primary centre tap, 1.9 pF)     en, b3..b0, t2..t0 (kit inverters)

@@ -19,7 +19,7 @@ in docs/records.md, the second review's cases in docs/design_review.rst.
 | DR-8 detector offset drift | the bias trim fits reading = g A4 r(code) - b over the codes read (2, 4, 6 in biastrim; 0, 2, 5, 7 at each band where the production trim trims the bias), so b drops out; g(T) from the detector's block bench | biastrim's det_err_pct (after the fit) and det_err_raw_pct (nominal offset) at each corner; amp_error_mismatch (12 samples, tt) | amp_error_mismatch worst 4.93%, mean 2.11%, sigma 1.59% over 12 samples (CI run of 6c93ee8); detector errors before and after the fit in docs/datasheet.md |
 | R-1 varactor biases hung from vdd | taps vb_i = I_L R_i from vss, I_L from a self-biased loop holding lr3 at Vgs of a sense device near its zero-temperature-coefficient point; 160 kohm / 10 pF filters with a precharge bypass | pushing bench (row supply_pushing, project's own, +-10 MHz/V: the frequency 50 ns after a 30 ns supply step, not the static figure) at every corner, before and after; tail_ladder block bench (taps against vdd and temperature) | pushing before: -75.5 / -54.3 / -36.8 MHz/V at tt / ss_cold / ff_hot; after (taps 0.35 to 1.25 V): -4.9 / -23.8 / -6.8; on today's taps -2.44 / 3.99 / -0.41 MHz/V (CI run of 6c93ee8): met; taps settle in 0.21 to 0.35 us, not the plan's 0.1 us (tap_settling, pending) |
 | R-2 transformer halves uncoupled | all four halves coupled: k_w 0.4 within a winding, 0.68 same side, 0.30 opposite sides; L_diff 4.000 nH, Q 10.0, open-circuit ratio 0.70 (AC check of spice/titlo_xfmr.sp); the common mode 0.43 nH, resonance near 5.6 GHz | top, startup and stress rerun (CI run); convergence record | closed: the whole circuit's step error became second order (docs/records.md); top at tt moved 2455.8 to 2435.8 MHz before re-centring |
-| R-3 varactor device | kept pfet_01v8 with the n-well resistance per instance in the schematic (kit rnwell model, about 154 ohm at tt, 184 at ss_cold, from sheet 1700 ohm/sq and a tap beside every finger 0.27 um from its outer source, 0.29 + 0.27 um + L/3 from the gate's centroid; not butted, since the silicide would join the sources' vb1 to the taps' vtune); the kit's cap_var_lvt rejected; drawn with that tap (layout/titlo.tcl; tests/test_layout_shorts.py asks that no two ports share a conductor with the silicide counted), RW an estimate marked lvs_ignore=short | block bench var_cv at tt and ss_cold, the three variants (table below); signoff/titlo_var.toml (DRC, LVS, var_cv on the extraction) | closed for the schematic; drawn: SIGNOFF PASS, KVCO ratio 1.77 / 1.64 / 2.24 extracted (schematic 1.73 / 1.61 / 2.17); the extraction carries no well resistance (failure note 66) |
+| R-3 varactor device | kept pfet_01v8 with the n-well resistance per instance in the schematic (kit rnwell model, about 154 ohm at tt, 184 at ss_cold, from sheet 1700 ohm/sq and a tap beside every finger 0.27 um from its outer source, 0.29 + 0.27 um + L/3 from the gate's centroid; not butted, since the silicide would join the sources' vb1 to the taps' vtune); the kit's cap_var_lvt rejected; drawn with that tap (layout/titlo.tcl; tests/test_layout_shorts.py asks that no two named nets share a conductor with the silicide counted), RW an estimate marked lvs_ignore=short | block bench var_cv at tt and ss_cold, the three variants (table below); signoff/titlo_var.toml (DRC, LVS, var_cv on the extraction) | closed for the schematic; drawn: SIGNOFF PASS, KVCO ratio 1.77 / 1.64 / 2.24 extracted (schematic 1.73 / 1.61 / 2.17); the extraction carries no well resistance (failure note 66) |
 | R-4 CI time | band search (band_next, band 8 and its neighbours first) instead of all 16 bands; varactor instances grouped; stress in two stepped runs; top without its 5 ps twin; noise burst instead of trrandom; no bench above 30 minutes; records as make targets; KLU for every whole-circuit transient; the bias readings at 20 ps; the mismatch and stress runs yield to the trim; the drawn cells' configurations beside the planted faults | .ci/run prints its time | the CI run of 5e99998: 23.6 minutes, 140.0 CPU-minutes on 8 cores, every bench inside its 30 minutes: closed on the schematic (the locked rows on the core's extraction would cost about ten times as much: signoff/pending, extracted_core) |
 | R-5 FM noise of the varactor biases | taps filtered (160 kohm / 10 pF, corner about 0.1 MHz); bias resistors' noise on the tank 1.1 to 1.5 pA/rtHz against the tank's 12 (var_noise block bench) | the model bench's FM terms beside Leeson's (benches/model.py): for each tap and vdd, and each segment's gate resistors, (df/dv) v_n at 1 MHz from .noise on the tail with the varactor on its taps, df/dv from the model | run (model bench, three corners): at tt the taps give 5.1 to 11.2 nV/rtHz and the gate resistors 10 to 14 nV/rtHz of their own at 1 MHz, with df/dv of -59.8, -88.0, -59.0 MHz/V on vb2..vb4: FM terms -124.2 to -131.1 dBc/Hz each, -119.2 together, against Leeson's -115.9; total -114.25 dBc/Hz at tt, -113.53 at ss_cold, -113.07 at ff_hot (stretch row -110): closed by the model bench runs |
 | R-6 mismatch and detector thin | README gives worst and mean of the CI samples | amp_error_mismatch (12 samples), make montecarlo | worst 4.93%, mean 2.11%, sigma 1.59% (CI run of 6c93ee8); make montecarlo on 100 samples at tt, band 8 (commit b3ef128): worst 9.764%, mean 3.971%, sigma 2.538%, all met; the trim cuts the worst case (17.9% untrimmed) but not the mean, the detector's own mismatch being of the amplitude's size (docs/records.md): answered |
