@@ -486,7 +486,7 @@ proc titlo::ntap {xc y0 y1 {w 0.5}} {
 # the poly heads and straps over the well 23 fF to vtune), 80 fF from the gates to the tank (the
 # MIMs' own m4), 27 fF from the tank to the substrate and vtune. The extraction has no well
 # resistance, so its branch Q (36 to 113 at tt) is not the schematic's with RW (19 to 22 at tt, 18
-# to 26 over the three corners: var_cv's deck on build/sch/titlo_var.spice).
+# to 26 over the three corners: var_cv's deck on build/sch/titlo_var.spice, run by hand).
 proc titlo::var {} {
     set P 2.66              ;# instance pitch: 1.87 um of diffusion, 0.27 um either side, a 0.25 um tap
     set RP 4.64             ;# row pitch: 4 um fingers + the shared gate-contact row (2 x 0.32)
@@ -572,7 +572,7 @@ proc titlo::var {} {
             }
             # MIM (bottom plate on the tank bus, top plate by an m4 bridge to the gate rows)
             set yc [expr {($y0 + $y1) / 2.0}]
-            set xm [expr {$xbo + 1.3}]     ;# the MIM 1.34 um clear of the row straps (capm.11)
+            set xm [expr {$xbo + 1.3}]     ;# capm 1.41 um from the row straps' m3 (capm.11: 1.34)
             set bw [expr {$cc + 1.86}]
             titlo::dev cap_mim_m3_1 c${k}$side [expr {$sx > 0 ? $xm : -$xm - $bw}] [expr {$yc - $cc / 2.0 - 0.2}] \
                 [expr {$sx < 0 ? "sideways" : ""}] w $cc l $cc

@@ -22,26 +22,24 @@ POLY, POLYRES, LICON, LI, MCON = (66, 20), (66, 13), (66, 44), (67, 20), (67, 44
 M1, VIA, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), \
     (70, 44), (71, 20), (71, 44), (72, 20)
 CAPM = (89, 44)
-LABELS = {(67, 5): "li", (68, 5): "m1", (69, 5): "m2", (70, 5): "m3", (71, 5): "m4", (72, 5): "m5"}
+LABELS = {(67, 5): LI, (68, 5): M1, (69, 5): M2, (70, 5): M3, (71, 5): M4, (72, 5): M5}
 
 
-def shorted_ports(gds):
+def shorted_nets(gds):
     """Extracted nets of gds's top cell that carry more than one label, as sorted name lists."""
     ly = db.Layout()
     ly.read(gds)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, ly.top_cell(), []))
-    lay = {}
-    for spec in [NWELL, DIFF, TAP, NSDM, POLY, POLYRES, LICON, LI, MCON, M1, VIA, M2, VIA2, M3,
-                 VIA3, M4, VIA4, M5, CAPM]:
-        lay[spec] = l2n.make_layer(ly.layer(*spec), "l%d_%d" % spec)
-    act = (lay[DIFF] - lay[POLY]) + lay[TAP]      # silicided diffusion: a butted edge conducts
-    pc = lay[POLY] - lay[POLYRES]                 # poly, resistor bodies open
-    v3m = lay[VIA3] - lay[CAPM]                   # via3 from m3 to m4
-    v3c = lay[VIA3] & lay[CAPM]                   # via3 from a MIM's top plate to m4
-    ntap = lay[TAP] & lay[NSDM]
+    L = {spec: l2n.make_layer(ly.layer(*spec), "l%d_%d" % spec)
+         for spec in [NWELL, DIFF, TAP, NSDM, POLY, POLYRES, LICON, LI, MCON, M1, VIA, M2, VIA2,
+                      M3, VIA3, M4, VIA4, M5, CAPM]}
+    act = (L[DIFF] - L[POLY]) + L[TAP]        # silicided diffusion: a butted edge conducts
+    pc = L[POLY] - L[POLYRES]                 # poly, resistor bodies open
+    v3m = L[VIA3] - L[CAPM]                   # via3 from m3 to m4
+    v3c = L[VIA3] & L[CAPM]                   # via3 from a MIM's top plate to m4
+    ntap = L[TAP] & L[NSDM]
     for layer, name in [(act, "act"), (pc, "pc"), (v3m, "v3m"), (v3c, "v3c"), (ntap, "ntap")]:
         l2n.register(layer, name)
-    L = lay
     for a, b in [(act, L[LICON]), (pc, L[LICON]), (L[LICON], L[LI]), (L[LI], L[MCON]),
                  (L[MCON], L[M1]), (L[M1], L[VIA]), (L[VIA], L[M2]), (L[M2], L[VIA2]),
                  (L[VIA2], L[M3]), (L[M3], v3m), (v3m, L[M4]), (L[CAPM], v3c), (v3c, L[M4]),
@@ -49,9 +47,8 @@ def shorted_ports(gds):
         l2n.connect(a, b)
     for layer in (act, pc, L[LI], L[M1], L[M2], L[M3], L[M4], L[M5], L[CAPM], L[NWELL]):
         l2n.connect(layer)
-    metal = {"li": L[LI], "m1": L[M1], "m2": L[M2], "m3": L[M3], "m4": L[M4], "m5": L[M5]}
-    for spec, m in LABELS.items():
-        l2n.connect(metal[m], l2n.make_text_layer(ly.layer(*spec), "t%d_%d" % spec))
+    for spec, metal in LABELS.items():
+        l2n.connect(L[metal], l2n.make_text_layer(ly.layer(*spec), "t%d_%d" % spec))
     l2n.extract_netlist()
     top = l2n.netlist().top_circuit()
     return sorted(sorted(n.expanded_name().split(",")) for n in top.each_net()
@@ -62,7 +59,7 @@ def shorted_ports(gds):
 def test_no_two_named_nets_shorted(cell):
     gds = os.path.join(ROOT, "build", "layout", cell + ".gds")
     assert os.path.isfile(gds), "%s is missing: run make layout" % gds
-    assert shorted_ports(gds) == []
+    assert shorted_nets(gds) == []
 
 
 def _pfet_and_tap(tmp_path, gap, first=DIFF):
@@ -91,13 +88,13 @@ def _pfet_and_tap(tmp_path, gap, first=DIFF):
 
 
 def test_butted_tap_on_another_net_is_found(tmp_path):
-    assert shorted_ports(_pfet_and_tap(tmp_path, 0.0)) == [["a", "b"]]
+    assert shorted_nets(_pfet_and_tap(tmp_path, 0.0)) == [["a", "b"]]
 
 
 def test_tap_apart_from_the_diffusion_joins_only_by_the_well(tmp_path):
     # 0.27 um apart the silicide no longer joins them; the well joins only taps, and a is p+
-    assert shorted_ports(_pfet_and_tap(tmp_path, 0.27)) == []
+    assert shorted_nets(_pfet_and_tap(tmp_path, 0.27)) == []
 
 
 def test_two_taps_on_one_well_are_found(tmp_path):
-    assert shorted_ports(_pfet_and_tap(tmp_path, 0.27, first=TAP)) == [["a", "b"]]
+    assert shorted_nets(_pfet_and_tap(tmp_path, 0.27, first=TAP)) == [["a", "b"]]

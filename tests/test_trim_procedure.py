@@ -259,6 +259,7 @@ def test_missing_round_is_asked_for_again():
     ("det 8 3 150", r"not asked for: \[3\]"),             # a code the procedure does not read
     ("det 11 0 150", "detector readings at band 11"),     # a band where no bias was trimmed
     ("freq 8 1 0.3 2450", "counter readings at code 1"),  # a code that no pass chose
+    ("freq 12 4 0.3 2450", "counter readings of band 12 at code 4"),  # a band no search read
 ])
 def test_readings_not_asked_for_fail(extra, words):
     with pytest.raises(TrimError, match=words):

@@ -522,15 +522,19 @@ def _detector_set(readings, band):
     return det
 
 
-def _not_asked(readings, bands, codes):
+def _not_asked(readings, bands, used):
     """Refuse readings outside the walk: detector readings at a band where no bias trim was made,
-    counter readings at a code that no bias trim chose."""
+    counter readings at a code that no bias trim chose, or of a band that no search at its code
+    read (used: code -> the (band, vtune) readings that the passes' searches took)."""
     det = sorted(b for b in readings.det if b not in bands)
-    freq = sorted(c for c in readings.freq if c not in codes)
-    if det or freq:
+    freq = sorted(c for c in readings.freq if c not in used)
+    stray = sorted({(c, b) for c, keys in readings.freq.items() if c in used
+                    for (b, v) in keys if (b, v) not in used[c]})
+    if det or freq or stray:
         raise TrimError("readings the procedure did not ask for:"
                         + (f" detector readings at band {', '.join(map(str, det))}" if det else "")
-                        + (f" counter readings at code {', '.join(map(str, freq))}" if freq else ""))
+                        + (f" counter readings at code {', '.join(map(str, freq))}" if freq else "")
+                        + "".join(f" counter readings of band {b} at code {c}" for c, b in stray))
 
 
 def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
@@ -542,18 +546,17 @@ def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
     core's amplitude at one code depends on the band (each band unit adds its switch's loss, and a
     band runs at its own frequency: 12 to 15% over four to six bands at the crossings), so a pass
     whose search leads to another band ends there, and the next pass trims the bias again at that
-    band: at the band its search predicts once its first round (the start band and its neighbours)
-    is read, or at the band it picks. The codes are those of a pass whose search picks its own
+    band: at the band its search predicts once a round is read, or at the band it picks. The codes are those of a pass whose search picks its own
     band. A pass whose search picks a band that an earlier pass trimmed at (the two trims lead
     each to the other's band) also ends the walk, with its code and the band it picks: its
     amplitude then carries that band's move from the band it was trimmed at. A pass's search
     takes only the counter readings that its own rounds ask for (_pass_search), so that readings
     taken for a later pass at the same code do not move it. At most MAX_PASSES passes. temp_c is
     the test temperature (the detector's gain g(T)), target_mv the amplitude wanted in the
-    detector's terms. A search that ends with no band covering raises
-    NoBandCovers."""
+    detector's terms. A search that ends with no band covering raises NoBandCovers."""
     gain = detector_gain(temp_c)
     trims = {}                 # band -> BiasTrim, one a pass
+    used = {}                  # code -> the counter readings its passes' searches took
     band_at = BAND_START
     while True:
         det = _detector_set(readings, band_at)
@@ -561,7 +564,8 @@ def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
             return ReadDetector(band_at, BIAS_CODES_READ)
         bias = bias_trim(det, gain, target_mv, law_base)
         trims[band_at] = bias
-        step, value = _pass_search(readings.freq.get(bias.code, {}), band_at, trims)
+        step, value, own = _pass_search(readings.freq.get(bias.code, {}), band_at, trims)
+        used.setdefault(bias.code, set()).update(own)
         if step == "read":
             return ReadCounter(bias.code, tuple(value))
         if step == "jump":
@@ -570,14 +574,14 @@ def procedure(readings, temp_c, target_mv=TARGET_SE_MV, law_base=AMP_LAW_BASE):
         counts = value
         best = band_margins(counts)
         if best.margin_mhz < 0:
-            _not_asked(readings, set(trims), {t.code for t in trims.values()})
+            _not_asked(readings, set(trims), used)
             raise NoBandCovers(f"no band covers {BAND_F_LOW_MHZ:g}..{BAND_F_HIGH_MHZ:g} MHz over "
                                f"{VTUNE_LOW_V}..{VTUNE_HIGH_V} V at bias code {bias.code}: best is "
                                f"band {best.code}, margin {best.margin_mhz:g} MHz",
                                bias.code, band_at, len(trims), best)
         result = band_trim(counts)
         if result.code == band_at or result.code in trims:
-            _not_asked(readings, set(trims), {t.code for t in trims.values()})
+            _not_asked(readings, set(trims), used)
             return Trimmed(bias=bias.code, band=result.code, bias_band=band_at, bias_result=bias,
                            band_result=result, passes=len(trims))
         band_at = _next_pass(trims, result.code)
@@ -588,22 +592,22 @@ def _pass_search(counts, start, trims):
     at the pass's code (counts). A round is taken from counts only when the search reaches it:
     when two passes trim the same code, the readings that a later pass's search asked for do not
     enter an earlier pass's search, so that a longer log walks the same path as the shorter one
-    it grew from. Returns ("jump", band) when, after a round, the search predicts a band at which
-    no pass has trimmed yet; ("read", bands), the next round's bands not read yet; or ("done",
-    readings), the readings of the finished search."""
+    it grew from. Returns (step, value, readings taken): ("jump", band) when, after a round, the
+    search predicts a band at which no pass has trimmed yet; ("read", bands), the next round's
+    bands not read yet; or ("done", readings), the readings of the finished search."""
     own = {}
     while True:
         wanted = band_next(own, start=start)
         if not wanted:
-            return "done", own
+            return "done", own, own
         if own:
             predicted = band_predicted(own)
             if predicted != start and predicted not in trims:
-                return "jump", predicted
+                return "jump", predicted, own
         volts = (VTUNE_LOW_V, VTUNE_HIGH_V)
         missing = [b for b in wanted if all((b, v) not in counts for v in volts)]
         if missing:
-            return "read", missing
+            return "read", missing, own
         # a band read at one voltage only is taken as it is: band_margins refuses it
         own.update({(b, v): counts[(b, v)] for b in wanted for v in volts if (b, v) in counts})
 

@@ -524,7 +524,7 @@ The bank (block bench bank_stress.sp, hand runs at 1.98 V; whole circuit with th
     wide and 0.27 um from the sources (diff/tap.3), the instance pitch 2.39 to 2.66 um; the well
     path that RW models grows from 0.467 to 0.727 um (0.29 under the source + 0.27 + L/3), about
     154 ohm an instance at tt; the schematic's branch Q from 20 to 34 to 18 to 26 over the three
-    corners (var_cv's deck on build/sch/titlo_var.spice), C unchanged; the whole circuit's LO swing
+    corners (var_cv's deck on build/sch/titlo_var.spice, run by hand), C unchanged; the whole circuit's LO swing
     at tt 525.5 to 519.2 mVpp (top bench, CI runs of f2b5450 and 2fa3828). The varactor is 1.47 um
     wider a side, and the core's tank tracks follow its tank buses. tests/test_layout_shorts.py now
     extracts every drawn cell with the diffusion silicided and the wells joined to their taps, and
